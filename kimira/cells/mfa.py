@@ -1,0 +1,488 @@
+"""Mirror full adder layout"""
+
+import argparse
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from kimira.layout.canvas import Canvas
+from kimira.layout.router import LI, MET1, Net, RouteError, Router
+from kimira.layout.stick import SIDES, StickError, check_against_table, read_stick
+from kimira.sizing import load_table
+from kimira.tech import load_layers, load_rules
+
+ROOT = Path(__file__).resolve().parents[2]
+STICK = ROOT / "cells" / "kimira__mfa.stick"
+TABLE = ROOT / "cells" / "kimira__mfa.sizing.csv"
+
+SITE = 0.46
+HEIGHT = 2.72
+RAILS = {"n": "VGND", "p": "VPWR"}
+SIGNAL_PINS = {"A": "INPUT", "B": "INPUT", "CIN": "INPUT", "COUT": "OUTPUT", "SUM": "OUTPUT"}
+
+
+class Template:
+    """Row-cell dimensions, each taken from the rule table."""
+
+    def __init__(self, rules):
+        value = rules.value
+        self.poly = value("poly.1a")
+        self.licon = value("licon.3")
+        self.licon_space = value("licon.2")
+        self.licon_gate = value("licon.11")
+        self.licon_diff = value("licon.5a")
+        self.licon_diff_end = value("licon.5c")
+        self.licon_poly = value("licon.8")
+        self.licon_poly_end = value("licon.8a")
+        self.licon_poly_diff = value("licon.14")
+        self.licon_poly_pdiff = value("licon.9") + value("psd.5a")
+        self.npc_licon = value("licon.15")
+        self.npc_diff_licon = value("licon.4")
+        self.poly_diff = value("poly.4")
+        self.poly_end = value("poly.8")
+        self.li = value("li.1")
+        self.li_licon = value("li.5")
+        self.mcon = value("ct.1_a")
+        self.met1 = value("m1.1")
+        self.met1_mcon = value("791_m1.4")
+        self.met1_mcon_end = value("m1.5")
+        self.diff_space = value("difftap.3")
+        self.nwell_pdiff = value("difftap.8")
+
+        self.pitch = self.poly + 2 * self.licon_gate + self.licon
+        self.step_x = self.pitch / 2
+        self.step_y = self.li
+        self.rows = round(HEIGHT / self.step_y) + 1
+        self.diff_end = self.licon / 2 + self.licon_diff_end
+        self.x0 = self.diff_end + self.diff_space / 2
+        self.n_bottom = value("poly.2") / 2 + self.poly_end
+        self.p_top = HEIGHT - self.n_bottom
+        self.nwell_bottom = 1.305
+        self.met1_rows = [j for j in range(3, self.rows - 2, 2)]
+
+    def x(self, slot):
+        return self.x0 + slot * self.step_x
+
+    def y(self, row):
+        return row * self.step_y
+
+
+@dataclass
+class Group:
+    net: str
+    slots: list
+    pad: int = 0
+    rows: list = field(default_factory=list)
+    row: int = 0
+
+
+class Plan:
+    """Diffusion, poly groups and contact stubs of one stick diagram."""
+
+    def __init__(self, template, diagram, devices):
+        self.t = template
+        self.slots = diagram.slots
+        self.devices = devices
+        self.count = len(self.slots)
+        self.height = {side: [None] * self.count for side in SIDES}
+        self._diffusion_heights()
+        self.groups = self._groups()
+        self.regions = self._regions()
+
+    def has_diffusion(self, side, index):
+        if index < 0 or index >= self.count:
+            return False
+        slot = self.slots[index]
+        if slot.kind == "region":
+            return slot.net[side] is not None
+        if slot.device[side] is not None:
+            return True
+        return self.has_diffusion(side, index - 1) and self.has_diffusion(side, index + 1)
+
+    def width(self, side, index):
+        name = self.slots[index].device[side]
+        return self.devices[name]["finger_um"] if name else None
+
+    def _diffusion_heights(self):
+        for side in SIDES:
+            heights = self.height[side]
+            for slot in self.slots:
+                if slot.kind == "region" and slot.net[side] is not None:
+                    near = [self.width(side, k) for k in (slot.index - 1, slot.index + 1)
+                            if 0 <= k < self.count and self.slots[k].device.get(side)]
+                    if near:
+                        if len(set(near)) > 1:
+                            raise StickError(f"slot {slot.index}: finger widths {near} meet at one {side} region")
+                        heights[slot.index] = near[0]
+                elif slot.kind == "gate" and slot.device[side]:
+                    heights[slot.index] = self.width(side, slot.index)
+
+            # Fill the rest of each merged run with its narrowest width
+            for slot in self.slots:
+                if heights[slot.index] is None and self.has_diffusion(side, slot.index):
+                    run = self._run(side, slot.index)
+                    known = [heights[k] for k in run if heights[k] is not None]
+                    heights[slot.index] = min(known)
+
+    def _run(self, side, index):
+        left = index
+        while self.has_diffusion(side, left - 1) and not self.slots[left - 1].device.get(side):
+            left -= 1
+        right = index
+        while self.has_diffusion(side, right + 1) and not self.slots[right + 1].device.get(side):
+            right += 1
+        return range(left - 1 if left > 0 and self.slots[left - 1].device.get(side) else left,
+                      right + 2 if right + 1 < self.count and self.slots[right + 1].device.get(side) else right + 1)
+
+    def diffusion_boxes(self, side):
+        t = self.t
+        boxes = []
+        for slot in self.slots:
+            if not self.has_diffusion(side, slot.index):
+                continue
+            x = t.x(slot.index)
+            height = self.height[side][slot.index]
+            if slot.kind == "gate":
+                left, right = x - t.poly / 2, x + t.poly / 2
+            else:
+                left = x - t.step_x + t.poly / 2 if self.has_diffusion(side, slot.index - 1) else x - t.diff_end
+                right = x + t.step_x - t.poly / 2 if self.has_diffusion(side, slot.index + 1) else x + t.diff_end
+            if side == "n":
+                boxes.append((left, t.n_bottom, right, t.n_bottom + height))
+            else:
+                boxes.append((left, t.p_top - height, right, t.p_top))
+        return boxes
+
+    def edge(self, side, lo, hi):
+        """Top of n diffusion or bottom of p diffusion over slots lo..hi."""
+        t = self.t
+        values = [self.height[side][k] for k in range(max(lo, 0), min(hi, self.count - 1) + 1)
+                  if self.height[side][k] is not None]
+        if side == "n":
+            return t.n_bottom + max(values) if values else 0.0
+        return t.p_top - max(values) if values else HEIGHT
+
+    def gate_net(self, slot):
+        names = [slot.device[side] for side in SIDES if slot.device.get(side)]
+        return self.devices[names[0]]["gate"] if names else None
+
+    def _groups(self):
+        groups = []
+        for slot in self.slots:
+            if slot.kind != "gate":
+                continue
+            net = self.gate_net(slot)
+            if net is None:
+                continue
+            if groups and groups[-1].net == net and self._only_gaps_between(groups[-1].slots[-1], slot.index):
+                groups[-1].slots.append(slot.index)
+            else:
+                groups.append(Group(net, [slot.index]))
+
+        t = self.t
+        for group in groups:
+            centre = (group.slots[0] + group.slots[-1]) / 2
+            group.pad = min(group.slots, key=lambda k: (abs(k - centre), k))
+            lo, hi = group.slots[0] - 2, group.slots[-1] + 2
+            n_top = max(self.edge("n", lo, hi), self.edge("n", group.pad - 2, group.pad + 2))
+            p_bottom = min(self.edge("p", lo, hi), self.edge("p", group.pad - 2, group.pad + 2))
+            for row in range(t.rows):
+                y = t.y(row)
+                pad = t.licon / 2 + t.licon_poly_end
+                licon_ok = (y - t.licon / 2 >= n_top + t.licon_poly_diff
+                            and y + t.licon / 2 <= p_bottom - t.licon_poly_pdiff)
+                strap_ok = (y - t.poly / 2 >= n_top + t.poly_diff
+                            and y + t.poly / 2 <= p_bottom - t.poly_diff)
+                pad_ok = y - pad >= n_top + t.poly_diff and y + pad <= p_bottom - t.poly_diff
+                if licon_ok and strap_ok and pad_ok:
+                    group.rows.append(row)
+            if not group.rows:
+                raise StickError(f"gate group {group.net} at slot {group.pad} has no room for a contact")
+        return groups
+
+    def _only_gaps_between(self, first, second):
+        return all(self.gate_net(self.slots[k]) is None
+                   for k in range(first + 1, second) if self.slots[k].kind == "gate")
+
+    def _regions(self):
+        """One contact stub for each run of diffusion of one net."""
+        stubs = []
+        for side in SIDES:
+            seen = set()
+            for slot in self.slots:
+                if slot.kind != "region" or slot.net[side] is None or slot.index in seen:
+                    continue
+                run = [slot.index]
+                k = slot.index
+                while (k + 2 < self.count and not self.slots[k + 1].device.get(side)
+                       and self.has_diffusion(side, k + 1) and self.slots[k + 2].net[side] == slot.net[side]):
+                    k += 2
+                    run.append(k)
+                seen.update(run)
+                beside_gate = [r for r in run if any(
+                    0 <= g < self.count and self.slots[g].device.get(side) for g in (r - 1, r + 1))]
+                stubs.append((side, slot.net[side], beside_gate[0] if beside_gate else run[0]))
+        return stubs
+
+
+def stub_rows(template, side, net):
+    top = template.rows - 1
+    if side == "n":
+        return range(0, 4) if net == RAILS["n"] else range(2, 4)
+    return range(top - 3, top + 1) if net == RAILS["p"] else range(top - 3, top - 1)
+
+
+def route(plan, log):
+    t = plan.t
+    columns = plan.count
+    top = t.rows - 1
+
+    def li_allowed(i, j):
+        return 0 <= i < columns and 0 <= j <= top
+
+    def met_allowed(i, j):
+        return 0 <= i < columns and i % 2 == 0 and j in t.met1_rows
+
+    router = Router(columns, t.rows, li_allowed, met_allowed, t.step_x, t.step_y)
+    nets = {}
+
+    def net(name):
+        if name not in nets:
+            nets[name] = Net(name)
+        return nets[name]
+
+    # Rails with their stubs
+    rail_nodes = {"VGND": {(i, 0) for i in range(columns)}, "VPWR": {(i, top) for i in range(columns)}}
+    stubs = {}
+    for side, name, index in plan.regions:
+        nodes = frozenset((index, j) for j in stub_rows(t, side, name))
+        stubs.setdefault(name, []).append((side, index, nodes))
+    for name in ("VGND", "VPWR"):
+        nodes = set(rail_nodes[name])
+        for _, _, members in stubs.pop(name, []):
+            nodes |= members
+        net(name).terminals.append((True, frozenset(nodes)))
+
+    for name, members in stubs.items():
+        for _, _, nodes in members:
+            net(name).terminals.append((True, nodes))
+
+    for group in plan.groups:
+        alternatives = frozenset((group.pad, row) for row in group.rows)
+        net(group.net).terminals.append((False, alternatives))
+
+    for item in nets.values():
+        router.add_net(item)
+
+    order = sorted(nets, key=lambda name: -len(nets[name].terminals))
+    passes = router.run(order, log=log)
+    for group in plan.groups:
+        item = nets[group.net]
+        for index, (whole, members) in enumerate(item.terminals):
+            if not whole and (group.pad, group.rows[0]) in members and item.chosen[index] in members:
+                if item.chosen[index][0] == group.pad:
+                    group.row = item.chosen[index][1]
+    return router, nets, passes, stubs
+
+
+def draw(plan, router, nets, stubs, cell_name):
+    t = plan.t
+    canvas = Canvas(cell_name)
+    last_x = t.x(plan.count - 1)
+    width = -(-round((last_x + t.x0) * 1000) // round(SITE * 1000)) * SITE
+    top = t.rows - 1
+
+    # Frame, wells and implants
+    canvas.box("prBoundary", 0, 0, width, HEIGHT, "boundary")
+    canvas.box("areaid", 0, 0, width, HEIGHT, "standardc")
+    canvas.box("nwell", -0.19, t.nwell_bottom, width + 0.19, HEIGHT + 0.19)
+    canvas.box("hvtp", 0, 1.25, width, HEIGHT)
+    canvas.box("nsdm", 0, -0.19, width, 1.015)
+    canvas.box("psdm", 0, 1.355, width, HEIGHT + 0.19)
+
+    # Rails
+    half_rail = 0.24
+    for y, name in ((0.0, "VGND"), (HEIGHT, "VPWR")):
+        canvas.box("met1", 0, y - half_rail, width, y + half_rail)
+        canvas.box("met1", 0, y - half_rail, width, y + half_rail, "pin")
+        canvas.box("li1", 0, y - t.li / 2, width, y + t.li / 2)
+        canvas.label("met1", name, SITE / 2, y)
+        sites = round(width / SITE)
+        for k in range(sites):
+            x = SITE / 2 + k * SITE
+            canvas.box("mcon", x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2)
+    canvas.label("pwell", "VNB", SITE / 2, 0.0)
+    canvas.box("pwell", SITE / 2 - 0.085, -0.085, SITE / 2 + 0.085, 0.085, "pin")
+    canvas.label("nwell", "VPB", SITE / 2, HEIGHT)
+    canvas.box("nwell", SITE / 2 - 0.085, HEIGHT - 0.085, SITE / 2 + 0.085, HEIGHT + 0.085, "pin")
+
+    # Diffusion
+    for side in SIDES:
+        for box in plan.diffusion_boxes(side):
+            canvas.box("diff", *box)
+
+    # Poly columns, straps and contacts
+    group_of = {}
+    for group in plan.groups:
+        for index in group.slots:
+            group_of[index] = group
+    pad_rows = []
+    for group in plan.groups:
+        y = t.y(group.row)
+        pad_rows.append(y)
+        for index in group.slots:
+            slot = plan.slots[index]
+            x = t.x(index)
+            low = t.n_bottom - t.poly_end if slot.device["n"] else y - t.poly / 2
+            high = t.p_top + t.poly_end if slot.device["p"] else y + t.poly / 2
+            canvas.box("poly", x - t.poly / 2, low, x + t.poly / 2, high)
+        if len(group.slots) > 1:
+            canvas.box("poly", t.x(group.slots[0]) - t.poly / 2, y - t.poly / 2,
+                       t.x(group.slots[-1]) + t.poly / 2, y + t.poly / 2)
+        x = t.x(group.pad)
+        # Poly covers the contact by licon.8a above and below, since the column is narrower than the licon
+        pad_x = t.licon / 2 + t.licon_poly
+        pad_y = t.licon / 2 + t.licon_poly_end
+        canvas.box("poly", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+        canvas.box("licon1", x - t.licon / 2, y - t.licon / 2, x + t.licon / 2, y + t.licon / 2)
+        reach = t.licon / 2 + t.li_licon
+        canvas.box("li1", x - reach, y - t.li / 2, x + reach, y + t.li / 2)
+    npc = t.licon / 2 + t.npc_licon
+    canvas.box("npc", 0, min(pad_rows) - npc, width, max(pad_rows) + npc)
+    npc_low, npc_high = min(pad_rows) - npc, max(pad_rows) + npc
+
+    # li1 and met1 of every net
+    li_nodes = {}
+    met_nodes = {}
+    vias = set()
+    for item in nets.values():
+        nodes_li = {node for node in item.fixed} | {(i, j) for layer, i, j in item.routed if layer == LI}
+        nodes_met = {(i, j) for layer, i, j in item.routed if layer == MET1}
+        for node in nodes_li:
+            li_nodes[node] = item.name
+        for node in nodes_met:
+            met_nodes[node] = item.name
+            if node in nodes_li:
+                vias.add(node)
+
+    half = t.li / 2
+    for (i, j), name in li_nodes.items():
+        x, y = t.x(i), t.y(j)
+        canvas.box("li1", x - half, y - half, x + half, y + half)
+        if li_nodes.get((i + 1, j)) == name:
+            canvas.box("li1", x, y - half, t.x(i + 1), y + half)
+        if li_nodes.get((i, j + 1)) == name:
+            canvas.box("li1", x - half, y, x + half, t.y(j + 1))
+
+    wire = t.met1 / 2
+    for (i, j), name in met_nodes.items():
+        x, y = t.x(i), t.y(j)
+        canvas.box("met1", x - wire, y - wire, x + wire, y + wire)
+        if met_nodes.get((i + 2, j)) == name:
+            canvas.box("met1", x, y - wire, t.x(i + 2), y + wire)
+        if met_nodes.get((i, j + 2)) == name:
+            canvas.box("met1", x - wire, y, x + wire, t.y(j + 2))
+    pad_x = t.mcon / 2 + t.met1_mcon_end
+    pad_y = t.mcon / 2 + t.met1_mcon
+    for i, j in vias:
+        x, y = t.x(i), t.y(j)
+        canvas.box("met1", x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+        canvas.box("mcon", x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2)
+
+    # Diffusion contacts under each stub
+    for name, members in stubs.items():
+        for side, index, nodes in members:
+            _contacts(canvas, plan, side, index, nodes, npc_low, npc_high)
+    for name in ("VGND", "VPWR"):
+        side = "n" if name == "VGND" else "p"
+        for region_side, net_name, index in plan.regions:
+            if net_name == name and region_side == side:
+                nodes = [(index, j) for j in stub_rows(t, side, name)]
+                _contacts(canvas, plan, side, index, nodes, npc_low, npc_high)
+
+    # Signal pins
+    for name in ("A", "B", "CIN"):
+        item = nets[name]
+        i, j = next(node for node, (whole, _) in zip(item.chosen, item.terminals) if not whole)
+        x, y = t.x(i), t.y(j)
+        canvas.box("li1", x - half, y - half, x + half, y + half, "pin")
+        canvas.label("li1", name, x, y)
+    for name in ("COUT", "SUM"):
+        side, index, nodes = next(member for member in stubs[name] if member[0] == "n")
+        rows = sorted(j for _, j in nodes)
+        x = t.x(index)
+        canvas.box("li1", x - half, t.y(rows[0]) - half, x + half, t.y(rows[-1]) + half, "pin")
+        canvas.label("li1", name, x, t.y(rows[-1]))
+
+    canvas.merge()
+    return canvas, width
+
+
+def _contacts(canvas, plan, side, index, nodes, npc_low, npc_high):
+    t = plan.t
+    rows = sorted(j for _, j in nodes)
+    li_low = t.y(rows[0]) - t.li / 2
+    li_high = t.y(rows[-1]) + t.li / 2
+    height = plan.height[side][index]
+    if side == "n":
+        band_low, band_high = t.n_bottom + t.licon_diff, t.n_bottom + height - t.licon_diff
+    else:
+        band_low, band_high = t.p_top - height + t.licon_diff, t.p_top - t.licon_diff
+    low = max(band_low, li_low)
+    high = min(band_high, li_high)
+    x = t.x(index)
+    placed = 0
+    y = low
+    while y + t.licon <= high + 1e-9:
+        # The strip is exactly one licon wide, so li.5 needs the margin above and below
+        enclosed = (y - li_low >= t.li_licon - 1e-9) and (li_high - (y + t.licon) >= t.li_licon - 1e-9)
+        clear_npc = y + t.licon <= npc_low - t.npc_diff_licon or y >= npc_high + t.npc_diff_licon
+        if enclosed and clear_npc:
+            canvas.box("licon1", x - t.licon / 2, y, x + t.licon / 2, y + t.licon)
+            placed += 1
+            y += t.licon + t.licon_space
+        else:
+            y += 0.005
+    if not placed:
+        raise StickError(f"no room for a contact on the {side} region at slot {index}")
+
+
+def build(cell, out, stick=STICK, table=TABLE, log=print):
+    started = time.monotonic()
+    rules = load_rules()
+    template = Template(rules)
+    devices = {row["device"]: row for row in load_table(table) if row["cell"] == cell}
+    if not devices:
+        raise StickError(f"{table}: no devices for {cell}")
+    diagram = read_stick(stick, cell)
+    check_against_table(diagram, devices)
+    plan = Plan(template, diagram, devices)
+    log(f"{cell}: {plan.count} slots, {len(plan.groups)} gate groups, {len(plan.regions)} contact stubs")
+    router, nets, passes, stubs = route(plan, log)
+    canvas, width = draw(plan, router, nets, stubs, cell)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    canvas.write(out)
+    log(f"{cell}: {width:.2f} um wide ({round(width / SITE)} sites), routed in {passes} passes, "
+        f"{time.monotonic() - started:.1f} s, wrote {out}")
+    return width
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kimira.cells.mfa")
+    parser.add_argument("--cell", required=True)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--stick", default=str(STICK))
+    parser.add_argument("--table", default=str(TABLE))
+    args = parser.parse_args(argv)
+    try:
+        build(args.cell, args.out, args.stick, args.table)
+    except (StickError, RouteError, ValueError, FileNotFoundError) as error:
+        print(f"kimira.cells.mfa: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
