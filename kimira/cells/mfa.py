@@ -2,6 +2,8 @@
 
 import argparse
 import sys
+
+import klayout.db as db
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -40,6 +42,7 @@ class Template:
         self.npc_licon = value("licon.15")
         self.npc_diff_licon = value("licon.4")
         self.poly_diff = value("poly.4")
+        self.poly_space = value("poly.2")
         self.poly_end = value("poly.8")
         self.li = value("li.1")
         self.li_licon = value("li.5")
@@ -180,26 +183,65 @@ class Plan:
             else:
                 groups.append(Group(net, [slot.index]))
 
+        # Place each contact on the group's column nearest its middle, or on a free slot beside it
+        boxes = {side: self.diffusion_boxes(side) for side in SIDES}
+        poly_slots = {index: group for group in groups for index in group.slots}
         t = self.t
+        placed = []
         for group in groups:
+            others = [(t.x(k) - t.poly / 2, 0.0, t.x(k) + t.poly / 2, HEIGHT)
+                      for k, owner in poly_slots.items() if owner is not group] + placed
             centre = (group.slots[0] + group.slots[-1]) / 2
-            group.pad = min(group.slots, key=lambda k: (abs(k - centre), k))
-            lo, hi = group.slots[0] - 2, group.slots[-1] + 2
-            n_top = max(self.edge("n", lo, hi), self.edge("n", group.pad - 2, group.pad + 2))
-            p_bottom = min(self.edge("p", lo, hi), self.edge("p", group.pad - 2, group.pad + 2))
-            for row in range(t.rows):
-                y = t.y(row)
-                pad = t.licon / 2 + t.licon_poly_end
-                licon_ok = (y - t.licon / 2 >= n_top + t.licon_poly_diff
-                            and y + t.licon / 2 <= p_bottom - t.licon_poly_pdiff)
-                strap_ok = (y - t.poly / 2 >= n_top + t.poly_diff
-                            and y + t.poly / 2 <= p_bottom - t.poly_diff)
-                pad_ok = y - pad >= n_top + t.poly_diff and y + pad <= p_bottom - t.poly_diff
-                if licon_ok and strap_ok and pad_ok:
-                    group.rows.append(row)
+            beside = [k for k in range(group.slots[0] - 2, group.slots[-1] + 3)
+                      if 0 <= k < self.count and k not in group.slots
+                      and all(abs(k - other) >= 2 for other in poly_slots)
+                      and not any(self.slots[k].device.get(side) for side in SIDES if self.slots[k].kind == "gate")]
+            for candidates in (group.slots, beside):
+                for pad in sorted(candidates, key=lambda k: (abs(k - centre), k)):
+                    rows = [row for row in self._contact_rows(group, pad, boxes)
+                            if all(_distance(shape, other) >= t.poly_space - 1e-9
+                                   for shape in self._contact_poly(group, pad, row) for other in others)]
+                    if rows:
+                        group.pad, group.rows = pad, rows
+                        break
+                if group.rows:
+                    break
             if not group.rows:
-                raise StickError(f"gate group {group.net} at slot {group.pad} has no room for a contact")
+                raise StickError(f"gate group {group.net} at slots {group.slots[0]}..{group.slots[-1]} "
+                                 "has no room for a contact")
+            # Keep later contacts clear of every row this one may still take
+            for row in group.rows:
+                placed.extend(self._contact_poly(group, group.pad, row))
         return groups
+
+    def _contact_poly(self, group, pad, row):
+        t = self.t
+        x, y = t.x(pad), t.y(row)
+        pad_x, pad_y = t.licon / 2 + t.licon_poly, t.licon / 2 + t.licon_poly_end
+        first = t.x(min(group.slots + [pad]))
+        last = t.x(max(group.slots + [pad]))
+        return [(x - pad_x, y - pad_y, x + pad_x, y + pad_y),
+                (first - t.poly / 2, y - t.poly / 2, last + t.poly / 2, y + t.poly / 2)]
+
+    def _contact_rows(self, group, pad, boxes):
+        t = self.t
+        x = t.x(pad)
+        first = t.x(min(group.slots + [pad]))
+        last = t.x(max(group.slots + [pad]))
+        rows = []
+        for row in range(1, t.rows - 1):
+            y = t.y(row)
+            licon = (x - t.licon / 2, y - t.licon / 2, x + t.licon / 2, y + t.licon / 2)
+            pad_x, pad_y = t.licon / 2 + t.licon_poly, t.licon / 2 + t.licon_poly_end
+            pad_box = (x - pad_x, y - pad_y, x + pad_x, y + pad_y)
+            strap = (first - t.poly / 2, y - t.poly / 2, last + t.poly / 2, y + t.poly / 2)
+            every = boxes["n"] + boxes["p"]
+            if (all(_distance(licon, box) >= t.licon_poly_diff - 1e-9 for box in boxes["n"])
+                    and all(_distance(licon, box) >= t.licon_poly_pdiff - 1e-9 for box in boxes["p"])
+                    and all(_distance(pad_box, box) >= t.poly_diff - 1e-9 for box in every)
+                    and all(_distance(strap, box) >= t.poly_diff - 1e-9 for box in every)):
+                rows.append(row)
+        return rows
 
     def _only_gaps_between(self, first, second):
         return all(self.gate_net(self.slots[k]) is None
@@ -224,6 +266,12 @@ class Plan:
                     0 <= g < self.count and self.slots[g].device.get(side) for g in (r - 1, r + 1))]
                 stubs.append((side, slot.net[side], beside_gate[0] if beside_gate else run[0]))
         return stubs
+
+
+def _distance(first, second):
+    dx = max(0.0, second[0] - first[2], first[0] - second[2])
+    dy = max(0.0, second[1] - first[3], first[1] - second[3])
+    return (dx * dx + dy * dy) ** 0.5
 
 
 def stub_rows(template, side, net):
@@ -337,9 +385,10 @@ def draw(plan, router, nets, stubs, cell_name):
             low = t.n_bottom - t.poly_end if slot.device["n"] else y - t.poly / 2
             high = t.p_top + t.poly_end if slot.device["p"] else y + t.poly / 2
             canvas.box("poly", x - t.poly / 2, low, x + t.poly / 2, high)
-        if len(group.slots) > 1:
-            canvas.box("poly", t.x(group.slots[0]) - t.poly / 2, y - t.poly / 2,
-                       t.x(group.slots[-1]) + t.poly / 2, y + t.poly / 2)
+        reach = sorted(group.slots + [group.pad])
+        if reach[0] != reach[-1]:
+            canvas.box("poly", t.x(reach[0]) - t.poly / 2, y - t.poly / 2,
+                       t.x(reach[-1]) + t.poly / 2, y + t.poly / 2)
         x = t.x(group.pad)
         # Poly covers the contact by licon.8a above and below, since the column is narrower than the licon
         pad_x = t.licon / 2 + t.licon_poly
@@ -416,7 +465,22 @@ def draw(plan, router, nets, stubs, cell_name):
         canvas.label("li1", name, x, t.y(rows[-1]))
 
     canvas.merge()
+    _fill_holes(canvas, "li1")
+    _fill_holes(canvas, "met1")
     return canvas, width
+
+
+def _fill_holes(canvas, layer):
+    """Fill holes that a net's own wiring encloses, where nothing else lies inside."""
+    shapes = canvas.cell.shapes(canvas.layer(layer))
+    region = db.Region(shapes)
+    for polygon in region.holes().each():
+        hole = db.Region(polygon)
+        if (region & hole).is_empty():
+            shapes.insert(hole)
+    merged = db.Region(shapes).merged()
+    shapes.clear()
+    shapes.insert(merged)
 
 
 def _contacts(canvas, plan, side, index, nodes, npc_low, npc_high):

@@ -1,0 +1,50 @@
+# Kimira
+
+Kimira is a set of standard cells and test structures for a SKY130 shuttle die. It measures a 28-transistor mirror full adder (kimira__mfa_1) against the kit's sky130_fd_sc_hd__fa_1, and will place both behind a header switch on a power-gated island. Every cell sits in the 2.72 um rows of sky130_fd_sc_hd, so it abuts the kit's cells and can be placed and routed like them.
+
+Every layout is drawn by the Python package `kimira` with klayout.db over a committed design-rule table, with no PCells. The adder is placed from a stick diagram and wired by a small router inside the generator.
+
+## Set-up
+
+You need the sky130A PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`, which this project needs and does not ship. `signoff` judges what the build makes: DRC, abutment, LVS, extraction, LEF, logic, Liberty and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+
+Once `.venv` holds the package (`python3 -m venv .venv && .venv/bin/pip install -e ".[test]"`, which `.ci/run` also does), two commands cover the work:
+
+    make          # draw the cells, write their LEF, extract them and run signoff
+    make test     # the unit tests, then everything that make does
+
+Each step prints its time. `.ci/run` installs the Python packages, runs `make test` and prints signoff/pending at the end.
+
+## Cells
+
+| cell | function | width | state |
+|---|---|---|---|
+| kimira__mfa_1 | mirror full adder, x1 | 50 sites | drawn, LVS and DRC clean, no Liberty yet |
+
+The header switches, the always-on buffer, the retention flip-flop, the x2 adder and the two structures are listed in signoff/pending until they are built.
+
+## Repository
+
+| path | contents |
+|---|---|
+| kimira/tech/ | the design-rule and layer tables and their loader |
+| kimira/layout/ | canvas, stick-diagram reader and the in-cell router |
+| kimira/cells/ | one generator per cell family |
+| kimira/sizing.py, pnratio.py, ringsweep.py | the p/n study, the sizing rule and the output-inverter sweep |
+| cells/ | stick diagrams, the sizing table and the schematics |
+| lef/, verilog/ | LEF abstracts (rebuilt in CI and compared) and behavioural models |
+| benches/ | ngspice decks of the studies |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | unit tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
+| doc/ | sizing.rst, design_review.rst |
+
+Built files go to build/, which is never committed.
+
+## Studies
+
+The sizing table comes from two studies, which you can run again:
+
+    .venv/bin/python -m kimira.pnratio --run-dir build/pn
+    .venv/bin/python -m kimira.ringsweep --jobs 8 --run-dir build/sweep
+
+doc/sizing.rst gives their results and how the widths follow from them.
