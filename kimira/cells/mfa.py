@@ -12,23 +12,31 @@ from kimira.layout.canvas import Canvas
 from kimira.layout.router import LI, MET1, Net, RouteError, Router
 from kimira.layout.stick import SIDES, StickError, check_against_table, read_stick
 from kimira.sizing import load_table
-from kimira.tech import load_layers, load_rules
+from kimira.tech import load_rules, load_template
 
 ROOT = Path(__file__).resolve().parents[2]
 STICK = ROOT / "cells" / "kimira__mfa.stick"
 TABLE = ROOT / "cells" / "kimira__mfa.sizing.csv"
 
-SITE = 0.46
-HEIGHT = 2.72
 RAILS = {"n": "VGND", "p": "VPWR"}
 SIGNAL_PINS = {"A": "INPUT", "B": "INPUT", "CIN": "INPUT", "COUT": "OUTPUT", "SUM": "OUTPUT"}
 
 
 class Template:
-    """Row-cell dimensions, each taken from the rule table."""
+    """Row-cell dimensions, each taken from the rule and template tables."""
 
-    def __init__(self, rules):
+    def __init__(self, rules, frame):
         value = rules.value
+        self.height = frame.value("row.height")
+        self.site = frame.value("row.site")
+        self.rail = frame.value("rail.met1")
+        self.rail_li = frame.value("rail.li1")
+        self.nwell_bottom = frame.value("nwell.bottom")
+        self.nwell_overhang = frame.value("nwell.overhang")
+        self.hvtp_bottom = frame.value("hvtp.bottom")
+        self.nsdm_top = frame.value("nsdm.top")
+        self.psdm_bottom = frame.value("psdm.bottom")
+        self.implant_overhang = frame.value("implant.overhang")
         self.poly = value("poly.1a")
         self.licon = value("licon.3")
         self.licon_space = value("licon.2")
@@ -48,21 +56,41 @@ class Template:
         self.li_licon = value("li.5")
         self.mcon = value("ct.1_a")
         self.met1 = value("m1.1")
+        self.met1_space = value("m1.2")
         self.met1_mcon = value("791_m1.4")
         self.met1_mcon_end = value("m1.5")
         self.diff_space = value("difftap.3")
+        self.gate_min = value("difftap.2")
         self.nwell_pdiff = value("difftap.8")
 
         self.pitch = self.poly + 2 * self.licon_gate + self.licon
         self.step_x = self.pitch / 2
         self.step_y = self.li
-        self.rows = round(HEIGHT / self.step_y) + 1
+        self.rows = round(self.height / self.step_y) + 1
         self.diff_end = self.licon / 2 + self.licon_diff_end
         self.x0 = self.diff_end + self.diff_space / 2
         self.n_bottom = value("poly.2") / 2 + self.poly_end
-        self.p_top = HEIGHT - self.n_bottom
-        self.nwell_bottom = 1.305
-        self.met1_rows = [j for j in range(3, self.rows - 2, 2)]
+        self.p_top = self.height - self.n_bottom
+        # Odd rows, so that neighbouring met1 tracks are two li1 steps apart, clear of the rails
+        pad_y = self.mcon / 2 + self.met1_mcon
+        clear = self.rail / 2 + self.met1_space + pad_y
+        self.met1_rows = [j for j in range(1, self.rows, 2)
+                          if self.y(j) >= clear - 1e-9 and self.y(j) <= self.height - clear + 1e-9]
+        self.stub = {side: self._stub_rows(side) for side in ("n", "p")}
+
+    def _stub_rows(self, side):
+        """Two grid rows whose li1 holds a licon with li.5 margin above and below."""
+        top = self.rows - 1
+        order = range(1, top) if side == "n" else range(top - 1, 0, -1)
+        for row in order:
+            pair = (row, row + 1) if side == "n" else (row - 1, row)
+            low = self.y(pair[0]) - self.li / 2 + self.li_licon
+            high = self.y(pair[1]) + self.li / 2 - self.li_licon
+            band = ((self.n_bottom + self.licon_diff, self.n_bottom + self.gate_min - self.licon_diff)
+                    if side == "n" else (self.p_top - self.gate_min + self.licon_diff, self.p_top - self.licon_diff))
+            if max(low, band[0]) + self.licon <= min(high, band[1]) + 1e-9:
+                return pair
+        raise StickError(f"no {side} contact rows fit the template")
 
     def x(self, slot):
         return self.x0 + slot * self.step_x
@@ -164,7 +192,7 @@ class Plan:
                   if self.height[side][k] is not None]
         if side == "n":
             return t.n_bottom + max(values) if values else 0.0
-        return t.p_top - max(values) if values else HEIGHT
+        return t.p_top - max(values) if values else t.height
 
     def gate_net(self, slot):
         names = [slot.device[side] for side in SIDES if slot.device.get(side)]
@@ -189,7 +217,7 @@ class Plan:
         t = self.t
         placed = []
         for group in groups:
-            others = [(t.x(k) - t.poly / 2, 0.0, t.x(k) + t.poly / 2, HEIGHT)
+            others = [(t.x(k) - t.poly / 2, 0.0, t.x(k) + t.poly / 2, t.height)
                       for k, owner in poly_slots.items() if owner is not group] + placed
             centre = (group.slots[0] + group.slots[-1]) / 2
             beside = [k for k in range(group.slots[0] - 2, group.slots[-1] + 3)
@@ -275,10 +303,10 @@ def _distance(first, second):
 
 
 def stub_rows(template, side, net):
-    top = template.rows - 1
-    if side == "n":
-        return range(0, 4) if net == RAILS["n"] else range(2, 4)
-    return range(top - 3, top + 1) if net == RAILS["p"] else range(top - 3, top - 1)
+    low, high = template.stub[side]
+    if net == RAILS[side]:
+        return range(0, high + 1) if side == "n" else range(low, template.rows)
+    return range(low, high + 1)
 
 
 def route(plan, log):
@@ -289,10 +317,16 @@ def route(plan, log):
     def li_allowed(i, j):
         return 0 <= i < columns and 0 <= j <= top
 
-    def met_allowed(i, j):
-        return 0 <= i < columns and i % 2 == 0 and j in t.met1_rows
+    keepout = set()
+    no_via = set()
 
-    router = Router(columns, t.rows, li_allowed, met_allowed, t.step_x, t.step_y)
+    def met_allowed(i, j):
+        return 0 <= i < columns and i % 2 == 0 and j in t.met1_rows and (i, j) not in keepout
+
+    def via_allowed(i, j):
+        return (i, j) not in no_via
+
+    router = Router(columns, t.rows, li_allowed, met_allowed, t.step_x, t.step_y, via_allowed)
     nets = {}
 
     def net(name):
@@ -316,6 +350,27 @@ def route(plan, log):
         for _, _, nodes in members:
             net(name).terminals.append((True, nodes))
 
+    # Fix one pin node of each signal and keep met1 off it, so that a router's via can land there
+    pins = {}
+    for group in plan.groups:
+        if group.net in SIGNAL_PINS and group.net not in pins:
+            group.rows = group.rows[-1:]
+            pins[group.net] = (group.pad, group.rows[0])
+    for name in SIGNAL_PINS:
+        if name not in pins:
+            side, index, nodes = next(member for member in stubs[name] if member[0] == "p")
+            pins[name] = (index, min(j for _, j in nodes))
+    landing_x = t.mcon / 2 + t.met1_mcon_end
+    landing_y = t.mcon / 2 + t.met1_mcon
+    for i, j in pins.values():
+        for di in (-1, 0, 1):
+            for dj in range(-3, 4):
+                dy = abs(dj) * t.step_y
+                if dy < landing_y + t.met1_space + t.met1 / 2 - 1e-9:
+                    keepout.add((i + di, j + dj))
+                elif dy < 2 * landing_y + t.met1_space - 1e-9:
+                    no_via.add((i + di, j + dj))
+
     for group in plan.groups:
         alternatives = frozenset((group.pad, row) for row in group.rows)
         net(group.net).terminals.append((False, alternatives))
@@ -331,39 +386,40 @@ def route(plan, log):
             if not whole and (group.pad, group.rows[0]) in members and item.chosen[index] in members:
                 if item.chosen[index][0] == group.pad:
                     group.row = item.chosen[index][1]
-    return router, nets, passes, stubs
+    return router, nets, passes, stubs, pins
 
 
-def draw(plan, router, nets, stubs, cell_name):
+def draw(plan, router, nets, stubs, pins, cell_name):
     t = plan.t
     canvas = Canvas(cell_name)
     last_x = t.x(plan.count - 1)
-    width = -(-round((last_x + t.x0) * 1000) // round(SITE * 1000)) * SITE
-    top = t.rows - 1
+    sites = -(-round((last_x + t.x0) * 1000) // round(t.site * 1000))
+    width = sites * t.site
+    height = t.height
 
     # Frame, wells and implants
-    canvas.box("prBoundary", 0, 0, width, HEIGHT, "boundary")
-    canvas.box("areaid", 0, 0, width, HEIGHT, "standardc")
-    canvas.box("nwell", -0.19, t.nwell_bottom, width + 0.19, HEIGHT + 0.19)
-    canvas.box("hvtp", 0, 1.25, width, HEIGHT)
-    canvas.box("nsdm", 0, -0.19, width, 1.015)
-    canvas.box("psdm", 0, 1.355, width, HEIGHT + 0.19)
+    canvas.box("prBoundary", 0, 0, width, height, "boundary")
+    canvas.box("areaid", 0, 0, width, height, "standardc")
+    canvas.box("nwell", -t.nwell_overhang, t.nwell_bottom, width + t.nwell_overhang, height + t.nwell_overhang)
+    canvas.box("hvtp", 0, t.hvtp_bottom, width, height)
+    canvas.box("nsdm", 0, -t.implant_overhang, width, t.nsdm_top)
+    canvas.box("psdm", 0, t.psdm_bottom, width, height + t.implant_overhang)
 
-    # Rails
-    half_rail = 0.24
-    for y, name in ((0.0, "VGND"), (HEIGHT, "VPWR")):
-        canvas.box("met1", 0, y - half_rail, width, y + half_rail)
-        canvas.box("met1", 0, y - half_rail, width, y + half_rail, "pin")
-        canvas.box("li1", 0, y - t.li / 2, width, y + t.li / 2)
-        canvas.label("met1", name, SITE / 2, y)
-        sites = round(width / SITE)
+    # Rails, joined to their li1 by one mcon a site
+    for y, name in ((0.0, "VGND"), (height, "VPWR")):
+        canvas.box("met1", 0, y - t.rail / 2, width, y + t.rail / 2)
+        canvas.box("met1", 0, y - t.rail / 2, width, y + t.rail / 2, "pin")
+        canvas.box("li1", 0, y - t.rail_li / 2, width, y + t.rail_li / 2)
+        canvas.label("met1", name, t.site / 2, y)
         for k in range(sites):
-            x = SITE / 2 + k * SITE
+            x = t.site / 2 + k * t.site
             canvas.box("mcon", x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2)
-    canvas.label("pwell", "VNB", SITE / 2, 0.0)
-    canvas.box("pwell", SITE / 2 - 0.085, -0.085, SITE / 2 + 0.085, 0.085, "pin")
-    canvas.label("nwell", "VPB", SITE / 2, HEIGHT)
-    canvas.box("nwell", SITE / 2 - 0.085, HEIGHT - 0.085, SITE / 2 + 0.085, HEIGHT + 0.085, "pin")
+
+    # Well labels, where the kit's cells put them
+    corner = t.mcon / 2
+    for y, name, layer in ((0.0, "VNB", "pwell"), (height, "VPB", "nwell")):
+        canvas.label(layer, name, t.site / 2, y)
+        canvas.box(layer, t.site / 2 - corner, y - corner, t.site / 2 + corner, y + corner, "pin")
 
     # Diffusion
     for side in SIDES:
@@ -450,24 +506,33 @@ def draw(plan, router, nets, stubs, cell_name):
                 nodes = [(index, j) for j in stub_rows(t, side, name)]
                 _contacts(canvas, plan, side, index, nodes, npc_low, npc_high)
 
-    # Signal pins
-    for name in ("A", "B", "CIN"):
-        item = nets[name]
-        i, j = next(node for node, (whole, _) in zip(item.chosen, item.terminals) if not whole)
+    # Signal pins on their met1-free nodes
+    for name, (i, j) in pins.items():
         x, y = t.x(i), t.y(j)
         canvas.box("li1", x - half, y - half, x + half, y + half, "pin")
         canvas.label("li1", name, x, y)
-    for name in ("COUT", "SUM"):
-        side, index, nodes = next(member for member in stubs[name] if member[0] == "n")
-        rows = sorted(j for _, j in nodes)
-        x = t.x(index)
-        canvas.box("li1", x - half, t.y(rows[0]) - half, x + half, t.y(rows[-1]) + half, "pin")
-        canvas.label("li1", name, x, t.y(rows[-1]))
 
     canvas.merge()
     _fill_holes(canvas, "li1")
     _fill_holes(canvas, "met1")
+
+    # Fail unless a router's via can land on every pin
+    met1 = canvas.region("met1")
+    for name, (i, j) in pins.items():
+        if landing_blocked(met1, t, t.x(i), t.y(j)):
+            raise RouteError(f"pin {name} at ({t.x(i):.3f}, {t.y(j):.3f}) has met1 too close for a via")
     return canvas, width
+
+
+def landing_blocked(met1, template, x, y):
+    """True when met1 lies closer than m1.2 to an mcon landing pad centred on (x, y)."""
+    t = template
+    half_x = t.mcon / 2 + t.met1_mcon_end
+    half_y = t.mcon / 2 + t.met1_mcon
+    pad = db.Region(db.Box(round((x - half_x) * 1000), round((y - half_y) * 1000),
+                           round((x + half_x) * 1000), round((y + half_y) * 1000)))
+    reach = round(t.met1_space * 1000) - 1
+    return not met1.interacting(pad.sized(reach)).is_empty()
 
 
 def _fill_holes(canvas, layer):
@@ -514,8 +579,7 @@ def _contacts(canvas, plan, side, index, nodes, npc_low, npc_high):
 
 def build(cell, out, stick=STICK, table=TABLE, log=print):
     started = time.monotonic()
-    rules = load_rules()
-    template = Template(rules)
+    template = Template(load_rules(), load_template())
     devices = {row["device"]: row for row in load_table(table) if row["cell"] == cell}
     if not devices:
         raise StickError(f"{table}: no devices for {cell}")
@@ -523,12 +587,12 @@ def build(cell, out, stick=STICK, table=TABLE, log=print):
     check_against_table(diagram, devices)
     plan = Plan(template, diagram, devices)
     log(f"{cell}: {plan.count} slots, {len(plan.groups)} gate groups, {len(plan.regions)} contact stubs")
-    router, nets, passes, stubs = route(plan, log)
-    canvas, width = draw(plan, router, nets, stubs, cell)
+    router, nets, passes, stubs, pins = route(plan, log)
+    canvas, width = draw(plan, router, nets, stubs, pins, cell)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(out)
-    log(f"{cell}: {width:.2f} um wide ({round(width / SITE)} sites), routed in {passes} passes, "
+    log(f"{cell}: {width:.2f} um wide ({round(width / template.site)} sites), routed in {passes} passes, "
         f"{time.monotonic() - started:.1f} s, wrote {out}")
     return width
 

@@ -36,8 +36,9 @@ class Router:
     neighbouring met1 rows.
     """
 
-    def __init__(self, columns, rows, li_allowed, met_allowed, step_x, step_y):
+    def __init__(self, columns, rows, li_allowed, met_allowed, step_x, step_y, via_allowed=None):
         self.columns = columns
+        self.via_allowed = via_allowed or (lambda i, j: True)
         self.rows = rows
         self.li_allowed = li_allowed
         self.met_allowed = met_allowed
@@ -111,6 +112,8 @@ class Router:
         return base * (1.0 + present * penalty)
 
     def _via_cost(self, net, i, j, via_owners, present, own_vias):
+        if not self.via_allowed(i, j):
+            return None
         penalty = 0.0
         for dj in (-2, 2):
             if (i, j + dj) in own_vias:
@@ -244,7 +247,7 @@ class Router:
                 found[(MET1, i, j)] = found.get((MET1, i, j), 0) + 1
         return found
 
-    def run(self, order, iterations=60, log=None):
+    def run(self, order, iterations=150, log=None):
         present = 0.5
         for iteration in range(1, iterations + 1):
             for name in order:
@@ -256,6 +259,6 @@ class Router:
                 return iteration
             for node in found:
                 self.history[node] = self.history.get(node, 0.0) + 1.0
-            present *= 1.6
+            present *= 1.3
         raise RouteError(f"{len(found)} conflicts left after {iterations} passes: "
                          + ", ".join(str(node) for node in sorted(found)[:8]))

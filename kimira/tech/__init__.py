@@ -19,18 +19,20 @@ __all__ = [
     "Rules",
     "load_layers",
     "load_rules",
+    "load_template",
     "snap_up",
 ]
 
 RULES_CSV = Path(__file__).with_name("sky130_rules.csv")
 LAYERS_CSV = Path(__file__).with_name("sky130_layers.csv")
+TEMPLATE_CSV = Path(__file__).with_name("sky130_fd_sc_hd_template.csv")
 
 # Table columns; in an enclosure row the enclosed layer comes first
 RULE_COLUMNS = ("name", "layers", "kind", "value_um", "section")
 LAYER_COLUMNS = ("name", "purpose", "gds_layer", "gds_datatype", "section")
 
 KINDS = frozenset(
-    {"width", "spacing", "enclosure", "extension", "area", "size", "overlap"}
+    {"width", "position", "spacing", "enclosure", "extension", "area", "size", "overlap"}
 )
 # Kinds for which a value of zero is meaningful (e.g. ct.4: li1 covers mcon).
 ZERO_ALLOWED = frozenset({"enclosure", "extension", "overlap"})
@@ -262,6 +264,11 @@ def load_rules(path: str | Path | None = None) -> Rules:
     if not rules:
         raise RuleError(f"{path}: rule table has no rules")
     return Rules(path, rules)
+
+
+def load_template(path=None):
+    """Read the row-cell template (default: the packaged sky130_fd_sc_hd table)."""
+    return load_rules(TEMPLATE_CSV if path is None else path)
 
 
 def load_layers(path: str | Path | None = None) -> Layers:
