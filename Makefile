@@ -10,12 +10,22 @@ CONFIG := signoff/kimira.toml
 ADDERS := kimira__mfa_1
 CELLS := $(ADDERS)
 
+# Results of the p/n study and the output-inverter sweep (doc/sizing.rst)
+RATIO := 3.34
+FANOUT := 5
+
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all layout lef extract signoff unit test views pictures clean FORCE
+.PHONY: all sizing layout lef extract signoff unit test views pictures studies clean FORCE
 
 all: signoff
+
+# Sizing table and schematics, rebuilt beside the committed ones for comparison
+sizing:
+	mkdir -p build/cells
+	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
+	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 
 # Layout from the stick diagram and the sizing table
 layout: $(GDS)
@@ -33,7 +43,7 @@ build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 extract: layout
 	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS))
 
-signoff: layout lef extract
+signoff: sizing layout lef extract
 	@$(call timed,$(SIGNOFF) run $(CONFIG))
 
 unit:
@@ -42,8 +52,14 @@ unit:
 test: unit signoff
 
 # Copy rebuilt views over the committed ones
-views: lef
+views: sizing lef
+	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice cells/
 	cp $(LEF) lef/
+
+# The p/n study and the output-inverter sweep, which set RATIO and FANOUT
+studies:
+	$(PYTHON) -m kimira.pnratio --run-dir build/pn
+	$(PYTHON) -m kimira.ringsweep --jobs $$(nproc) --run-dir build/sweep
 
 pictures: layout
 	mkdir -p doc/images

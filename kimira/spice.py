@@ -1,0 +1,97 @@
+"""ngspice runs against the kit's models"""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+FATAL_LINES = ("Error on line", "could not find a valid modelname", "unknown subckt",
+               "Simulation interrupted", "Timestep too small", "fatal error")
+
+
+def pdk_root():
+    value = os.environ.get("PDK_ROOT")
+    if not value:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(value) / "sky130A"
+    if not path.is_dir():
+        raise RuntimeError(f"PDK_ROOT={value} holds no sky130A")
+    return path
+
+
+def model_library():
+    path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise RuntimeError(f"model library {path} does not exist")
+    return path
+
+
+def kit_subckt(name):
+    """Copy one subcircuit out of the kit's schematic netlist of sky130_fd_sc_hd."""
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise RuntimeError(f"kit netlist {path} does not exist")
+    block = []
+    for line in path.read_text().splitlines():
+        if block or line.split()[:2] == [".subckt", name]:
+            block.append(line)
+            if line.strip().lower() == ".ends":
+                return "\n".join(block) + "\n"
+    raise RuntimeError(f"{name} is not in {path}" if not block else f"{name} has no .ends in {path}")
+
+
+def run_ngspice(deck, run_dir, name):
+    """Run one deck in batch mode in its own folder and return its output."""
+    if shutil.which("ngspice") is None:
+        raise RuntimeError("ngspice is not on PATH")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    deck_path = run_dir / f"{name}.sp"
+    deck_path.write_text(deck)
+    log_path = run_dir / f"{name}.log"
+
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=run_dir,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log_path.write_text(result.stdout)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed on {name} with exit code {result.returncode}, see {log_path}")
+    for line in result.stdout.splitlines():
+        if any(marker in line for marker in FATAL_LINES):
+            raise RuntimeError(f"ngspice failed on {name}: {line.strip()} (see {log_path})")
+    return result.stdout
+
+
+def parse_value(text, name, source):
+    if not NUMBER.fullmatch(text):
+        raise ValueError(f"{source}: measurement {name} is garbled ({text!r})")
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(f"{source}: measurement {name} is not finite ({text!r})")
+    return value
+
+
+def read_measures(text, names, source):
+    """Pick the named results out of ngspice output; every name must be there once."""
+    wanted = set(names)
+    found = {}
+    for line in text.splitlines():
+        match = RESULT_LINE.match(line)
+        if not match or match.group(1) not in wanted:
+            continue
+        name = match.group(1)
+        value = parse_value(match.group(2), name, source)
+
+        # Accept a .meas line that ngspice repeats at exit, but never a changed value
+        if name in found and found[name] != value:
+            raise ValueError(f"{source}: measurement {name} reported as {found[name]} and {value}")
+        found[name] = value
+
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{source}: missing measurement {', '.join(missing)}")
+    return found
