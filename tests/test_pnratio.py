@@ -8,11 +8,12 @@ from kimira import pnratio
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 RATIOS = [2.0 + 0.3 * k for k in range(pnratio.COPIES)]
 
 
 def parsed(name):
-    return pnratio.read_delays((CASES / name).read_text(), name)
+    return pnratio.read_delays((FIXTURES / name if (FIXTURES / name).exists() else CASES / name).read_text(), name)
 
 
 # Parsing of the ngspice output
@@ -33,13 +34,13 @@ def test_garbled_delay_fails():
 
 
 def test_currents_from_log():
-    values = read_measures((CASES / "pn_round_ok.txt").read_text(), pnratio.CURRENTS, "case")
+    values = read_measures((FIXTURES / "pn_round_ok.txt").read_text(), pnratio.CURRENTS, "case")
     ratios = pnratio.current_ratios(values)
     assert ratios["saturation"] == pytest.approx(1.853741 / 0.5544185)
 
 
 def test_non_positive_delay_fails():
-    text = (CASES / "pn_round_ok.txt").read_text().replace("=  6.546450e-11", "= -6.546450e-11")
+    text = (FIXTURES / "pn_round_ok.txt").read_text().replace("=  6.546450e-11", "= -6.546450e-11")
     with pytest.raises(ValueError, match="fall4 is not a positive delay"):
         pnratio.read_delays(text, "case")
 

@@ -9,10 +9,11 @@ from kimira import ringsweep
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 
 
 def ring_values(name):
-    return read_measures((CASES / name).read_text(), ringsweep.MEASURES, "ring mfa_f5")
+    return read_measures((FIXTURES / name if (FIXTURES / name).exists() else CASES / name).read_text(), ringsweep.MEASURES, "ring mfa_f5")
 
 
 # Figures against a hand calculation
