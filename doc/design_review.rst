@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who got only the statement of work and the plan. Each finding below is a failing case that a reviewer worked through, with the fix that the plan took and the test or run that covers it. A finding whose part is not built yet is marked open, and its part stands in signoff/pending.
+This table keeps the findings of the design review that the plan went through before any design work. Each finding is a failing case worked through against the plan, with the fix that the plan took and the test or run that covers it. A finding whose part is not built yet is marked open, and its part stands in signoff/pending.
 
 First review
 ------------

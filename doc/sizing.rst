@@ -93,14 +93,66 @@ The p/n ratio
 
 Sizing follows the report's rule that every worst-case path has the drive of a reference inverter. The reference inverter has Wn = 0.42 um and Wp = r Wn at L = 0.15 um. The report uses 2.7 for r. Here r is measured with SKY130's models, because the pull-ups are pfet_01v8_hvt.
 
-RATIO_RESULT
+benches/pn_ratio.sp drives eleven copies of the reference inverter, each into 10 fF, from one ideal 20 ps ramp at tt, 1.80 V, 25 C. A first round spans r = 2.0 to 5.0 in steps of 0.3, a second round spans 0.3 around the crossing in steps of 0.03, and r is interpolated where the 50% rising and falling delays are equal.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - r
+     - 3.34
+   * - equal delay into 10 fF
+     - 65.8 ps
+   * - nfet saturation current per um (W = 0.42 um, VGS = VDS = 1.8 V)
+     - 441.4 uA
+   * - pfet_01v8_hvt saturation current per um (same bias)
+     - 132.0 uA
+   * - ratio of saturation currents
+     - 3.34
+   * - ratio of currents at \|VDS\| = 0.9 V
+     - 3.55
+
+The current ratio is the second simulation that checks r, and it agrees to 0.01. The agreement is partly a cancellation: over the switching half-swing the pfet loses more current than the nfet (the ratio is 3.55 at 0.9 V), while the wider pfet of the inverter carries a little more current per um than the 0.42 um device. The plan's 3.55 is the ratio at 0.9 V. These figures come from ``python -m kimira.pnratio --run-dir build/pn`` at commit f47dac3.
 
 Widths
 ------
 
 A device in a stack of k gets k times the reference width. A width above the finger limit (nfet 0.65 um, pfet 1.0 um) is split into ceil(W / limit) equal fingers, each raised to at least 0.42 um (the smallest width that the kit's models have a bin for) and snapped up to the 5 nm grid.
 
-WIDTH_TABLE
+.. list-table:: kimira__mfa_1 at r = 3.34 and fan-out 5
+   :header-rows: 1
+
+   * - Devices
+     - Kind
+     - Width (um)
+     - Fingers
+   * - MNCA1, MNCB1, MNCA2, MNCB2, MNCC, MNSA1, MNSB1, MNSC1, MNSCO
+     - nfet_01v8
+     - 0.84
+     - 2 x 0.42
+   * - MNSA2, MNSB2, MNSC2
+     - nfet_01v8
+     - 1.26
+     - 2 x 0.63
+   * - MPCA1, MPCB1, MPCA2, MPCB2, MPCC, MPSA1, MPSB1, MPSC1, MPSCO
+     - pfet_01v8_hvt
+     - 2.806
+     - 3 x 0.94
+   * - MPSA2, MPSB2, MPSC2
+     - pfet_01v8_hvt
+     - 4.208
+     - 5 x 0.845
+   * - MNCO, MNSO (output inverters)
+     - nfet_01v8
+     - 0.588
+     - 1 x 0.59
+   * - MPCO, MPSO (output inverters)
+     - pfet_01v8_hvt
+     - 1.964
+     - 2 x 0.985
+
+That is 26 nfet and 46 pfet fingers. cells/kimira__mfa.sizing.csv holds the table, written by ``python -m kimira.sizing --ratio 3.34 --fanout 5``. kimira.schematic writes cells/kimira__mfa_1.spice from it, one line a finger, and CI rebuilds both and compares them with the committed copies.
 
 Output inverters
 ----------------

@@ -472,22 +472,8 @@ def draw(plan, router, nets, stubs, pins, cell_name):
                 vias.add(node)
 
     half = t.li / 2
-    for (i, j), name in li_nodes.items():
-        x, y = t.x(i), t.y(j)
-        canvas.box("li1", x - half, y - half, x + half, y + half)
-        if li_nodes.get((i + 1, j)) == name:
-            canvas.box("li1", x, y - half, t.x(i + 1), y + half)
-        if li_nodes.get((i, j + 1)) == name:
-            canvas.box("li1", x - half, y, x + half, t.y(j + 1))
-
-    wire = t.met1 / 2
-    for (i, j), name in met_nodes.items():
-        x, y = t.x(i), t.y(j)
-        canvas.box("met1", x - wire, y - wire, x + wire, y + wire)
-        if met_nodes.get((i + 2, j)) == name:
-            canvas.box("met1", x, y - wire, t.x(i + 2), y + wire)
-        if met_nodes.get((i, j + 2)) == name:
-            canvas.box("met1", x - wire, y, x + wire, t.y(j + 2))
+    _draw_wires(canvas, t, "li1", li_nodes, half, 1)
+    _draw_wires(canvas, t, "met1", met_nodes, t.met1 / 2, 2)
     pad_x = t.mcon / 2 + t.met1_mcon_end
     pad_y = t.mcon / 2 + t.met1_mcon
     for i, j in vias:
@@ -546,6 +532,17 @@ def _fill_holes(canvas, layer):
     merged = db.Region(shapes).merged()
     shapes.clear()
     shapes.insert(merged)
+
+
+def _draw_wires(canvas, t, layer, nodes, half, step):
+    """Draw each node as a square and join it to its neighbours of the same net."""
+    for (i, j), name in nodes.items():
+        x, y = t.x(i), t.y(j)
+        canvas.box(layer, x - half, y - half, x + half, y + half)
+        if nodes.get((i + step, j)) == name:
+            canvas.box(layer, x, y - half, t.x(i + step), y + half)
+        if nodes.get((i, j + step)) == name:
+            canvas.box(layer, x - half, y, x + half, t.y(j + step))
 
 
 def _contacts(canvas, plan, side, index, nodes, npc_low, npc_high):

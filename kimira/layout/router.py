@@ -53,10 +53,10 @@ class Router:
         self.nets[net.name] = net
 
     # Ownership maps
-    def _li_owners(self, skip=None):
+    def _li_owners(self, exclude=None):
         owners = {}
         for net in self.nets.values():
-            if net.name == skip:
+            if net.name == exclude:
                 continue
             for node in net.fixed:
                 owners.setdefault(node, set()).add((net.name, True))
@@ -65,10 +65,10 @@ class Router:
                     owners.setdefault((i, j), set()).add((net.name, False))
         return owners
 
-    def _met_owners(self, skip=None):
+    def _met_owners(self, exclude=None):
         owners = {}
         for net in self.nets.values():
-            if net.name == skip:
+            if net.name == exclude:
                 continue
             for layer, i, j in net.routed:
                 if layer == MET1:
@@ -79,10 +79,10 @@ class Router:
         return {(i, j) for layer, i, j in net.routed if layer == MET1
                 and (LI, i, j) in net.routed | {(LI,) + node for node in net.fixed}}
 
-    def _via_owners(self, skip=None):
+    def _via_owners(self, exclude=None):
         owners = {}
         for net in self.nets.values():
-            if net.name == skip:
+            if net.name == exclude:
                 continue
             for node in self._vias(net):
                 owners.setdefault(node, set()).add(net.name)
@@ -122,9 +122,9 @@ class Router:
         return 2.5 * (1.0 + present * penalty)
 
     def _route_net(self, net, present):
-        li_owners = self._li_owners(skip=net.name)
-        met_owners = self._met_owners(skip=net.name)
-        via_owners = self._via_owners(skip=net.name)
+        li_owners = self._li_owners(exclude=net.name)
+        met_owners = self._met_owners(exclude=net.name)
+        via_owners = self._via_owners(exclude=net.name)
         net.routed = set()
         net.chosen = [None] * len(net.terminals)
         if not net.terminals:
