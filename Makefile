@@ -1,7 +1,8 @@
 # Kimira build
 
 SHELL := /bin/bash
-PYTHON ?= $(firstword $(wildcard $(CURDIR)/.venv/bin/python) python3)
+VENV := $(CURDIR)/.venv
+PYTHON ?= $(VENV)/bin/python
 
 # Run a step and print its time, keeping its exit status
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $@: $$(( $$(date +%s) - start )) s"; exit $$status
@@ -17,12 +18,19 @@ FANOUT := 5
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all sizing layout lef extract signoff unit test views pictures studies clean FORCE
+.PHONY: all venv sizing layout lef extract signoff unit test views pictures studies clean FORCE
 
 all: signoff
 
+# Python packages of the project, in its own virtual environment
+venv: | $(VENV)/bin/python
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+
 # Sizing table and schematics, rebuilt beside the committed ones for comparison
-sizing:
+sizing: | $(PYTHON)
 	mkdir -p build/cells
 	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
 	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
@@ -30,7 +38,7 @@ sizing:
 # Layout from the stick diagram and the sizing table
 layout: $(GDS)
 
-build/gds/kimira__mfa_%.gds: FORCE
+build/gds/kimira__mfa_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.mfa --cell kimira__mfa_$* --out $@
 
 # LEF abstracts of the drawn cells
@@ -46,7 +54,7 @@ extract: layout
 signoff: sizing layout lef extract
 	@$(call timed,$(SIGNOFF) run $(CONFIG))
 
-unit:
+unit: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m pytest -q tests)
 
 test: unit signoff
@@ -57,7 +65,7 @@ views: sizing lef
 	cp $(LEF) lef/
 
 # The p/n study and the output-inverter sweep, which set RATIO and FANOUT
-studies:
+studies: | $(PYTHON)
 	$(PYTHON) -m kimira.pnratio --run-dir build/pn
 	$(PYTHON) -m kimira.ringsweep --jobs $$(nproc) --run-dir build/sweep
 

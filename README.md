@@ -8,12 +8,12 @@ Every layout is drawn by the Python package `kimira` with klayout.db over a comm
 
 You need the sky130A PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`, which this project needs and does not ship. `signoff` judges what the build makes: DRC, abutment, LVS, extraction, LEF, logic, Liberty and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-Once `.venv` holds the package (`python3 -m venv .venv && .venv/bin/pip install -e ".[test]"`, which `.ci/run` also does), two commands cover the work:
+Set-up is two commands:
 
     make          # draw the cells, write their LEF, extract them and run signoff
     make test     # the unit tests, then everything that make does
 
-Each step prints its time. `.ci/run` installs the Python packages, runs `make test` and prints signoff/pending at the end.
+The first run makes a virtual environment in .venv and installs the package and its test tools from PyPI. Each step prints its time. `.ci/run` runs `make test` and prints signoff/pending at the end.
 
 ## Cells
 
