@@ -18,7 +18,7 @@ FANOUT := 5
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv sizing layout lef extract signoff unit test views pictures studies clean FORCE
+.PHONY: all venv crosscheck sizing layout lef extract signoff unit test views pictures studies clean FORCE
 
 all: signoff
 
@@ -57,7 +57,11 @@ signoff: sizing layout lef extract
 unit: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m pytest -q tests)
 
-test: unit signoff
+# Second simulation of the sweep's period and energy per stage
+crosscheck: | $(PYTHON)
+	@$(call timed,$(PYTHON) -m kimira.stagecheck --run-dir build/stagecheck)
+
+test: unit crosscheck signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef

@@ -44,7 +44,7 @@ First review
      - A 0.735 um output nfet split at the 0.65 um limit gives fingers of 0.3675 um, which have no model bin.
      - high
      - kimira/sizing.py raises each finger to 0.42 um after the split.
-     - fixed: tests/test_sizing.py (0.735 um, and widths just below and above each limit)
+     - fixed: tests/test_sizing.py (test_split_at_limits at 0.735 um and just below and above each limit, test_finger_below_bin_is_raised, test_finger_below_bin_stops_ngspice)
    * - 7
      - SAVE setup and hold against one CLK edge contradict the flop's function CLK&!SAVE.
      - high
@@ -74,7 +74,7 @@ First review
      - The x1 output stage was fixed at a fan-out of 4 with no study.
      - medium
      - The output inverter is swept from fan-out 1 to 6 on the 15-stage ring and set for the lowest energy-delay product.
-     - fixed: kimira.ringsweep, doc/sizing.rst (fan-out 5), tests/test_ringsweep.py
+     - fixed: kimira.ringsweep chose fan-out 5 (doc/sizing.rst), tests/test_ringsweep.py (the test_choice cases)
    * - 13
      - The capture register had eight flops in one place and nine in another.
      - low
