@@ -162,4 +162,110 @@ Output inverters
 
 The output inverters are the rule's one free choice. In a ripple chain COUT drives the next adder's CIN, which carries 2.94 um of nfet gate and r times that of pfet gate. The sweep sizes the x1 output inverter for fan-outs of 1 to 6 into one CIN (nfet width 2.94 um / f) on a ring of 15 schematic adders with A = 1 and B = 0, closed by sky130_fd_sc_hd__nand2_1, at tt, 1.80 V, 25 C, and takes the fan-out with the lowest energy-delay product per stage. The same ring built from sky130_fd_sc_hd__fa_1 is the twin.
 
-SWEEP_TABLE
+.. list-table:: Rings at tt, 1.80 V, 25 C, schematic netlists, r = 3.34
+   :header-rows: 1
+
+   * - Ring
+     - Fan-out
+     - Period (ns)
+     - Frequency (MHz)
+     - Adder power (uW)
+     - Energy per adder per cycle (fJ)
+     - Stage delay (ps)
+     - EDP per stage (fJ ps)
+   * - kimira__mfa_1
+     - 1
+     - 6.046
+     - 165.4
+     - 575.4
+     - 231.9
+     - 188.9
+     - 43821
+   * - kimira__mfa_1
+     - 2
+     - 5.235
+     - 191.0
+     - 465.5
+     - 162.5
+     - 163.6
+     - 26578
+   * - kimira__mfa_1
+     - 3
+     - 5.234
+     - 191.1
+     - 399.6
+     - 139.4
+     - 163.5
+     - 22800
+   * - kimira__mfa_1
+     - 4
+     - 5.333
+     - 187.5
+     - 362.5
+     - 128.9
+     - 166.7
+     - 21483
+   * - kimira__mfa_1
+     - 5
+     - 5.703
+     - 175.4
+     - 315.8
+     - 120.0
+     - 178.2
+     - 21394
+   * - kimira__mfa_1
+     - 6
+     - 6.035
+     - 165.7
+     - 286.1
+     - 115.1
+     - 188.6
+     - 21705
+   * - sky130_fd_sc_hd__fa_1 (twin)
+     -
+     - 4.942
+     - 202.4
+     - 120.8
+     - 39.8
+     - 154.4
+     - 6145
+
+The period is measured over 8 cycles after 2 cycles of settling. The energy is the adders' own supply power times the period over 15, and the stage delay is the period over 32, counting the NAND as a sixteenth stage. The NAND charges the first adder's CIN from its own supply, so the adder power covers 14 of the 15 CIN loads, and the SUM outputs are unloaded.
+
+Fan-out 5 has the lowest energy-delay product and is the one used. Its margin is small: fan-out 4 is 0.4% worse, and fan-outs 4 to 6 lie within 1.5%, so extraction may change the order. The twin is faster (4.94 ns against 5.70 ns) and takes about a third of the energy per stage, so its energy-delay product is 3.5 times lower. The mirror adder pays for the report's sizing rule: about 70% of the capacitance on CIN belongs to the sum stage, whose three-high stacks are three times the reference width. These figures come from ``python -m kimira.ringsweep --jobs 6 --run-dir build/sweep_doc`` at commit f47dac3, which also wrote doc/sizing_sweep.csv. The run took 6 minutes on 6 workers (28 CPU-minutes), so CI does not repeat it.
+
+Second simulation
+-----------------
+
+kimira.stagecheck checks the ring figures at one point with a different simulation. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Figure
+     - Stage bench
+     - Ring sweep
+     - Ratio
+   * - kimira__mfa_1, fan-out 5
+     - period
+     - 5.742 ns
+     - 5.703 ns
+     - 1.007
+   * - kimira__mfa_1, fan-out 5
+     - energy per adder per cycle
+     - 119.9 fJ
+     - 120.0 fJ
+     - 0.999
+   * - sky130_fd_sc_hd__fa_1
+     - period
+     - 4.946 ns
+     - 4.942 ns
+     - 1.001
+   * - sky130_fd_sc_hd__fa_1
+     - energy per adder per cycle
+     - 39.7 fJ
+     - 39.8 fJ
+     - 0.998
+
+``make crosscheck`` runs it (16 s), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
