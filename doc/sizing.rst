@@ -86,8 +86,8 @@ Each device is drawn as its fingers side by side, every finger an edge of its ow
 
 The devices of each gate net stand together, so each group of columns takes one poly strap and one contact. cells/kimira__mfa.stick is the stick diagram: it lists every column, with the p and n diffusion nets on each side and the device that each column gates. kimira.cells.mfa reads it, checks every finger against the sizing table, places the columns on a 0.43 um pitch, and routes the nets in li1 and met1.
 
-.. literalinclude:: ../cells/kimira__mfa.stick
-   :language: none
+.. include:: ../cells/kimira__mfa.stick
+   :literal:
 
 Where the finger width changes along a strip, the stick diagram has a column with no gate, and the diffusion steps there, away from every gate. The output inverters stand between diffusion breaks, because their gate contact cannot sit over their own diffusion: a 0.59 um nfet and a 0.985 um pfet leave 0.25 um between the licon.14 and licon.9 limits, which a contact row on the 0.17 um grid does not hit.
 
