@@ -4,7 +4,6 @@ import argparse
 import csv
 import math
 import os
-import re
 import sys
 import threading
 import time
@@ -13,7 +12,7 @@ from pathlib import Path
 
 from kimira import pnratio
 from kimira.schematic import netlist
-from kimira.spice import ROOT, kit_subckt, model_library, read_measures, run_ngspice
+from kimira.spice import ROOT, fill_deck, kit_subckt, model_library, read_measures, require_numbers, run_ngspice
 from kimira.sizing import cell_rows, load_table, write_table
 
 TEMPLATE = ROOT / "benches" / "ring15.sp"
@@ -27,7 +26,6 @@ SUPPLY = 1.8
 SWING_MARGIN = 0.1
 MEASURES = ("tstart", "tstop", "iadders", "vhigh", "vlow")
 PRINT_LOCK = threading.Lock()
-PLACEHOLDER = re.compile(r"@[A-Z]+@")
 COLUMNS = ("ring", "adder", "fanout", "period_ns", "freq_mhz", "adder_power_uw",
            "energy_fj", "stage_delay_ps", "edp_fj_ps")
 
@@ -62,20 +60,14 @@ def prepare(name, ratio, run_dir):
         includes.append(f".include {MIRROR}.spice")
         adder = MIRROR
 
-    text = TEMPLATE.read_text().replace("@INCLUDES@", "\n".join(includes)).replace("@ADDER@", adder)
-    if PLACEHOLDER.search(text):
-        raise RuntimeError(f"{TEMPLATE} holds a placeholder that was not filled in")
+    text = fill_deck(TEMPLATE, {"INCLUDES": "\n".join(includes), "ADDER": adder})
     return folder, text
 
 
 def figures(name, values):
     """Turn one ring's measurements into the reported figures."""
     source = f"ring {name}"
-    for key in MEASURES:
-        if key not in values:
-            raise ValueError(f"{source}: missing measurement {key}")
-        if not isinstance(values[key], (int, float)) or not math.isfinite(values[key]):
-            raise ValueError(f"{source}: measurement {key} is not a number ({values[key]!r})")
+    require_numbers(values, MEASURES, source)
 
     # Check the swing before trusting the period
     if values["vhigh"] < (1 - SWING_MARGIN) * SUPPLY or values["vlow"] > SWING_MARGIN * SUPPLY:

@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+PLACEHOLDER = re.compile(r"@[A-Z_]+@")
 FATAL_LINES = ("Error on line", "could not find a valid modelname", "unknown subckt",
                "Simulation interrupted", "Timestep too small", "fatal error")
 
@@ -95,3 +96,22 @@ def read_measures(text, names, source):
     if missing:
         raise ValueError(f"{source}: missing measurement {', '.join(missing)}")
     return found
+
+
+def fill_deck(template, fields):
+    """Return a deck template with its @NAME@ fields filled in; none may be left."""
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", value)
+    if PLACEHOLDER.search(text):
+        raise RuntimeError(f"{template} holds a placeholder that was not filled in")
+    return text
+
+
+def require_numbers(values, names, source):
+    """Fail unless every named measurement is there and finite."""
+    for key in names:
+        if key not in values:
+            raise ValueError(f"{source}: missing measurement {key}")
+        if not isinstance(values[key], (int, float)) or not math.isfinite(values[key]):
+            raise ValueError(f"{source}: measurement {key} is not a number ({values[key]!r})")

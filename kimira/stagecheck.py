@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from kimira import ringsweep
-from kimira.spice import ROOT, kit_subckt, model_library, read_measures, run_ngspice
+from kimira.spice import ROOT, fill_deck, kit_subckt, model_library, read_measures, require_numbers, run_ngspice
 
 TEMPLATE = ROOT / "benches" / "stage_check.sp"
 MIRROR_NETLIST = ROOT / "cells" / f"{ringsweep.MIRROR}.spice"
@@ -38,20 +38,14 @@ def prepare(name, run_dir):
         shutil.copyfile(MIRROR_NETLIST, folder / MIRROR_NETLIST.name)
         includes.append(f".include {MIRROR_NETLIST.name}")
 
-    text = TEMPLATE.read_text().replace("@INCLUDES@", "\n".join(includes)).replace("@ADDER@", RINGS[name])
-    if ringsweep.PLACEHOLDER.search(text):
-        raise RuntimeError(f"{TEMPLATE} holds a placeholder that was not filled in")
+    text = fill_deck(TEMPLATE, {"INCLUDES": "\n".join(includes), "ADDER": RINGS[name]})
     return folder, text
 
 
 def predict(name, values):
     """Turn one chain's measurements into the ring's period and energy per adder per cycle."""
     source = f"stage check {name}"
-    for key in MEASURES:
-        if key not in values:
-            raise ValueError(f"{source}: missing measurement {key}")
-        if not isinstance(values[key], (int, float)) or not math.isfinite(values[key]):
-            raise ValueError(f"{source}: measurement {key} is not a number ({values[key]!r})")
+    require_numbers(values, MEASURES, source)
     for key in DELAYS:
         if values[key] <= 0:
             raise ValueError(f"{source}: measurement {key} is not a positive delay ({values[key]})")

@@ -362,8 +362,9 @@ def route(plan, log):
             pins[name] = (index, min(j for _, j in nodes))
     landing_x = t.mcon / 2 + t.met1_mcon_end
     landing_y = t.mcon / 2 + t.met1_mcon
+    columns_near = [di for di in range(-3, 4) if abs(di) * t.step_x < 2 * landing_x + t.met1_space - 1e-9]
     for i, j in pins.values():
-        for di in (-1, 0, 1):
+        for di in columns_near:
             for dj in range(-3, 4):
                 dy = abs(dj) * t.step_y
                 if dy < landing_y + t.met1_space + t.met1 / 2 - 1e-9:
