@@ -34,3 +34,61 @@ def test_landing_beside_met1(template, gap, blocked):
 def test_landing_below_met1(template, gap, blocked):
     edge = 1.0 + 0.115 + gap
     assert landing_blocked(met1_box(0.8, edge, 1.2, edge + 0.14), template, 1.0, 1.0) is blocked
+
+
+# Plans built from small stick diagrams
+from pathlib import Path
+
+from kimira.cells.mfa import Plan, _distance
+from kimira.layout.stick import StickError, read_stick
+
+CASES = Path(__file__).parent / "cases" / "stick"
+
+
+def devices(wide, narrow):
+    def row(kind, gate, rail, out, finger):
+        return {"kind": kind, "gate": gate, "terminal_a": rail, "terminal_b": out, "fingers": 1, "finger_um": finger}
+    return {
+        "MPW": row("pfet_01v8_hvt", "A", "VPWR", "Y", wide),
+        "MNW": row("nfet_01v8", "A", "VGND", "Y", 0.42),
+        "MPN": row("pfet_01v8_hvt", "B", "VPWR", "Z", narrow),
+        "MNN": row("nfet_01v8", "B", "VGND", "Z", 0.42),
+    }
+
+
+@pytest.mark.parametrize("wide, narrow", [(0.94, 0.845), (0.845, 0.94)])
+def test_step_takes_the_narrower_width(template, wide, narrow):
+    plan = Plan(template, read_stick(CASES / "step.stick", "step_pair"), devices(wide, narrow))
+    heights = plan.height["p"]
+    assert heights[2] == wide
+    assert heights[3] == min(wide, narrow)
+    assert heights[4] == narrow
+
+
+def test_widths_meeting_at_one_region_fail(template):
+    with pytest.raises(StickError, match="finger widths"):
+        Plan(template, read_stick(CASES / "clash.stick", "step_pair"), devices(0.94, 0.845))
+
+
+def test_contact_rows_keep_licon_14_and_licon_9(template):
+    plan = Plan(template, read_stick(CASES / "step.stick", "step_pair"), devices(0.94, 0.845))
+    boxes = plan.diffusion_boxes("n") + plan.diffusion_boxes("p")
+    for group in plan.groups:
+        assert group.rows
+        x = template.x(group.pad)
+        for row in group.rows:
+            y = template.y(row)
+            licon = (x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+            assert min(_distance(licon, box) for box in plan.diffusion_boxes("n")) >= 0.19 - 1e-9
+            assert min(_distance(licon, box) for box in plan.diffusion_boxes("p")) >= 0.235 - 1e-9
+    assert boxes
+
+
+@pytest.mark.parametrize("first, second, expected", [
+    ((0, 0, 1, 1), (1.2, 0, 2, 1), 0.2),
+    ((1.2, 0, 2, 1), (0, 0, 1, 1), 0.2),
+    ((0, 0, 1, 1), (1.3, 1.4, 2, 2), 0.5),
+    ((0, 0, 1, 1), (0.5, 0.5, 2, 2), 0.0),
+])
+def test_distance(first, second, expected):
+    assert _distance(first, second) == pytest.approx(expected)
