@@ -149,22 +149,21 @@ class Plan:
                 elif slot.kind == "gate" and slot.device[side]:
                     heights[slot.index] = self.width(side, slot.index)
 
-            # Fill the rest of each merged run with its narrowest width
+            # Give the rest of each merged run the narrower of its nearest known widths
             for slot in self.slots:
                 if heights[slot.index] is None and self.has_diffusion(side, slot.index):
-                    run = self._run(side, slot.index)
-                    known = [heights[k] for k in run if heights[k] is not None]
-                    heights[slot.index] = min(known)
+                    heights[slot.index] = min(self._nearest_heights(side, slot.index))
 
-    def _run(self, side, index):
-        left = index
-        while self.has_diffusion(side, left - 1) and not self.slots[left - 1].device.get(side):
-            left -= 1
-        right = index
-        while self.has_diffusion(side, right + 1) and not self.slots[right + 1].device.get(side):
-            right += 1
-        return range(left - 1 if left > 0 and self.slots[left - 1].device.get(side) else left,
-                      right + 2 if right + 1 < self.count and self.slots[right + 1].device.get(side) else right + 1)
+    def _nearest_heights(self, side, index):
+        found = []
+        for step in (-1, 1):
+            k = index + step
+            while 0 <= k < self.count and self.has_diffusion(side, k):
+                if self.height[side][k] is not None:
+                    found.append(self.height[side][k])
+                    break
+                k += step
+        return found
 
     def diffusion_boxes(self, side):
         t = self.t
@@ -184,15 +183,6 @@ class Plan:
             else:
                 boxes.append((left, t.p_top - height, right, t.p_top))
         return boxes
-
-    def edge(self, side, lo, hi):
-        """Top of n diffusion or bottom of p diffusion over slots lo..hi."""
-        t = self.t
-        values = [self.height[side][k] for k in range(max(lo, 0), min(hi, self.count - 1) + 1)
-                  if self.height[side][k] is not None]
-        if side == "n":
-            return t.n_bottom + max(values) if values else 0.0
-        return t.p_top - max(values) if values else t.height
 
     def gate_net(self, slot):
         names = [slot.device[side] for side in SIDES if slot.device.get(side)]
@@ -340,15 +330,13 @@ def route(plan, log):
     for side, name, index in plan.regions:
         nodes = frozenset((index, j) for j in stub_rows(t, side, name))
         stubs.setdefault(name, []).append((side, index, nodes))
-    for name in ("VGND", "VPWR"):
-        nodes = set(rail_nodes[name])
-        for _, _, members in stubs.pop(name, []):
-            nodes |= members
-        net(name).terminals.append((True, frozenset(nodes)))
-
     for name, members in stubs.items():
-        for _, _, nodes in members:
-            net(name).terminals.append((True, nodes))
+        if name in rail_nodes:
+            joined = frozenset(rail_nodes[name].union(*(nodes for _, _, nodes in members)))
+            net(name).terminals.append((True, joined))
+        else:
+            for _, _, nodes in members:
+                net(name).terminals.append((True, nodes))
 
     # Fix one pin node of each signal and keep met1 off it, so that a router's via can land there
     pins = {}
@@ -372,8 +360,10 @@ def route(plan, log):
                 elif dy < 2 * landing_y + t.met1_space - 1e-9:
                     no_via.add((i + di, j + dj))
 
+    terminal_of = {}
     for group in plan.groups:
         alternatives = frozenset((group.pad, row) for row in group.rows)
+        terminal_of[id(group)] = len(net(group.net).terminals)
         net(group.net).terminals.append((False, alternatives))
 
     for item in nets.values():
@@ -382,15 +372,11 @@ def route(plan, log):
     order = sorted(nets, key=lambda name: -len(nets[name].terminals))
     passes = router.run(order, log=log)
     for group in plan.groups:
-        item = nets[group.net]
-        for index, (whole, members) in enumerate(item.terminals):
-            if not whole and (group.pad, group.rows[0]) in members and item.chosen[index] in members:
-                if item.chosen[index][0] == group.pad:
-                    group.row = item.chosen[index][1]
-    return router, nets, passes, stubs, pins
+        group.row = nets[group.net].chosen[terminal_of[id(group)]][1]
+    return nets, passes, stubs, pins
 
 
-def draw(plan, router, nets, stubs, pins, cell_name):
+def draw(plan, nets, stubs, pins, cell_name):
     t = plan.t
     canvas = Canvas(cell_name)
     last_x = t.x(plan.count - 1)
@@ -483,15 +469,9 @@ def draw(plan, router, nets, stubs, pins, cell_name):
         canvas.box("mcon", x - t.mcon / 2, y - t.mcon / 2, x + t.mcon / 2, y + t.mcon / 2)
 
     # Diffusion contacts under each stub
-    for name, members in stubs.items():
+    for members in stubs.values():
         for side, index, nodes in members:
             _contacts(canvas, plan, side, index, nodes, npc_low, npc_high)
-    for name in ("VGND", "VPWR"):
-        side = "n" if name == "VGND" else "p"
-        for region_side, net_name, index in plan.regions:
-            if net_name == name and region_side == side:
-                nodes = [(index, j) for j in stub_rows(t, side, name)]
-                _contacts(canvas, plan, side, index, nodes, npc_low, npc_high)
 
     # Signal pins on their met1-free nodes
     for name, (i, j) in pins.items():
@@ -585,8 +565,8 @@ def build(cell, out, stick=STICK, table=TABLE, log=print):
     check_against_table(diagram, devices)
     plan = Plan(template, diagram, devices)
     log(f"{cell}: {plan.count} slots, {len(plan.groups)} gate groups, {len(plan.regions)} contact stubs")
-    router, nets, passes, stubs, pins = route(plan, log)
-    canvas, width = draw(plan, router, nets, stubs, pins, cell)
+    nets, passes, stubs, pins = route(plan, log)
+    canvas, width = draw(plan, nets, stubs, pins, cell)
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     canvas.write(out)
