@@ -10,15 +10,17 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimira.toml
 ADDERS := kimira__mfa_1
 CELLS := $(ADDERS)
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1
 
-# Results of the p/n study and the output-inverter sweep (doc/sizing.rst)
+# Results of the p/n study and the sweep of carry strength and fan-out (doc/sizing.rst)
 RATIO := 3.34
-FANOUT := 5
+CARRY := 1
+FANOUT := 3
 
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv crosscheck sizing layout lef extract signoff unit test views pictures studies clean FORCE
+.PHONY: all venv crosscheck pathcheck sizing layout lef extract signoff unit test views pictures studies clean FORCE
 
 all: signoff
 
@@ -32,7 +34,7 @@ $(VENV)/bin/python:
 # Sizing table and schematics, rebuilt beside the committed ones for comparison
 sizing: | $(PYTHON)
 	mkdir -p build/cells
-	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
+	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --carry $(CARRY) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
 	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 
 # Layout from the stick diagram and the sizing table
@@ -49,7 +51,7 @@ build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 
 # Netlists that characterisation and benches simulate
 extract: layout
-	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS))
+	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS))
 
 signoff: sizing layout lef extract
 	@$(call timed,$(SIGNOFF) run $(CONFIG))
@@ -57,21 +59,25 @@ signoff: sizing layout lef extract
 unit: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m pytest -q tests)
 
-# Second simulation of the sweep's period and energy per stage
-crosscheck: | $(PYTHON)
-	@$(call timed,$(PYTHON) -m kimira.stagecheck --run-dir build/stagecheck)
+# Second simulation of the sweep's period and energy per stage, on the extracted kit cells
+crosscheck: extract
+	@$(call timed,$(PYTHON) -m kimira.stagecheck --carry $(CARRY) --fanout $(FANOUT) --run-dir build/stagecheck)
 
-test: unit crosscheck signoff
+# Worst-case path currents of both stages against their reference inverters
+pathcheck: | $(PYTHON)
+	@$(call timed,$(PYTHON) -m kimira.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
+
+test: unit pathcheck crosscheck signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef
 	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice cells/
 	cp $(LEF) lef/
 
-# The p/n study and the output-inverter sweep, which set RATIO and FANOUT
-studies: | $(PYTHON)
+# The p/n study and the sweep, which set RATIO, CARRY and FANOUT
+studies: extract
 	$(PYTHON) -m kimira.pnratio --run-dir build/pn
-	$(PYTHON) -m kimira.ringsweep --jobs $$(nproc) --run-dir build/sweep
+	$(PYTHON) -m kimira.ringsweep --jobs $$(nproc) --ratio $(RATIO) --run-dir build/sweep
 
 pictures: layout
 	mkdir -p doc/images

@@ -1,7 +1,7 @@
 Ring of 15 full adders closed by an enable NAND, tt, 1.80 V, 25 C
 
 * kimira.ringsweep fills in the adder's subcircuit name and the include
-* lines of its netlist and of the kit's nand2_1 for each ring.
+* lines of its netlist and of the kit's extracted nand2_1 for each ring.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 @INCLUDES@
 .temp 25
@@ -35,15 +35,21 @@ X15 vadders 0 c14 0 0 vadders vadders c15 s15 @ADDER@
 * enable NAND from the last COUT back to the first CIN
 Xnand c15 en 0 0 vnand vnand c0 sky130_fd_sc_hd__nand2_1
 
+* Count rising swings of c15 as one volt each, so that the run ends after a
+* cycle count at any speed. The resistor only gives the node a DC path.
+Bcount 0 count I = max(ddt(v(c15)), 0) / {supply}
+Ccount count 0 1
+Rcount count 0 1e12
+
 .control
 set num_threads=1
-* Keep the step at 10 ps, because 20 ps moves the period by 0.3% and
-* 50 ps by 2 to 3%.
-tran 10p 120n
+* 20 ps steps move the period by about 0.3% against 10 ps
+stop when v(count) > 7.5
+tran 20p 400n
 
-* eight cycles after two settling cycles
+* four cycles after two settling cycles
 meas tran tstart when v(c15)=0.9 rise=3
-meas tran tstop when v(c15)=0.9 rise=11
+meas tran tstop when v(c15)=0.9 rise=7
 meas tran iadders avg i(vadders) from=$&tstart to=$&tstop
 meas tran vhigh max v(c15) from=$&tstart to=$&tstop
 meas tran vlow min v(c15) from=$&tstart to=$&tstop

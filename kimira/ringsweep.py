@@ -1,33 +1,41 @@
-"""Output inverter sweep on the adder ring"""
+"""Carry strength and output inverter sweep on the adder ring"""
 
 import argparse
 import csv
 import math
 import os
+import shutil
 import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimira import pnratio
-from kimira.schematic import netlist
-from kimira.spice import ROOT, fill_deck, kit_subckt, model_library, read_measures, require_numbers, run_ngspice
+from kimira import estimate, pnratio
+from kimira.spice import ROOT, fill_deck, model_library, read_measures, require_numbers, run_ngspice
 from kimira.sizing import cell_rows, load_table, write_table
 
 TEMPLATE = ROOT / "benches" / "ring15.sp"
-FANOUTS = (1, 2, 3, 4, 5, 6)
+EXTRACTED = ROOT / "build" / "extracted"
+CARRY = (0.5, 0.75, 1.0, 1.25, 1.5)
+FANOUTS = (2, 3, 4, 5, 6)
 MIRROR = "kimira__mfa_1"
 TWIN = "sky130_fd_sc_hd__fa_1"
 NAND = "sky130_fd_sc_hd__nand2_1"
 ADDERS = 15
-CYCLES = 8
+CYCLES = 4
 SUPPLY = 1.8
 SWING_MARGIN = 0.1
 MEASURES = ("tstart", "tstop", "iadders", "vhigh", "vlow")
 PRINT_LOCK = threading.Lock()
-COLUMNS = ("ring", "adder", "fanout", "period_ns", "freq_mhz", "adder_power_uw",
-           "energy_fj", "stage_delay_ps", "edp_fj_ps")
+COLUMNS = ("ring", "adder", "carry", "fanout", "period_ns", "freq_mhz", "adder_power_uw",
+           "energy_fj", "stage_delay_ps", "edd_fj_ns2")
+
+# Points whose scores lie closer than the estimate's error are a tie, and the
+# faster one wins. The estimate of the first drawn cell read its period 4.7%
+# short of its extraction (doc/sizing.rst).
+TIE = 0.05
+COMPARE_LIMIT = 0.10
 
 # The NAND counts as a 16th stage, and a period holds two passes of the ring
 DELAY_STAGES = 2 * (ADDERS + 1)
@@ -38,30 +46,50 @@ def say(text):
         print(text, flush=True)
 
 
-def ring_names():
-    return [f"mfa_f{fanout}" for fanout in FANOUTS] + ["fa_1"]
+def ring_name(carry, fanout):
+    return f"mfa_c{carry:g}_f{fanout:g}"
 
 
-def prepare(name, ratio, run_dir):
-    """Write the ring's netlists into its own folder and return the deck text."""
-    folder = Path(run_dir) / name
+def grid():
+    return [(carry, fanout) for carry in CARRY for fanout in FANOUTS]
+
+
+def extracted_netlist(cell):
+    path = EXTRACTED / f"{cell}.spice"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} does not exist; run 'signoff extract signoff/kimira.toml {cell}' first")
+    return path
+
+
+def includes(folder, adder_netlist):
+    """Copy the NAND's and the adder's netlists into a run folder and return the include lines."""
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "kit_cells.spice").write_text(kit_subckt(NAND) + kit_subckt(TWIN))
-    includes = [".include kit_cells.spice"]
-    adder = TWIN
+    lines = []
+    for source in (extracted_netlist(NAND), Path(adder_netlist)):
+        if not source.is_file():
+            raise FileNotFoundError(f"adder netlist {source} does not exist")
+        if not (folder / source.name).exists() or not (folder / source.name).samefile(source):
+            shutil.copyfile(source, folder / source.name)
+        lines.append(f".include {source.name}")
+    return "\n".join(lines)
 
-    # Write the mirror netlist from its own sizing table
-    if name.startswith("mfa_f"):
-        fanout = int(name.removeprefix("mfa_f"))
-        table = folder / "kimira__mfa.sizing.csv"
-        write_table(cell_rows(MIRROR, ratio, fanout, 1), table,
-                    f"python -m kimira.ringsweep (r = {ratio:g}, fan-out {fanout})")
-        (folder / f"{MIRROR}.spice").write_text(netlist(load_table(table), MIRROR, str(table)))
-        includes.append(f".include {MIRROR}.spice")
-        adder = MIRROR
 
-    text = fill_deck(TEMPLATE, {"INCLUDES": "\n".join(includes), "ADDER": adder})
-    return folder, text
+def prepare(name, folder, adder_netlist, adder):
+    """Return the ring deck of one adder, with its netlists in the ring's folder."""
+    return fill_deck(TEMPLATE, {"INCLUDES": includes(folder, adder_netlist), "ADDER": adder})
+
+
+def estimated_netlist(folder, ratio, carry, fanout, calibration):
+    """Write the mirror cell of one grid point with estimated parasitics."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table = folder / "kimira__mfa.sizing.csv"
+    write_table(cell_rows(MIRROR, ratio, fanout, 1, carry), table,
+                f"python -m kimira.ringsweep (r = {ratio:g}, carry {carry:g}, fan-out {fanout:g})")
+    path = folder / f"{MIRROR}.spice"
+    path.write_text(estimate.netlist(load_table(table), MIRROR, calibration, table.name))
+    return path
 
 
 def figures(name, values):
@@ -88,44 +116,65 @@ def figures(name, values):
         "adder_power_uw": power * 1e6,
         "energy_fj": energy * 1e15,
         "stage_delay_ps": delay * 1e12,
-        "edp_fj_ps": energy * 1e15 * delay * 1e12,
+        "edd_fj_ns2": energy * 1e15 * (delay * 1e9) ** 2,
     }
 
 
-def run_ring(name, ratio, run_dir):
+def run_ring(name, folder, adder_netlist, adder):
     started = time.monotonic()
     say(f"ring {name}: started")
-    folder, text = prepare(name, ratio, run_dir)
+    text = prepare(name, folder, adder_netlist, adder)
     output = run_ngspice(text, folder, "ring")
     values = read_measures(output, MEASURES, f"ring {name}")
-    row = {"ring": name, "adder": TWIN if name == "fa_1" else MIRROR,
-           "fanout": "" if name == "fa_1" else int(name.removeprefix("mfa_f"))}
-    row.update(figures(name, values))
+    row = figures(name, values)
     row["seconds"] = time.monotonic() - started
-    say(f"ring {name}: period {row['period_ns']:.3f} ns in {row['seconds']:.0f} s")
+    say(f"ring {name}: period {row['period_ns']:.3f} ns, {row['energy_fj']:.1f} fJ in {row['seconds']:.0f} s")
     return row
 
 
-def sweep(ratio, run_dir, jobs):
-    """Run every ring in a pool and return the rows in ring order."""
-    model_library()
-    workers = min(jobs, os.cpu_count() or 1)
-    names = ring_names()
-    print(f"{len(names)} rings at r = {ratio:g} on {workers} workers", flush=True)
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run_ring, name, ratio, run_dir) for name in names}
+def run_point(carry, fanout, ratio, run_dir, calibration):
+    name = ring_name(carry, fanout)
+    folder = Path(run_dir) / name
+    netlist = estimated_netlist(folder, ratio, carry, fanout, calibration)
+    row = {"ring": name, "adder": MIRROR, "carry": carry, "fanout": fanout}
+    row.update(run_ring(name, folder, netlist, MIRROR))
+    return row
 
-    # Collect every failure before raising
-    rows, failures = [], []
+
+def run_twin(run_dir):
+    row = {"ring": "fa_1", "adder": TWIN, "carry": "", "fanout": ""}
+    row.update(run_ring("fa_1", Path(run_dir) / "fa_1", extracted_netlist(TWIN), TWIN))
+    return row
+
+
+def collect(futures):
+    """Return the results by key, raising once with every failure named."""
+    results, failures = {}, []
     for name, future in futures.items():
         error = future.exception()
         if error is None:
-            rows.append(future.result())
+            results[name] = future.result()
         else:
             failures.append(f"ring {name}: {error}" if f"ring {name}" not in str(error) else str(error))
     if failures:
         raise RuntimeError("; ".join(failures))
-    return rows
+    return results
+
+
+def sweep(ratio, run_dir, jobs, calibration):
+    """Run the twin and every grid point in a pool and return the rows, twin first."""
+    model_library()
+    for cell in (NAND, TWIN):
+        extracted_netlist(cell)
+    workers = min(jobs, os.cpu_count() or 1)
+    points = grid()
+    print(f"{len(points)} mirror rings and the fa_1 ring at r = {ratio:g} on {workers} workers", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {"fa_1": pool.submit(run_twin, run_dir)}
+        for carry, fanout in points:
+            futures[ring_name(carry, fanout)] = pool.submit(run_point, carry, fanout, ratio, run_dir, calibration)
+    results = collect(futures)
+    return [results["fa_1"]] + [results[ring_name(carry, fanout)] for carry, fanout in points]
 
 
 def number(row, key):
@@ -139,13 +188,24 @@ def number(row, key):
     return value
 
 
-def choose(rows):
-    """Return the mirror row with the lowest energy-delay product per stage."""
+def choose(rows, tie=TIE):
+    """Return the mirror row with the lowest energy times stage delay squared.
+
+    Rows whose score is within the tie fraction of the lowest are equal, and the
+    one with the shortest period wins among them.
+    """
     candidates = [row for row in rows if row.get("adder") == MIRROR]
     if not candidates:
         raise ValueError(f"no {MIRROR} rings to choose from")
-    scored = [(number(row, "edp_fj_ps"), number(row, "fanout"), row) for row in candidates]
-    return min(scored, key=lambda entry: entry[:2])[2]
+    scored = []
+    for row in candidates:
+        score, period = number(row, "edd_fj_ns2"), number(row, "period_ns")
+        if score <= 0 or period <= 0:
+            raise ValueError(f"ring {row.get('ring', '?')}: score {score} and period {period} must be positive")
+        scored.append((score, period, number(row, "carry"), number(row, "fanout"), row))
+    best = min(entry[0] for entry in scored)
+    tied = [entry for entry in scored if entry[0] <= best * (1 + tie)]
+    return min(tied, key=lambda entry: entry[1:4])[4]
 
 
 def load_sweep(path):
@@ -157,13 +217,18 @@ def load_sweep(path):
     missing = [column for column in COLUMNS if column not in (reader.fieldnames or ())]
     if missing:
         raise ValueError(f"{path}: missing column {', '.join(missing)}")
-    return list(reader)
+    rows = list(reader)
+    for number_, row in enumerate(rows, start=2):
+        if None in row or any(row[column] is None for column in COLUMNS):
+            raise ValueError(f"{path} row {number_}: wrong count of fields")
+    return rows
 
 
 def format_row(row):
     formats = {"period_ns": ".4f", "freq_mhz": ".2f", "adder_power_uw": ".2f", "energy_fj": ".2f",
-               "stage_delay_ps": ".2f", "edp_fj_ps": ".0f"}
-    return [format(row[column], formats[column]) if column in formats else row[column] for column in COLUMNS]
+               "stage_delay_ps": ".2f", "edd_fj_ns2": ".4f"}
+    return [format(row[column], formats[column]) if column in formats else
+            (f"{row[column]:g}" if isinstance(row[column], float) else row[column]) for column in COLUMNS]
 
 
 def write_sweep(rows, path, command, ratio, chosen):
@@ -171,7 +236,8 @@ def write_sweep(rows, path, command, ratio, chosen):
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         handle.write(f"# Generated by kimira.ringsweep: {command}\n")
-        handle.write(f"# Schematic netlists at r = {ratio:g}, tt, 1.80 V and 25 C. The lowest EDP is at fan-out {chosen}.\n")
+        handle.write(f"# Estimated mirror netlists and the extracted fa_1 at r = {ratio:g}, tt, 1.80 V and 25 C. "
+                     f"Chosen: carry strength {chosen['carry']:g}, fan-out {chosen['fanout']:g}.\n")
         writer = csv.writer(handle, lineterminator="\n")
         writer.writerow(COLUMNS)
         for row in rows:
@@ -179,12 +245,33 @@ def write_sweep(rows, path, command, ratio, chosen):
 
 
 def table(rows):
-    lines = ["ring     fanout  period_ns  freq_mhz  power_uw  energy_fj  delay_ps  edp_fj_ps"]
+    lines = ["ring            carry fanout  period_ns  freq_mhz  power_uw  energy_fj  delay_ps  edd_fj_ns2"]
     for row in rows:
-        lines.append(f"{row['ring']:8} {str(row['fanout']):>6}  {row['period_ns']:9.3f}  {row['freq_mhz']:8.1f}  "
-                     f"{row['adder_power_uw']:8.1f}  {row['energy_fj']:9.1f}  {row['stage_delay_ps']:8.1f}  "
-                     f"{row['edp_fj_ps']:9.0f}")
+        carry = f"{row['carry']:g}" if isinstance(row["carry"], float) else str(row["carry"])
+        lines.append(f"{row['ring']:15} {carry:>5} {str(row['fanout']):>6}  {row['period_ns']:9.3f}  "
+                     f"{row['freq_mhz']:8.1f}  {row['adder_power_uw']:8.1f}  {row['energy_fj']:9.1f}  "
+                     f"{row['stage_delay_ps']:8.1f}  {row['edd_fj_ns2']:10.3f}")
     return "\n".join(lines)
+
+
+def compare(table_path, extracted, run_dir, calibration, limit=COMPARE_LIMIT):
+    """Ring of the estimated netlist against the ring of the extracted one."""
+    model_library()
+    extracted_netlist(NAND)
+    folder = Path(run_dir) / "estimated"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist = folder / f"{MIRROR}.spice"
+    netlist.write_text(estimate.netlist(load_table(table_path), MIRROR, calibration, str(table_path)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = {"estimated": pool.submit(run_ring, "estimated", folder, netlist, MIRROR),
+                   "extracted": pool.submit(run_ring, "extracted", Path(run_dir) / "extracted",
+                                            Path(extracted), MIRROR)}
+    rows = collect(futures)
+    results = []
+    for key in ("period_ns", "energy_fj"):
+        ratio = rows["estimated"][key] / rows["extracted"][key]
+        results.append((key, rows["estimated"][key], rows["extracted"][key], ratio, abs(ratio - 1) <= limit))
+    return results
 
 
 def main(argv=None):
@@ -192,10 +279,25 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     parser.add_argument("--run-dir", default="build/sweep")
     parser.add_argument("--ratio", type=float, help="p/n ratio; the p/n study is run when this is absent")
+    parser.add_argument("--calibration", default=str(estimate.CALIBRATION))
     parser.add_argument("--out", default="doc/sizing_sweep.csv")
+    parser.add_argument("--compare", metavar="EXTRACTED",
+                        help="instead of the sweep, run the estimate of --table against this extracted netlist")
+    parser.add_argument("--table", default="cells/kimira__mfa.sizing.csv")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    calibration = estimate.load_calibration(args.calibration)
+
+    # Check the estimate against an extraction
+    if args.compare:
+        results = compare(args.table, args.compare, args.run_dir, calibration)
+        failed = False
+        for key, estimated, extracted, ratio, passed in results:
+            print(f"{key:10} estimated {estimated:9.3f}  extracted {extracted:9.3f}  ratio {ratio:.3f}"
+                  f"{'' if passed else '  beyond ' + format(COMPARE_LIMIT, '.0%')}")
+            failed = failed or not passed
+        return 1 if failed else 0
 
     # Take r from the p/n study unless given
     ratio = args.ratio
@@ -204,13 +306,13 @@ def main(argv=None):
         ratio = round(result["ratio"], 2)
         print(f"p/n study: r = {ratio:.2f}", flush=True)
 
-    rows = sweep(ratio, args.run_dir, args.jobs)
+    rows = sweep(ratio, args.run_dir, args.jobs, calibration)
     chosen = choose(rows)
     print(table(rows))
-    print(f"lowest EDP per stage at fan-out {chosen['fanout']}")
+    print(f"chosen: carry strength {chosen['carry']:g}, fan-out {chosen['fanout']:g}")
 
     command = " ".join(["python -m kimira.ringsweep"] + (argv if argv is not None else sys.argv[1:]))
-    write_sweep(rows, args.out, command, ratio, chosen["fanout"])
+    write_sweep(rows, args.out, command, ratio, chosen)
     print(f"wrote {args.out}")
     return 0
 

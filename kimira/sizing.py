@@ -10,6 +10,7 @@ NFET = "nfet_01v8"
 PFET = "pfet_01v8_hvt"
 REFERENCE_NFET_UM = 0.42
 LENGTH_UM = 0.15
+SUM_STRENGTH = 0.5
 FINGER_LIMIT_UM = {NFET: 0.65, PFET: 1.0}
 MIN_FINGER_UM = 0.42
 GRID_NM = 5
@@ -19,7 +20,8 @@ CELLS = ("kimira__mfa_1", "kimira__mfa_2")
 COLUMNS = ("cell", "device", "kind", "gate", "terminal_a", "terminal_b",
            "bulk", "stack", "width_um", "fingers", "finger_um")
 
-# Core devices: suffix, gate, n-side terminals, p-side terminals, stack height
+# Core devices: suffix, gate, n-side terminals, p-side terminals, stack height.
+# A suffix that starts with C is in the carry stage, one with S in the sum stage.
 CORE = (
     ("CA1", "A", ("VGND", "cn1"), ("VPWR", "cp1"), 2),
     ("CB1", "B", ("cn1", "con"), ("cp1", "con"), 2),
@@ -61,18 +63,61 @@ def split_fingers(width_um, kind):
     return count, steps * GRID_NM / 1000
 
 
-def core_widths(ratio):
+def stage_of(suffix):
+    return "carry" if suffix.startswith("C") else "sum"
+
+
+def reference_inverter(strength, ratio):
+    """Reference inverter of a stage as {kind: (width_um, length_um)}.
+
+    Below strength 1 the nfet stays at 0.42 um and the length grows instead,
+    because the kit has no model bin below 0.42 um.
+    """
+    if not math.isfinite(strength) or strength <= 0:
+        raise ValueError(f"stage strength {strength!r} is not a positive number")
+    if strength >= 1:
+        width, length = strength * REFERENCE_NFET_UM, LENGTH_UM
+    else:
+        width = REFERENCE_NFET_UM
+        length = math.ceil(LENGTH_UM / strength * 1000 / GRID_NM - EPSILON) * GRID_NM / 1000
+    return {NFET: (width, length), PFET: (ratio * width, length)}
+
+
+def core_widths(ratio, carry, sum_strength=SUM_STRENGTH):
     """Design widths of the core devices as {(suffix, kind): width_um}."""
+    strengths = {"carry": carry, "sum": sum_strength}
     widths = {}
     for suffix, _, _, _, stack in CORE:
-        widths[(suffix, NFET)] = stack * REFERENCE_NFET_UM
-        widths[(suffix, PFET)] = stack * ratio * REFERENCE_NFET_UM
+        strength = strengths[stage_of(suffix)]
+        widths[(suffix, NFET)] = stack * strength * REFERENCE_NFET_UM
+        widths[(suffix, PFET)] = stack * ratio * strength * REFERENCE_NFET_UM
     return widths
 
 
-def cin_width(ratio):
+def check_rule(ratio, carry, sum_strength=SUM_STRENGTH):
+    """Fail unless every core finger keeps its design width.
+
+    A finger raised to the 0.42 um floor no longer has k times its stage's
+    reference W/L, so its path would be stronger than the stage's other paths.
+    """
+    for name, strength in (("carry", carry), ("sum", sum_strength)):
+        if not math.isfinite(strength) or strength <= 0:
+            raise ValueError(f"{name} strength {strength!r} is not a positive number")
+    if not math.isfinite(ratio) or ratio <= 0:
+        raise ValueError(f"p/n ratio {ratio!r} is not a positive number")
+    for (suffix, kind), width in core_widths(ratio, carry, sum_strength).items():
+        fingers, _ = split_fingers(width, kind)
+        if width / fingers < MIN_FINGER_UM - EPSILON:
+            strength = carry if stage_of(suffix) == "carry" else sum_strength
+            raise ValueError(
+                f"{stage_of(suffix)} strength {strength:g}: {kind} {suffix} needs fingers of "
+                f"{width / fingers:.4f} um, below the {MIN_FINGER_UM} um floor, so its path "
+                "would not match the stage's reference inverter")
+
+
+def cin_width(ratio, carry, sum_strength=SUM_STRENGTH):
     """Total nfet gate width on CIN of one adder, in um."""
-    widths = core_widths(ratio)
+    widths = core_widths(ratio, carry, sum_strength)
     return sum(widths[(suffix, NFET)] for suffix, gate, _, _, _ in CORE if gate == "CIN")
 
 
@@ -86,13 +131,14 @@ def device_row(cell, name, kind, gate, terminal_a, terminal_b, stack, width_um):
     }
 
 
-def cell_rows(cell, ratio, fanout, drive):
+def cell_rows(cell, ratio, fanout, drive, carry, sum_strength=SUM_STRENGTH):
     """Rows of one cell: the shared core and output inverters of the given drive."""
     if ratio <= 0 or fanout <= 0 or drive <= 0:
         raise ValueError(f"ratio, fanout and drive must be positive: {ratio}, {fanout}, {drive}")
+    check_rule(ratio, carry, sum_strength)
 
     rows = []
-    widths = core_widths(ratio)
+    widths = core_widths(ratio, carry, sum_strength)
 
     # Build the core networks, pull-downs first
     for kind, letter, side in ((NFET, "N", 2), (PFET, "P", 3)):
@@ -102,18 +148,21 @@ def cell_rows(cell, ratio, fanout, drive):
             rows.append(device_row(cell, f"M{letter}{suffix}", kind, gate,
                                    terminal_a, terminal_b, stack, widths[(suffix, kind)]))
 
-    # Size the output inverters for the fan-out into CIN
-    nfet_um = drive * cin_width(ratio) / fanout
-    for kind, letter, width_um in ((NFET, "N", nfet_um), (PFET, "P", ratio * nfet_um)):
+    # Size the output inverters for the fan-out into CIN. The pfet follows the
+    # nfet after the floor, so that a raised nfet does not skew the inverter.
+    nfet_um = drive * cin_width(ratio, carry, sum_strength) / fanout
+    pfet_um = ratio * max(nfet_um, MIN_FINGER_UM)
+    for kind, letter, width_um in ((NFET, "N", nfet_um), (PFET, "P", pfet_um)):
         for suffix, gate, output in OUTPUTS:
             rows.append(device_row(cell, f"M{letter}{suffix}", kind, gate,
                                    RAIL[kind], output, 1, width_um))
     return rows
 
 
-def table_rows(ratio, fanout):
+def table_rows(ratio, fanout, carry):
     """Rows of both drive strengths."""
-    return cell_rows("kimira__mfa_1", ratio, fanout, 1) + cell_rows("kimira__mfa_2", ratio, fanout, 2)
+    return (cell_rows("kimira__mfa_1", ratio, fanout, 1, carry)
+            + cell_rows("kimira__mfa_2", ratio, fanout, 2, carry))
 
 
 def format_number(value):
@@ -181,13 +230,19 @@ def load_table(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.sizing")
     parser.add_argument("--ratio", type=float, required=True, help="p/n width ratio of the reference inverter")
+    parser.add_argument("--carry", type=float, required=True, help="strength of the carry stage's reference inverter")
     parser.add_argument("--fanout", type=float, required=True, help="fan-out of the x1 output inverter into CIN")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
-    rows = table_rows(args.ratio, args.fanout)
+    try:
+        rows = table_rows(args.ratio, args.fanout, args.carry)
+    except ValueError as error:
+        print(f"kimira.sizing: error: {error}", file=sys.stderr)
+        return 1
+
     # Leave the output path out, so that a rebuilt copy elsewhere reads the same
-    command = f"python -m kimira.sizing --ratio {args.ratio:g} --fanout {args.fanout:g}"
+    command = f"python -m kimira.sizing --ratio {args.ratio:g} --carry {args.carry:g} --fanout {args.fanout:g}"
     write_table(rows, args.out, command)
 
     # Report the finger counts

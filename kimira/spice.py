@@ -32,20 +32,6 @@ def model_library():
     return path
 
 
-def kit_subckt(name):
-    """Copy one subcircuit out of the kit's schematic netlist of sky130_fd_sc_hd."""
-    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise RuntimeError(f"kit netlist {path} does not exist")
-    block = []
-    for line in path.read_text().splitlines():
-        if block or line.split()[:2] == [".subckt", name]:
-            block.append(line)
-            if line.strip().lower() == ".ends":
-                return "\n".join(block) + "\n"
-    raise RuntimeError(f"{name} is not in {path}" if not block else f"{name} has no .ends in {path}")
-
-
 def run_ngspice(deck, run_dir, name):
     """Run one deck in batch mode in its own folder and return its output."""
     if shutil.which("ngspice") is None:

@@ -9,12 +9,12 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimira import ringsweep
-from kimira.spice import ROOT, fill_deck, kit_subckt, model_library, read_measures, require_numbers, run_ngspice
+from kimira import estimate, ringsweep
+from kimira.sizing import load_table
+from kimira.spice import ROOT, fill_deck, model_library, read_measures, require_numbers, run_ngspice
 
 TEMPLATE = ROOT / "benches" / "stage_check.sp"
-MIRROR_NETLIST = ROOT / "cells" / f"{ringsweep.MIRROR}.spice"
-RINGS = {"mfa_f5": ringsweep.MIRROR, "fa_1": ringsweep.TWIN}
+TABLE = ROOT / "cells" / "kimira__mfa.sizing.csv"
 DELAYS = ("adder_rise", "adder_fall", "nand_rise", "nand_fall")
 LEVELS = ("vstart", "vhigh", "vend")
 MEASURES = DELAYS + ("qmid",) + LEVELS
@@ -22,23 +22,28 @@ FIGURES = {"period_ns": "ns", "energy_fj": "fJ"}
 LIMIT = 0.10
 
 
-def prepare(name, run_dir):
-    """Write the netlists of one ring's cells into its own folder and return the deck text."""
-    if name not in RINGS:
-        raise ValueError(f"unknown ring {name}")
+def rings(carry, fanout):
+    """The chosen mirror ring and the twin, by the sweep's ring names."""
+    return {ringsweep.ring_name(carry, fanout): ringsweep.MIRROR, "fa_1": ringsweep.TWIN}
+
+
+def prepare(name, adder, run_dir, table=TABLE, calibration=None):
+    """Write one chain's netlists into its own folder and return the deck text.
+
+    The mirror adder is the committed sizing table with estimated parasitics,
+    as in the sweep, and the twin and the NAND are their extracted netlists.
+    """
     folder = Path(run_dir) / name
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "kit_cells.spice").write_text(kit_subckt(ringsweep.NAND) + kit_subckt(ringsweep.TWIN))
-    includes = [".include kit_cells.spice"]
-
-    # Copy the committed mirror schematic
-    if RINGS[name] == ringsweep.MIRROR:
-        if not MIRROR_NETLIST.is_file():
-            raise FileNotFoundError(f"schematic {MIRROR_NETLIST} does not exist")
-        shutil.copyfile(MIRROR_NETLIST, folder / MIRROR_NETLIST.name)
-        includes.append(f".include {MIRROR_NETLIST.name}")
-
-    text = fill_deck(TEMPLATE, {"INCLUDES": "\n".join(includes), "ADDER": RINGS[name]})
+    if adder == ringsweep.MIRROR:
+        netlist = folder / f"{adder}.spice"
+        netlist.write_text(estimate.netlist(load_table(table), adder, calibration or estimate.load_calibration(),
+                                            Path(table).name))
+    elif adder == ringsweep.TWIN:
+        netlist = ringsweep.extracted_netlist(adder)
+    else:
+        raise ValueError(f"unknown adder {adder}")
+    text = fill_deck(TEMPLATE, {"INCLUDES": ringsweep.includes(folder, netlist), "ADDER": adder})
     return folder, text
 
 
@@ -112,10 +117,10 @@ def failures(results, limit=LIMIT):
             for entry in results if not entry["passed"]]
 
 
-def run_chain(name, run_dir):
+def run_chain(name, adder, run_dir):
     started = time.monotonic()
     ringsweep.say(f"stage check {name}: started")
-    folder, text = prepare(name, run_dir)
+    folder, text = prepare(name, adder, run_dir)
     output = run_ngspice(text, folder, "stage")
     values = read_measures(output, MEASURES, f"stage check {name}")
     prediction = predict(name, values)
@@ -123,12 +128,12 @@ def run_chain(name, run_dir):
     return prediction
 
 
-def run_all(run_dir, jobs):
+def run_all(chains, run_dir, jobs):
     """Run both chains in a pool and return the predictions by ring."""
     model_library()
-    workers = max(1, min(jobs, len(RINGS), os.cpu_count() or 1))
+    workers = max(1, min(jobs, len(chains), os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {name: pool.submit(run_chain, name, run_dir) for name in RINGS}
+        futures = {name: pool.submit(run_chain, name, adder, run_dir) for name, adder in chains.items()}
 
     # Collect every failure before raising
     predictions, errors = {}, []
@@ -157,7 +162,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.stagecheck")
     parser.add_argument("--run-dir", default="build/stagecheck")
     parser.add_argument("--sweep", default="doc/sizing_sweep.csv")
-    parser.add_argument("--jobs", type=int, default=len(RINGS))
+    parser.add_argument("--carry", type=float, required=True, help="carry strength of the committed table")
+    parser.add_argument("--fanout", type=float, required=True, help="fan-out of the committed table")
+    parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -165,11 +172,12 @@ def main(argv=None):
 
     # Read the sweep before spending time in ngspice
     try:
+        chains = rings(args.carry, args.fanout)
         rows = ringsweep.load_sweep(args.sweep)
-        references = {name: swept(rows, name) for name in RINGS}
-        print(f"{len(RINGS)} chains against {args.sweep}", flush=True)
-        predictions = run_all(args.run_dir, args.jobs)
-        results = [entry for name in RINGS for entry in compare(name, predictions[name], references[name])]
+        references = {name: swept(rows, name) for name in chains}
+        print(f"{len(chains)} chains against {args.sweep}", flush=True)
+        predictions = run_all(chains, args.run_dir, args.jobs)
+        results = [entry for name in chains for entry in compare(name, predictions[name], references[name])]
     except (OSError, RuntimeError, ValueError) as error:
         print(f"stage check failed: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,199 @@
+"""Worst-case path currents of the adder stages"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from kimira.schematic import MODEL_PREFIX, format_um
+from kimira.sizing import CORE, LENGTH_UM, NFET, PFET, SUM_STRENGTH, load_table, reference_inverter, stage_of
+from kimira.spice import ROOT, fill_deck, model_library, read_measures, run_ngspice
+
+TEMPLATE = ROOT / "benches" / "path_check.sp"
+PENDING = ROOT / "signoff" / "pending"
+PREFIX = "sizing:path:"
+LIMIT = 0.10
+OUTPUT = {"carry": "con", "sum": "son"}
+SIDES = {NFET: ("n", 2, "VGND"), PFET: ("p", 3, "VPWR")}
+
+
+def paths(stage):
+    """Device suffixes of every path from the rail to the stage's output, rail end first."""
+    edges = [(entry[0], *entry[2]) for entry in CORE if stage_of(entry[0]) == stage]
+    found = []
+
+    def walk(node, taken, visited):
+        if node == OUTPUT[stage]:
+            found.append(tuple(taken))
+            return
+        for suffix, first, second in edges:
+            if node in (first, second):
+                other = second if node == first else first
+                if other not in visited:
+                    walk(other, taken + [suffix], visited | {other})
+
+    walk("VGND", [], {"VGND"})
+    if not found:
+        raise ValueError(f"the {stage} stage has no path from the rail to {OUTPUT[stage]}")
+    return found
+
+
+def circuits(rows, cell, ratio, strengths):
+    """Return the deck's circuit lines and the measure names by (stage, kind, path)."""
+    devices = {row["device"]: row for row in rows if row["cell"] == cell}
+    if not devices:
+        raise ValueError(f"no rows for cell {cell}")
+    lines, names = [], {}
+    for kind, (letter, _, _) in SIDES.items():
+        out = "nout" if kind == NFET else "pout"
+        rail, gate = ("0", "vdd") if kind == NFET else ("vdd", "0")
+        for stage, strength in strengths.items():
+
+            # Draw the stage's reference inverter device
+            width, length = reference_inverter(strength, ratio)[kind]
+            name = f"{letter}{stage}_ref"
+            names[(stage, kind, "reference")] = name
+            lines.append(f"V{name} {out} {name}_d 0")
+            lines.append(f"X{name} {name}_d {gate} {rail} {rail} {MODEL_PREFIX}{kind} "
+                         f"w={format_um(width)} l={format_um(length)}")
+
+            # Chain each path's devices from the rail, every finger as drawn
+            for index, path in enumerate(paths(stage)):
+                name = f"{letter}{stage}_{index}"
+                names[(stage, kind, path)] = name
+                lines.append(f"V{name} {out} {name}_d 0")
+                node = rail
+                for position, suffix in enumerate(path):
+                    row = devices.get(f"M{letter.upper()}{suffix}")
+                    if row is None:
+                        raise ValueError(f"the sizing table has no M{letter.upper()}{suffix} in {cell}")
+                    upper = f"{name}_d" if position == len(path) - 1 else f"{name}_{position}"
+                    for finger in range(row["fingers"]):
+                        lines.append(f"X{name}_{suffix}_{finger} {upper} {gate} {node} {rail} "
+                                     f"{MODEL_PREFIX}{kind} w={format_um(row['finger_um'])} "
+                                     f"l={format_um(LENGTH_UM)}")
+                    node = upper
+    return lines, names
+
+
+def deck(rows, cell, ratio, strengths):
+    lines, names = circuits(rows, cell, ratio, strengths)
+    measures = {kind: [] for kind in SIDES}
+    for (stage, kind, _), name in names.items():
+        low, high = ("0.9", "1.8") if kind == NFET else ("0", "0.9")
+        measures[kind].append(f"meas dc {name} avg i(V{name}) from={low} to={high}")
+    text = fill_deck(TEMPLATE, {"CIRCUITS": "\n".join(lines), "NMEASURES": "\n".join(measures[NFET]),
+                                "PMEASURES": "\n".join(measures[PFET])})
+    return text, names
+
+
+def judge(currents, names, limit=LIMIT):
+    """Return one result per stage and side: the weakest path against the reference."""
+    results = []
+    for stage in dict.fromkeys(key[0] for key in names):
+        for kind in SIDES:
+            reference = abs(currents[names[(stage, kind, "reference")]])
+            if reference <= 0:
+                raise ValueError(f"{stage} {kind}: the reference inverter carries no current")
+            path_currents = {path: abs(currents[name]) for (s, k, path), name in names.items()
+                             if s == stage and k == kind and path != "reference"}
+            if not path_currents:
+                raise ValueError(f"{stage} {kind}: no paths")
+            worst = min(path_currents, key=lambda path: (path_currents[path], path))
+            ratio = path_currents[worst] / reference
+            results.append({"stage": stage, "kind": kind, "path": worst, "current": path_currents[worst],
+                            "reference": reference, "ratio": ratio, "passed": abs(ratio - 1) <= limit,
+                            "paths": path_currents})
+    return results
+
+
+def item(entry):
+    return f"{entry['stage']}_{'n' if entry['kind'] == NFET else 'p'}"
+
+
+def listed(path=PENDING):
+    """Return this check's open rows of the pending list as {item: reason}."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"pending list {path} does not exist")
+    rows = {}
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if words and words[0].startswith(PREFIX):
+            rows[words[0][len(PREFIX):]] = words[1].strip() if len(words) > 1 else ""
+    return rows
+
+
+def verdict(results, rows):
+    """Split the results into open misses and problems that must fail the check."""
+    known = {item(entry) for entry in results}
+    problems = [f"signoff/pending lists {PREFIX}{name}, which is no item of this check"
+                for name in sorted(set(rows) - known)]
+    open_items = []
+    for entry in results:
+        name = item(entry)
+        if entry["passed"] and name in rows:
+            problems.append(f"{PREFIX}{name} passes now, so its row must leave signoff/pending")
+        elif not entry["passed"] and name in rows:
+            open_items.append(name)
+        elif not entry["passed"]:
+            problems.append(f"{entry['stage']} {entry['kind']} path {'-'.join(entry['path'])} carries "
+                            f"{entry['ratio']:.3f} times its reference inverter's current, beyond {LIMIT:.0%}")
+    return open_items, problems
+
+
+def run(table, cell, ratio, carry, run_dir):
+    model_library()
+    rows = load_table(table)
+    strengths = {"carry": carry, "sum": SUM_STRENGTH}
+    text, names = deck(rows, cell, ratio, strengths)
+    output = run_ngspice(text, run_dir, "paths")
+    currents = read_measures(output, list(names.values()), "path check")
+    return judge(currents, names)
+
+
+def report(results):
+    lines = ["stage  side  worst path       current_ua  reference_ua  ratio"]
+    for entry in results:
+        side = "n" if entry["kind"] == NFET else "p"
+        lines.append(f"{entry['stage']:6} {side:4}  {'-'.join(entry['path']):15}  {entry['current'] * 1e6:10.1f}  "
+                     f"{entry['reference'] * 1e6:12.1f}  {entry['ratio']:5.3f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m kimira.pathcheck")
+    parser.add_argument("--table", default="cells/kimira__mfa.sizing.csv")
+    parser.add_argument("--cell", default="kimira__mfa_1")
+    parser.add_argument("--ratio", type=float, required=True)
+    parser.add_argument("--carry", type=float, required=True)
+    parser.add_argument("--run-dir", default="build/pathcheck")
+    parser.add_argument("--pending", default=str(PENDING))
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    print(f"path check of {args.cell} from {args.table}", flush=True)
+    try:
+        rows = listed(args.pending)
+        results = run(args.table, args.cell, args.ratio, args.carry, Path(args.run_dir))
+    except (OSError, RuntimeError, ValueError) as error:
+        print(f"path check failed: {error}", file=sys.stderr)
+        return 1
+    print(report(results))
+    print(f"path check took {time.monotonic() - started:.1f} s")
+
+    # Report open misses, then fail on anything not listed
+    open_items, problems = verdict(results, rows)
+    for name in open_items:
+        print(f"open {PREFIX}{name}: {rows[name]}")
+    for problem in problems:
+        print(f"path check failed: {problem}", file=sys.stderr)
+    if problems:
+        return 1
+    passed = len(results) - len(open_items)
+    print(f"{passed} of {len(results)} worst-case paths within {LIMIT:.0%} of their reference inverters, "
+          f"{len(open_items)} open in signoff/pending")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
