@@ -92,3 +92,32 @@ def test_contact_rows_keep_licon_14_and_licon_9(template):
 ])
 def test_distance(first, second, expected):
     assert _distance(first, second) == pytest.approx(expected)
+
+
+# Contact placement that must back-track
+def crowded_devices():
+    def row(gate, first, second, fingers):
+        return {"kind": "pfet_01v8_hvt", "gate": gate, "terminal_a": first, "terminal_b": second,
+                "fingers": fingers, "finger_um": 0.705}
+    return {"MQ": row("Q", "VPWR", "q", 1), "MX1": row("X", "n0", "n1", 1), "MY": row("Y", "n1", "n2", 2),
+            "MZ": row("Z", "n1", "n3", 2), "MW": row("W", "n1", "n4", 2), "MX2": row("X", "n1", "n5", 1)}
+
+
+def test_crowded_groups_back_track(template):
+    plan = Plan(template, read_stick(CASES / "crowded.stick", "crowded"), crowded_devices())
+    pads = [group.pad for group in plan.groups]
+    assert [group.net for group in plan.groups] == ["Q", "X", "Y", "Z", "W", "X"]
+    # The first X contact sits in the break's gap, two columns from its own poly
+    assert pads[1] == plan.groups[1].slots[0] - 2
+    assert all(later - earlier >= 4 for earlier, later in zip(pads, pads[1:]))
+
+
+def test_crowded_groups_without_a_gap_fail(template, tmp_path):
+    # Joined to the lead unit, the first X group has no gap and no column of its own two slots from Q
+    text = (CASES / "crowded.stick").read_text().replace("break\n", "").replace("p  n0 MX1", "p  q  MX1")
+    stick = tmp_path / "joined.stick"
+    stick.write_text(text)
+    devices = crowded_devices()
+    devices["MX1"]["terminal_a"] = "q"
+    with pytest.raises(StickError, match="gate group X at slots 3..3 has no room for a contact"):
+        Plan(template, read_stick(stick, "crowded"), devices)

@@ -19,6 +19,7 @@ STICK = ROOT / "cells" / "kimira__mfa.stick"
 TABLE = ROOT / "cells" / "kimira__mfa.sizing.csv"
 
 RAILS = {"n": "VGND", "p": "VPWR"}
+PLACEMENT_TRIES = 10000
 SIGNAL_PINS = {"A": "INPUT", "B": "INPUT", "CIN": "INPUT", "COUT": "OUTPUT", "SUM": "OUTPUT"}
 
 
@@ -204,33 +205,64 @@ class Plan:
         # Place each contact on the group's column nearest its middle, or on a free slot beside it
         boxes = {side: self.diffusion_boxes(side) for side in SIDES}
         poly_slots = {index: group for group in groups for index in group.slots}
-        t = self.t
+        options = [self._contact_options(group, poly_slots, boxes) for group in groups]
+
+        # Back-track when a group finds no room, because two pads on neighbouring
+        # columns break poly.2, and an early pad can starve the groups after it
+        chosen = [0] * len(groups)
         placed = []
-        for group in groups:
-            others = [(t.x(k) - t.poly / 2, 0.0, t.x(k) + t.poly / 2, t.height)
-                      for k, owner in poly_slots.items() if owner is not group] + placed
-            centre = (group.slots[0] + group.slots[-1]) / 2
-            beside = [k for k in range(group.slots[0] - 2, group.slots[-1] + 3)
-                      if 0 <= k < self.count and k not in group.slots
-                      and all(abs(k - other) >= 2 for other in poly_slots)
-                      and not any(self.slots[k].device.get(side) for side in SIDES if self.slots[k].kind == "gate")]
-            for candidates in (group.slots, beside):
-                for pad in sorted(candidates, key=lambda k: (abs(k - centre), k)):
-                    rows = [row for row in self._contact_rows(group, pad, boxes)
-                            if all(_distance(shape, other) >= t.poly_space - 1e-9
-                                   for shape in self._contact_poly(group, pad, row) for other in others)]
-                    if rows:
-                        group.pad, group.rows = pad, rows
-                        break
-                if group.rows:
-                    break
-            if not group.rows:
-                raise StickError(f"gate group {group.net} at slots {group.slots[0]}..{group.slots[-1]} "
+        index = deepest = tries = 0
+        while index < len(groups):
+            group = groups[index]
+            earlier = [shape for shapes in placed[:index] for shape in shapes]
+            found = False
+            while chosen[index] < len(options[index]) and not found:
+                tries += 1
+                if tries > PLACEMENT_TRIES:
+                    raise StickError(f"no contact placement found in {PLACEMENT_TRIES} tries")
+                pad, rows = options[index][chosen[index]]
+                chosen[index] += 1
+                rows = [row for row in rows
+                        if all(_distance(shape, other) >= self.t.poly_space - 1e-9
+                               for shape in self._contact_poly(group, pad, row) for other in earlier)]
+                if rows:
+                    group.pad, group.rows = pad, rows
+                    # Keep later contacts clear of every row this one may still take
+                    placed[index:] = [[shape for row in rows for shape in self._contact_poly(group, pad, row)]]
+                    found = True
+            if found:
+                index += 1
+                if index < len(groups):
+                    chosen[index] = 0
+                continue
+            deepest = max(deepest, index)
+            if index == 0:
+                stuck = groups[deepest]
+                raise StickError(f"gate group {stuck.net} at slots {stuck.slots[0]}..{stuck.slots[-1]} "
                                  "has no room for a contact")
-            # Keep later contacts clear of every row this one may still take
-            for row in group.rows:
-                placed.extend(self._contact_poly(group, group.pad, row))
+            del placed[index - 1:]
+            index -= 1
         return groups
+
+    def _contact_options(self, group, poly_slots, boxes):
+        """Candidate (pad slot, rows) of one group, own columns first, nearest the middle first."""
+        t = self.t
+        others = [(t.x(k) - t.poly / 2, 0.0, t.x(k) + t.poly / 2, t.height)
+                  for k, owner in poly_slots.items() if owner is not group]
+        centre = (group.slots[0] + group.slots[-1]) / 2
+        beside = [k for k in range(group.slots[0] - 2, group.slots[-1] + 3)
+                  if 0 <= k < self.count and k not in group.slots
+                  and all(abs(k - other) >= 2 for other in poly_slots)
+                  and not any(self.slots[k].device.get(side) for side in SIDES if self.slots[k].kind == "gate")]
+        options = []
+        for candidates in (group.slots, beside):
+            for pad in sorted(candidates, key=lambda k: (abs(k - centre), k)):
+                rows = [row for row in self._contact_rows(group, pad, boxes)
+                        if all(_distance(shape, other) >= t.poly_space - 1e-9
+                               for shape in self._contact_poly(group, pad, row) for other in others)]
+                if rows:
+                    options.append((pad, rows))
+        return options
 
     def _contact_poly(self, group, pad, row):
         t = self.t
