@@ -11,8 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
 RESULT_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 PLACEHOLDER = re.compile(r"@[A-Z_]+@")
+# A 'stop when' ends the ring decks with 'simulation interrupted', so an early
+# stop is caught by the measures that it leaves missing, not by its message
 FATAL_LINES = ("Error on line", "could not find a valid modelname", "unknown subckt",
-               "Simulation interrupted", "Timestep too small", "fatal error")
+               "Timestep too small", "fatal error")
 
 
 def pdk_root():
