@@ -73,8 +73,8 @@ First review
    * - 12
      - The x1 output stage was fixed at a fan-out of 4 with no study.
      - medium
-     - The output inverter is swept from fan-out 1 to 6 on the 15-stage ring and set for the lowest energy-delay product.
-     - fixed: kimira.ringsweep chose fan-out 5 (doc/sizing.rst), tests/test_ringsweep.py (the test_choice cases)
+     - The output inverter is swept on the 15-stage ring. Since the per-stage sizing it is swept with the carry strength, on netlists with estimated parasitics (row 19).
+     - fixed: kimira.ringsweep chose carry strength 1 and fan-out 3 (doc/sizing.rst), tests/test_ringsweep.py (the test_choice and test_tie cases)
    * - 13
      - The capture register had eight flops in one place and nine in another.
      - low
@@ -110,3 +110,48 @@ These cases were found by reading the plan. None of their parts is built yet, so
      - high
      - Retention is judged on both values of every bit, with D (or the operands) changed during sleep, and Q is read after SAVE falls and before the next CLK edge.
      - open: unbuilt:review:retention_both_values
+
+Review of the per-stage sizing
+------------------------------
+
+The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extraction, at 2.6 times its energy per stage, so the sizing was changed to give each stage its own reference inverter. That change was reviewed in the same way. Row 19 is the finding that started the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - At carry strength 0.75 each carry nfet is one finger, so cn1 becomes diffusion shared by MNCA1 and MNCB1, and a fault that removes cn1's routing changes nothing.
+     - high
+     - The fault is written against the cell as drawn. At the chosen carry strength of 1 each carry nfet has two fingers, cn1 is two diffusion regions joined only by routing, and the patch removes that routing. No finger is kept to serve the fault.
+     - fixed: tests/faults/cut_carry_node.patch, the faults check of ``signoff run`` (lvs must fail)
+   * - 15
+     - References at strengths 0.75 and 0.5 are nfets of 0.315 and 0.21 um, which the kit has no model for, and r was measured at 0.42 um only.
+     - high
+     - Below strength 1 a reference keeps 0.42 um and takes a longer L (0.42/0.30 at strength 0.5). A simulation checks each stage's weakest pull-down and pull-up path against its reference inverter within 10%.
+     - open: kimira.pathcheck (``make pathcheck``) finds the p paths within 3% and both n paths outside 10% (1.19 for the carry stage, 0.77 for the sum stage). Both stand in signoff/pending as sizing:path rows.
+   * - 16
+     - The objective cannot choose the sum strength, because every cut lowers both energy and delay down to the finger floor, where the paths stop matching.
+     - medium
+     - The sum strength is fixed by the rule at 0.5. The sweep covers carry strength and fan-out only, and scores closer than the estimate's 5% error are a tie that the faster point wins.
+     - fixed: tests/test_sizing.py (test_strength_below_floor_is_refused at 0.45), tests/test_ringsweep.py (test_tie_goes_to_the_faster, test_tie_just_inside_and_outside)
+   * - 17
+     - The adder ring had no line in the CI budget, and its deck stopped at 120 ns with fixed 1.8 V supplies, before the fa_1 ring's eleventh rise at ss.
+     - medium
+     - The adder_ring bench feeds both rings from {vdd}, takes 20 ps steps and four measured cycles, and stops after a count of cycles.
+     - fixed: the adder_ring bench in ``signoff run`` at tt and ss, tests/test_adderring.py
+   * - 18
+     - The plan gave the wake-up limit as 10 ns against 5 ns in the locked rows, and the lock had no row for the twin ring's wake-up with kimira__hdr_2.
+     - low
+     - The plan says 5 ns, and the lock has ring_fa_wake_hdr2.
+     - open: ring benches not built (kimira:spec:ring_fa_wake_hdr2 in signoff/pending)
+   * - 19
+     - A sweep on schematic netlists chose a cell that is slower than fa_1 after extraction (8.83 ns against 8.71 ns at tt), because those netlists carry no diffusion or wiring capacitance while fa_1's extracted ring runs at 8.71 ns against 4.95 ns on its schematic.
+     - high
+     - The sweep runs on study netlists with diffusion geometry for every finger and wiring calibrated once against the extracted cell, against the extracted fa_1 in the same run. The estimate of the chosen point is then compared with its extraction.
+     - fixed: kimira.estimate, kimira.ringsweep (doc/sizing.rst), and the adder_ring_speed row of ``signoff run`` at tt and ss
