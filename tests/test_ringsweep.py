@@ -136,15 +136,26 @@ def test_choice_without_mirror_rows_fails():
         ringsweep.choose(rows)
 
 
-# Deck preparation without ngspice
-def test_prepared_deck_has_no_placeholder(tmp_path):
+# Deck preparation without ngspice, on stand-ins for the extracted kit cells
+@pytest.fixture
+def extracted(tmp_path, monkeypatch):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in (ringsweep.NAND, ringsweep.TWIN):
+        (folder / f"{cell}.spice").write_text(f"* {cell}, stand-in for the extracted netlist\n")
+    monkeypatch.setattr(ringsweep, "EXTRACTED", folder)
+    return folder
+
+
+def test_prepared_deck_has_no_placeholder(tmp_path, extracted):
     calibration = estimate.load_calibration()
     netlist = ringsweep.estimated_netlist(tmp_path, 3.34, 1.0, 3, calibration)
     text = ringsweep.prepare("mfa_c1_f3", tmp_path, netlist, ringsweep.MIRROR)
     assert "@" not in text.replace("$&", "")
     assert text.count(" kimira__mfa_1\n") == 15
     assert netlist.read_text().startswith("* Estimated parasitics by kimira.estimate")
-    assert (tmp_path / "sky130_fd_sc_hd__nand2_1.spice").is_file()
+    assert (tmp_path / "sky130_fd_sc_hd__nand2_1.spice").read_text() == \
+        (extracted / "sky130_fd_sc_hd__nand2_1.spice").read_text()
 
 
 def test_missing_extraction_names_the_command(tmp_path, monkeypatch):

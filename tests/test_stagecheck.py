@@ -144,7 +144,17 @@ def test_chosen_ring_names():
     assert stagecheck.rings(1.25, 3) == {"mfa_c1.25_f3": "kimira__mfa_1", "fa_1": "sky130_fd_sc_hd__fa_1"}
 
 
-def test_mirror_deck_uses_the_estimated_table(tmp_path):
+@pytest.fixture
+def extracted(tmp_path, monkeypatch):
+    folder = tmp_path / "extracted"
+    folder.mkdir()
+    for cell in (ringsweep.NAND, ringsweep.TWIN):
+        (folder / f"{cell}.spice").write_text(f"* {cell}, stand-in for the extracted netlist\n")
+    monkeypatch.setattr(ringsweep, "EXTRACTED", folder)
+    return folder
+
+
+def test_mirror_deck_uses_the_estimated_table(tmp_path, extracted):
     folder, text = stagecheck.prepare("mfa_c1_f3", "kimira__mfa_1", tmp_path)
     assert "@" not in text
     assert text.count(" kimira__mfa_1\n") == 7
@@ -153,11 +163,12 @@ def test_mirror_deck_uses_the_estimated_table(tmp_path):
     assert "Cwire_CIN CIN VGND" in netlist
 
 
-def test_twin_deck_uses_the_extracted_adder(tmp_path):
+def test_twin_deck_uses_the_extracted_adder(tmp_path, extracted):
     folder, text = stagecheck.prepare("fa_1", "sky130_fd_sc_hd__fa_1", tmp_path)
     assert text.count(" sky130_fd_sc_hd__fa_1\n") == 7
     assert "kimira__mfa_1" not in text
-    assert "extracted by Magic" in (folder / "sky130_fd_sc_hd__fa_1.spice").read_text().splitlines()[0]
+    assert (folder / "sky130_fd_sc_hd__fa_1.spice").read_text() == \
+        (extracted / "sky130_fd_sc_hd__fa_1.spice").read_text()
 
 
 def test_unknown_adder_fails(tmp_path):
