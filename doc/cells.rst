@@ -6,7 +6,7 @@ Every cell sits in a 2.72 um row of sky130_fd_sc_hd with 0.46 um sites. VPWR and
 kimira__mfa_1
 -------------
 
-The 28-transistor mirror full adder with an x1 output stage, 50 sites (23.00 um) wide. doc/sizing.rst derives its networks, Euler paths and widths.
+The 28-transistor mirror full adder with an x1 output stage, 40 sites (18.40 um) wide, against 16 sites for sky130_fd_sc_hd__fa_1. Its carry stage is sized at strength 1 and its sum stage at strength 0.5, and doc/sizing.rst derives its networks, Euler paths and widths.
 
 .. image:: images/kimira__mfa_1.png
    :width: 100%
@@ -30,7 +30,7 @@ The 28-transistor mirror full adder with an x1 output stage, 50 sites (23.00 um)
      - supply
      -
 
-The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact, and the carry stage is one unbroken p strip. Where the finger width changes along a strip, the diffusion steps inside a region that has no gate beside the step. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not.
+The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact. The p side is two strips with one diffusion break: the COUT inverter with the carry stage, and the sum stage with the SUM inverter. Where two groups crowd each other, the generator back-tracks and may put a contact in the gap of the break. Where the finger width changes along a strip, the diffusion steps inside a region that has no gate beside the step. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not.
 
 Cells not drawn yet
 -------------------

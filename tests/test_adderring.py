@@ -9,11 +9,12 @@ from kimira import adderring
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 NAMES = [name for ring in adderring.RINGS for name in adderring.measures(ring)]
 
 
 def ok_values():
-    return read_measures((CASES / "adder_ring_ok.txt").read_text(), NAMES, "adder_ring_ok.txt")
+    return read_measures((FIXTURES / "adder_ring_ok.txt").read_text(), NAMES, "adder_ring_ok.txt")
 
 
 def ring_values(values, ring):
@@ -22,7 +23,7 @@ def ring_values(values, ring):
 
 # Figures against a hand calculation
 def test_figures_by_hand():
-    results = adderring.figures((CASES / "adder_ring_ok.txt").read_text(), 1.8)
+    results = adderring.figures((FIXTURES / "adder_ring_ok.txt").read_text(), 1.8)
     period_mfa = (62.91742 - 27.59997) / 4
     period_fa = (62.00167 - 27.16391) / 4
     energy_mfa = 181.4524 * 1.8 * period_mfa / 15
@@ -36,7 +37,7 @@ def test_figures_by_hand():
 
 
 def test_main_prints_every_figure(tmp_path, capsys):
-    shutil.copyfile(CASES / "adder_ring_ok.txt", tmp_path / "run.log")
+    shutil.copyfile(FIXTURES / "adder_ring_ok.txt", tmp_path / "run.log")
     assert adderring.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}) == 0
     printed = read_measures(capsys.readouterr().out, ["period_ratio", "energy_ratio"], "post output")
     assert printed["period_ratio"] == pytest.approx((62.91742 - 27.59997) / (62.00167 - 27.16391), rel=1e-5)
@@ -131,6 +132,6 @@ def test_missing_folder_fails(capsys):
     ({"SIGNOFF_VDD": "-1.8"}, "SIGNOFF_VDD is not a positive voltage"),
 ])
 def test_bad_supply_fails(tmp_path, capsys, environ, message):
-    shutil.copyfile(CASES / "adder_ring_ok.txt", tmp_path / "run.log")
+    shutil.copyfile(FIXTURES / "adder_ring_ok.txt", tmp_path / "run.log")
     assert adderring.main({"SIGNOFF_DIR": str(tmp_path), **environ}) == 1
     assert message in capsys.readouterr().err

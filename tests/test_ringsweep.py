@@ -136,17 +136,7 @@ def test_choice_without_mirror_rows_fails():
         ringsweep.choose(rows)
 
 
-# Deck preparation without ngspice, on stand-ins for the extracted kit cells
-@pytest.fixture
-def extracted(tmp_path, monkeypatch):
-    folder = tmp_path / "extracted"
-    folder.mkdir()
-    for cell in (ringsweep.NAND, ringsweep.TWIN):
-        (folder / f"{cell}.spice").write_text(f"* {cell}, stand-in for the extracted netlist\n")
-    monkeypatch.setattr(ringsweep, "EXTRACTED", folder)
-    return folder
-
-
+# Deck preparation without ngspice
 def test_prepared_deck_has_no_placeholder(tmp_path, extracted):
     calibration = estimate.load_calibration()
     netlist = ringsweep.estimated_netlist(tmp_path, 3.34, 1.0, 3, calibration)

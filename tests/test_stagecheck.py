@@ -144,16 +144,6 @@ def test_chosen_ring_names():
     assert stagecheck.rings(1.25, 3) == {"mfa_c1.25_f3": "kimira__mfa_1", "fa_1": "sky130_fd_sc_hd__fa_1"}
 
 
-@pytest.fixture
-def extracted(tmp_path, monkeypatch):
-    folder = tmp_path / "extracted"
-    folder.mkdir()
-    for cell in (ringsweep.NAND, ringsweep.TWIN):
-        (folder / f"{cell}.spice").write_text(f"* {cell}, stand-in for the extracted netlist\n")
-    monkeypatch.setattr(ringsweep, "EXTRACTED", folder)
-    return folder
-
-
 def test_mirror_deck_uses_the_estimated_table(tmp_path, extracted):
     folder, text = stagecheck.prepare("mfa_c1_f3", "kimira__mfa_1", tmp_path)
     assert "@" not in text

@@ -19,7 +19,7 @@ The first run makes a virtual environment in .venv and installs the package and 
 
 | cell | function | width | state |
 |---|---|---|---|
-| kimira__mfa_1 | mirror full adder, x1 | 50 sites | drawn, LVS and DRC clean, no Liberty yet |
+| kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, no Liberty yet |
 
 The header switches, the always-on buffer, the retention flip-flop, the x2 adder and the two structures are listed in signoff/pending until they are built.
 
@@ -30,7 +30,8 @@ The header switches, the always-on buffer, the retention flip-flop, the x2 adder
 | kimira/tech/ | the design-rule and layer tables and their loader |
 | kimira/layout/ | canvas, stick-diagram reader and the in-cell router |
 | kimira/cells/ | one generator per cell family |
-| kimira/sizing.py, pnratio.py, ringsweep.py | the p/n study, the sizing rule and the output-inverter sweep |
+| kimira/sizing.py, pnratio.py, estimate.py, ringsweep.py, pathcheck.py | the sizing rule per stage, the p/n study, the study netlists, the sweep of carry strength and fan-out, and the path-current check |
+| kimira/adderring.py | the figures of the adder_ring bench |
 | cells/ | stick diagrams, the sizing table and the schematics |
 | lef/, verilog/ | LEF abstracts (rebuilt in CI and compared) and behavioural models |
 | benches/ | ngspice decks of the studies |
@@ -42,9 +43,9 @@ Built files go to build/, which is never committed.
 
 ## Studies
 
-The sizing table comes from two studies, which you can run again:
+The sizing table comes from two studies, which you can run again. The sweep needs the extracted kit cells, so run `make extract` first:
 
     .venv/bin/python -m kimira.pnratio --run-dir build/pn
-    .venv/bin/python -m kimira.ringsweep --jobs 8 --run-dir build/sweep
+    .venv/bin/python -m kimira.ringsweep --jobs 8 --ratio 3.34 --run-dir build/sweep
 
-doc/sizing.rst gives their results and how the widths follow from them.
+The sweep takes about 30 CPU-minutes, so CI does not repeat it. `make test` runs the path-current check (`make pathcheck`) and the stage bench against the sweep (`make crosscheck`) instead. doc/sizing.rst gives the results and how the widths follow from them.
