@@ -114,7 +114,7 @@ These cases were found by reading the plan. None of their parts is built yet, so
 Review of the per-stage sizing
 ------------------------------
 
-The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extraction, at 2.6 times its energy per stage, so the sizing was changed to give each stage its own reference inverter. That change was reviewed in the same way. Row 19 is the finding that started the change.
+The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extraction, at 2.6 times its energy per stage, so the plan's sizing was changed to give each stage its own reference inverter. One reviewer with no part in the change read the statement of work, the plan and the landed project for about ten minutes and ran one probe. Rows 14 to 18 are its findings, and row 19 is the finding that started the change.
 
 .. list-table::
    :header-rows: 1

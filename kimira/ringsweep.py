@@ -147,7 +147,7 @@ def run_twin(run_dir):
     return row
 
 
-def collect(futures):
+def collect(futures, label="ring"):
     """Return the results by key, raising once with every failure named."""
     results, failures = {}, []
     for name, future in futures.items():
@@ -155,7 +155,7 @@ def collect(futures):
         if error is None:
             results[name] = future.result()
         else:
-            failures.append(f"ring {name}: {error}" if f"ring {name}" not in str(error) else str(error))
+            failures.append(f"{label} {name}: {error}" if f"{label} {name}" not in str(error) else str(error))
     if failures:
         raise RuntimeError("; ".join(failures))
     return results

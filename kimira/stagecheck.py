@@ -134,18 +134,7 @@ def run_all(chains, run_dir, jobs):
     workers = max(1, min(jobs, len(chains), os.cpu_count() or 1))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {name: pool.submit(run_chain, name, adder, run_dir) for name, adder in chains.items()}
-
-    # Collect every failure before raising
-    predictions, errors = {}, []
-    for name, future in futures.items():
-        error = future.exception()
-        if error is None:
-            predictions[name] = future.result()
-        else:
-            errors.append(str(error) if name in str(error) else f"stage check {name}: {error}")
-    if errors:
-        raise RuntimeError("; ".join(errors))
-    return predictions
+    return ringsweep.collect(futures, "stage check")
 
 
 def report(predictions, results):
