@@ -10,6 +10,7 @@ from pathlib import Path
 
 from kimira.schematic import MODEL_PREFIX, PORTS, format_um
 from kimira.sizing import LENGTH_UM, NFET, PFET, cell_rows, load_table
+from kimira.table import read_rows
 from kimira.tech import load_rules
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -98,18 +99,8 @@ def write_calibration(entries, path, command):
 
 def load_calibration(path=CALIBRATION):
     """Read the wiring calibration into {net: fF per connection}."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"wiring calibration {path} does not exist")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or ())]
-    if missing:
-        raise ValueError(f"{path}: missing column {', '.join(missing)}")
     table = {}
-    for number, record in enumerate(reader, start=2):
-        if None in record or any(record[column] in (None, "") for column in COLUMNS):
-            raise ValueError(f"{path} row {number}: wrong count of fields")
+    for number, record in read_rows(path, COLUMNS, "wiring calibration"):
         try:
             value = float(record["ff_per_connection"])
         except ValueError:

@@ -14,6 +14,7 @@ from pathlib import Path
 from kimira import estimate, pnratio
 from kimira.spice import ROOT, fill_deck, model_library, read_measures, require_numbers, run_ngspice
 from kimira.sizing import cell_rows, load_table, write_table
+from kimira.table import read_rows
 
 TEMPLATE = ROOT / "benches" / "ring15.sp"
 EXTRACTED = ROOT / "build" / "extracted"
@@ -209,19 +210,8 @@ def choose(rows, tie=TIE):
 
 
 def load_sweep(path):
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"sweep table {path} does not exist")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    missing = [column for column in COLUMNS if column not in (reader.fieldnames or ())]
-    if missing:
-        raise ValueError(f"{path}: missing column {', '.join(missing)}")
-    rows = list(reader)
-    for number_, row in enumerate(rows, start=2):
-        if None in row or any(row[column] is None for column in COLUMNS):
-            raise ValueError(f"{path} row {number_}: wrong count of fields")
-    return rows
+    # The twin has no carry or fan-out, and choose() refuses an empty figure
+    return [record for _, record in read_rows(path, COLUMNS, "sweep table", blank=COLUMNS)]
 
 
 def format_row(row):

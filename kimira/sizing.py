@@ -6,6 +6,8 @@ import math
 import sys
 from pathlib import Path
 
+from kimira.table import read_rows
+
 NFET = "nfet_01v8"
 PFET = "pfet_01v8_hvt"
 REFERENCE_NFET_UM = 0.42
@@ -194,26 +196,9 @@ def parse_number(text, kind, where):
 
 def load_table(path):
     """Read a sizing table into a list of row dicts, checking every field."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"sizing table {path} does not exist")
-    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
-    if not lines:
-        raise ValueError(f"{path}: no header line")
-
-    # Check the header
-    reader = csv.DictReader(lines)
-    header = tuple(reader.fieldnames or ())
-    missing = [column for column in COLUMNS if column not in header]
-    if missing:
-        raise ValueError(f"{path}: missing column {', '.join(missing)}")
-
-    # Parse every row
     rows = []
-    for number, record in enumerate(reader, start=2):
+    for number, record in read_rows(path, COLUMNS, "sizing table"):
         where = f"{path} row {number}"
-        if None in record or any(record[column] in (None, "") for column in COLUMNS):
-            raise ValueError(f"{where}: wrong count of fields")
         if record["kind"] not in FINGER_LIMIT_UM:
             raise ValueError(f"{where}: unknown kind {record['kind']!r}")
         row = {column: record[column] for column in COLUMNS}
