@@ -8,7 +8,7 @@ PYTHON ?= $(VENV)/bin/python
 timed = start=$$(date +%s); $(1); status=$$?; echo "step $@: $$(( $$(date +%s) - start )) s"; exit $$status
 SIGNOFF ?= signoff
 CONFIG := signoff/kimira.toml
-ADDERS := kimira__mfa_1
+ADDERS := kimira__mfa_1 kimira__mfa_2
 CELLS := $(ADDERS)
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1
 
