@@ -11,6 +11,7 @@ CONFIG := signoff/kimira.toml
 ADDERS := kimira__mfa_1 kimira__mfa_2
 CELLS := $(ADDERS)
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1
+JOBS ?= $(shell nproc)
 
 # Results of the p/n study and the sweep of carry strength and fan-out (doc/sizing.rst)
 RATIO := 3.34
@@ -20,7 +21,7 @@ FANOUT := 3
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv crosscheck pathcheck sizing layout lef extract signoff unit test views pictures studies clean FORCE
+.PHONY: all venv crosscheck pathcheck sizing layout lef extract char charcheck signoff unit test views models pictures studies clean FORCE
 
 all: signoff
 
@@ -53,7 +54,16 @@ build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 extract: layout
 	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS))
 
-signoff: sizing layout lef extract
+# Liberty at every corner from the extracted netlists, then the Verilog models from the tt Liberty
+char: extract
+	@$(call timed,$(PYTHON) -m kimira.char.run --cells $(ADDERS) --jobs $(JOBS) --run-dir build/char --out build/lib)
+	$(PYTHON) -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib --cells $(ADDERS) --out build/verilog
+
+# Plain deck against one Liberty delay, and the gate areas against one pin capacitance
+charcheck: char
+	@$(call timed,$(PYTHON) -m kimira.char.check --run-dir build/charcheck)
+
+signoff: sizing layout lef extract char
 	@$(call timed,$(SIGNOFF) run $(CONFIG))
 
 unit: | $(PYTHON)
@@ -67,12 +77,17 @@ crosscheck: extract
 pathcheck: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m kimira.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
 
-test: unit pathcheck crosscheck signoff
+test: unit pathcheck crosscheck charcheck signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef
 	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice cells/
 	cp $(LEF) lef/
+
+# Copy the rebuilt Liberty and Verilog models over the committed ones
+models: char
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # The p/n study and the sweep, which set RATIO, CARRY and FANOUT
 studies: extract

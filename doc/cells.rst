@@ -32,6 +32,16 @@ The 28-transistor mirror full adder with an x1 output stage, 40 sites (18.40 um)
 
 The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact. The p side is two strips with one diffusion break: the COUT inverter with the carry stage, and the sum stage with the SUM inverter. Where two groups crowd each other, the generator back-tracks and may put a contact in the gap of the break. Where the finger width changes along a strip, the diffusion steps inside a region that has no gate beside the step. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not.
 
+kimira__mfa_2
+-------------
+
+The same core as kimira__mfa_1 with both output inverters doubled, as the kit's fa_2 doubles fa_1's. Each inverter has 2 nfet fingers of 0.63 um and 5 pfet fingers of 0.845 um. The cell is 47 sites (21.62 um) wide, against 18 sites for sky130_fd_sc_hd__fa_2, and within its budget of 56 sites. Its pins and functions are those of kimira__mfa_1.
+
+.. image:: images/kimira__mfa_2.png
+   :width: 100%
+
+The stick diagram has a section of its own in cells/kimira__mfa.stick. The wider inverters move the routing of A, B, CIN, con and son between the two stages into one channel, where the router found no solution in 150 passes, so the x2 cell has one empty column more in the diffusion break. The SUM inverter's pfets are wider than the sum stage's, so the diffusion steps in a region between them, as it does before the carry stage.
+
 Cells not drawn yet
 -------------------
 

@@ -155,3 +155,50 @@ The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extrac
      - high
      - The sweep runs on study netlists with diffusion geometry for every finger and wiring calibrated once against the extracted cell, against the extracted fa_1 in the same run. The estimate of the chosen point is then compared with its extraction.
      - fixed: kimira.estimate, kimira.ringsweep (doc/sizing.rst), and the adder_ring_speed row of ``signoff run`` at tt and ss
+
+Review of the characteriser
+---------------------------
+
+The characteriser shares one set of copies between COUT and SUM, which the plan did not, and it reads crossings with ngspice's measure commands. One reviewer with no part in it read the statement of work, the plan's characterisation section, finding 8 and the code, and ran probes on the decks and logs of a whole run. Rows C1 to C6 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - At ss, slew 0.224 ns and 0.5 fF, the COUT slews of both side states came out 6.9% above a run with 2 ps steps (48.76 against 45.66 ps), because the measure commands interpolate linearly between timepoints that ``reltol=1e-4 trtol=1`` spaced too widely on fast edges. ``signoff run`` failed that entry.
+     - high
+     - The transients take ``trtol=0.2``, which gives 46.28 ps there (1.4% high) for 20% more time. ``chgtol=1e-16`` gave 0.3% but cost 2.6 times the time.
+     - fixed: the arcs check of ``signoff run``, and the slews of ``make charcheck``
+   * - C2
+     - Most of each transient was idle tail: at ss and the largest slew every output had passed 90% by 9.7 ns of a 31.5 ns window.
+     - medium
+     - The window is the ramp plus once (not twice) the kit's slowest delay plus slew at that input slew. A rising output's load energy is taken at its end value, so an output a little short of its rail is not charged for the whole CV\ :sup:`2`.
+     - fixed: the end-value check of every copy, tests/test_char.py (test_output_short_of_its_rail_is_charged_for_its_end_value)
+   * - C3
+     - Seven changes to the product code passed every test: rise and fall capacitance swapped, the leakage term of the energy flipped or removed, rise and fall swapped in the specify block, the crossing-order check and the leakage-sign check removed, and the pin charge taken at another slew.
+     - medium
+     - The fake measurements differ by edge, carry a quiet current that shows in the energy, and a test reads the deck for the pin-charge measures.
+     - fixed: tests/test_char.py
+   * - C4
+     - An edge that switches both outputs puts the same supply energy into the COUT arc and the SUM arc, so a power analysis that adds the output pins counts it twice.
+     - medium
+     - The Liberty keeps the energy of each output's arc from the supplies, as ``signoff`` defines it, and doc/results.rst says that such edges are counted up to twice. Power per stage is taken from the benches.
+     - documented: doc/results.rst
+   * - C5
+     - The Liberty's ``sdf_cond`` of a conditional SUM arc matched none of the specify paths, which had one condition for each side state.
+     - low
+     - A conditional arc's path delay carries the ``when`` of its timing group.
+     - fixed: tests/test_char.py (test_verilog_delays_come_from_the_table)
+   * - C6
+     - The plain deck of ``make charcheck`` had the port order written in, and compared delays only.
+     - low
+     - The instance lines follow the extracted netlist's port order, and both slews are compared too.
+     - fixed: tests/test_charcheck.py (test_instances_follow_the_netlist_port_order, test_slew_just_past_the_limit_fails)
+
+The reviewer also found that in 93 of 3,528 table points two side states differ in delay by at most 2 ps or 1% while their slews differ by more than 5%. Such a point can fail the arcs check if ``signoff``'s own run ranks the two states the other way. No such failure has been seen, and the case is open.

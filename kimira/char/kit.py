@@ -1,0 +1,101 @@
+"""The kit's Liberty: table index and figures of its adders"""
+
+import os
+from functools import lru_cache
+from pathlib import Path
+
+from liberty.parser import parse_liberty, select_cell, select_pin
+
+from kimira.spice import pdk_root
+
+KIT_LIBRARIES = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def library_path(corner):
+    if corner not in KIT_LIBRARIES:
+        raise ValueError(f"no kit Liberty for corner {corner}")
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / KIT_LIBRARIES[corner]
+    if not path.is_file():
+        raise FileNotFoundError(f"kit Liberty {path} does not exist")
+    return path
+
+
+@lru_cache(maxsize=None)
+def library(path):
+    print(f"reading {os.path.basename(str(path))}", flush=True)
+    return parse_liberty(Path(path).read_text())
+
+
+def unquote(value):
+    text = str(value)
+    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def timing_groups(cell_group, output):
+    return select_pin(cell_group, output).get_groups("timing")
+
+
+def index(corner, kit_cell, outputs):
+    """Slews (ns) and each output's loads (pF) of the kit cell's delay tables."""
+    cell_group = select_cell(library(library_path(corner)), kit_cell)
+    slews = None
+    loads = {}
+    for output in outputs:
+        groups = timing_groups(cell_group, output)
+        if not groups:
+            raise ValueError(f"{kit_cell} at {corner}: pin {output} has no timing groups")
+        table = groups[0].get_group("cell_rise")
+        first = [float(x) for x in table.get_array("index_1").flatten()]
+        second = [float(x) for x in table.get_array("index_2").flatten()]
+        if slews is not None and first != slews:
+            raise ValueError(f"{kit_cell} at {corner}: pins use different slew indices")
+        slews = first
+        loads[output] = second
+    return slews, loads
+
+
+def tables(corner, kit_cell, output, related, sense):
+    """The kit's delay and slew tables of one arc, as lists of rows (ns)."""
+    cell_group = select_cell(library(library_path(corner)), kit_cell)
+    for group in timing_groups(cell_group, output):
+        if unquote(group["related_pin"]) == related and unquote(group["timing_sense"]) == sense:
+            return {name: group.get_group(name).get_array("values").tolist() for name in TABLES}
+    raise ValueError(f"{kit_cell} at {corner}: no {sense} arc from {related} to {output}")
+
+
+def pin_figures(corner, kit_cell, pins):
+    cell_group = select_cell(library(library_path(corner)), kit_cell)
+    return {pin: float(select_pin(cell_group, pin)["capacitance"]) for pin in pins}
+
+
+def cell_figures(corner, kit_cell):
+    cell_group = select_cell(library(library_path(corner)), kit_cell)
+    leakage = [float(group["value"]) for group in cell_group.get_groups("leakage_power")]
+    return {"area": float(cell_group["area"]), "leakage": leakage,
+            "cell_leakage_power": float(cell_group["cell_leakage_power"])}
+
+
+def energies(corner, kit_cell, output, related):
+    """The kit's internal rise and fall energy tables of one output and related pin."""
+    cell_group = select_cell(library(library_path(corner)), kit_cell)
+    for group in select_pin(cell_group, output).get_groups("internal_power"):
+        if unquote(group["related_pin"]) == related:
+            return {name: group.get_group(name).get_array("values").tolist() for name in ("rise_power", "fall_power")}
+    raise ValueError(f"{kit_cell} at {corner}: no internal power from {related} to {output}")
+
+
+def settle_bounds(corner, kit_cell, outputs):
+    """For each slew, the kit cell's slowest delay plus slew at its largest load (ns)."""
+    cell_group = select_cell(library(library_path(corner)), kit_cell)
+    bounds = None
+    for output in outputs:
+        for group in timing_groups(cell_group, output):
+            delays = [group.get_group(name).get_array("values") for name in ("cell_rise", "cell_fall")]
+            slews = [group.get_group(name).get_array("values") for name in ("rise_transition", "fall_transition")]
+            rows = [max(float(delay[i][-1]) for delay in delays) + max(float(slew[i][-1]) for slew in slews)
+                    for i in range(len(delays[0]))]
+            bounds = rows if bounds is None else [max(a, b) for a, b in zip(bounds, rows)]
+    if bounds is None:
+        raise ValueError(f"{kit_cell} at {corner}: no timing groups")
+    return bounds

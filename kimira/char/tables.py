@@ -1,0 +1,172 @@
+"""Liberty tables from the measurements of one characterisation run"""
+
+import statistics
+from dataclasses import dataclass, field
+
+from kimira.char.deck import SLEW_HIGH, SLEW_LOW, measure_names, output_rises, takes_charge
+from kimira.spice import read_measures
+
+# An output must end within this share of the supply from its rail
+SETTLE_MARGIN = 0.10
+
+
+class CharacterisationError(ValueError):
+    """A measurement that is missing, garbled or out of its bounds."""
+
+
+@dataclass
+class ArcTables:
+    arc: object
+    cell_rise: list = field(default_factory=list)
+    cell_fall: list = field(default_factory=list)
+    rise_transition: list = field(default_factory=list)
+    fall_transition: list = field(default_factory=list)
+    rise_power: list = field(default_factory=list)
+    fall_power: list = field(default_factory=list)
+
+
+@dataclass
+class CellResult:
+    cell: str
+    corner: object
+    slews: list
+    loads: dict
+    arcs: list  # ArcTables
+    capacitance: dict  # pin -> (rise, fall) in pF
+    leakage: list  # (state, nW)
+
+
+def slowest(values):
+    """The largest of the side states' values, and its index."""
+    if not values:
+        raise CharacterisationError("no side state to choose from")
+    best = max(range(len(values)), key=lambda index: values[index])
+    return values[best], best
+
+
+def point_name(plan, run, slot):
+    return (f"{plan.cell} at {plan.corner.name}, {run.related} {run.edge}, slew {plan.slews[run.slew]:g} ns, "
+            f"load index {slot.load}")
+
+
+def output_figures(plan, run, slot, output, arc, values):
+    """Delay and slew (ns) of one output of one copy in one run."""
+    state = run.uses[slot.index][0]
+    where = (f"{point_name(plan, run, slot)} ({plan.loads[output][slot.load]:g} pF on {output}), "
+             f"arc {arc.name}, side state {dict(state)}")
+    vdd = plan.corner.vdd
+    name = f"{run.number}_{slot.index}_{output.lower()}"
+    rises = output_rises(arc, run.edge)
+
+    # The output must have reached its new rail
+    end = values[f"ve_{name}"]
+    target = vdd if rises else 0.0
+    if abs(end - target) > SETTLE_MARGIN * vdd:
+        raise CharacterisationError(f"{where}: output ends at {end:.3f} V, not within "
+                                    f"{SETTLE_MARGIN:.0%} of {target:g} V by {run.stop_ns:g} ns")
+    middle = values[f"tm_{name}"]
+    low, high = values[f"tl_{name}"], values[f"th_{name}"]
+    first, last = (low, high) if rises else (high, low)
+    if not first <= middle <= last:
+        raise CharacterisationError(f"{where}: the {SLEW_LOW:.0%}, 50% and {SLEW_HIGH:.0%} crossings "
+                                    f"are out of order ({low:.4g}, {middle:.4g}, {high:.4g} s)")
+    return middle * 1e9 - run.crossing_ns, (last - first) * 1e9
+
+
+def copy_energy(plan, run, slot, values):
+    """Supply energy (pJ) of one copy, less leakage and the energy that rising outputs put into their loads.
+
+    A load's share is C V vdd with V the output's end value, so that an output
+    a little short of its rail is not charged for the whole CV^2.
+    """
+    vdd = plan.corner.vdd
+    tag = f"{run.number}_{slot.index}"
+    energy = -vdd * (values[f"qs_{tag}"] - values[f"is_{tag}"] * (run.stop_ns - run.start_ns) * 1e-9)
+    for output, arc in run.uses[slot.index][1].items():
+        if output_rises(arc, run.edge):
+            end = values[f"ve_{run.number}_{slot.index}_{output.lower()}"]
+            energy -= plan.loads[output][slot.load] * 1e-12 * end * vdd
+    return energy * 1e12
+
+
+def wanted(plan):
+    names = [f"leak_{code}" for code in range(len(plan.leakage_states))]
+    for run in plan.runs:
+        for slot in plan.slots:
+            if slot.index in run.uses:
+                names += measure_names(run, slot, run.uses[slot.index][1])
+    return names
+
+
+def reduce(plan, arcs, text, source):
+    """Turn ngspice's output for one plan into tables, capacitances and leakage."""
+    try:
+        values = read_measures(text, wanted(plan), source)
+    except ValueError as error:
+        raise CharacterisationError(f"{plan.cell} at {plan.corner.name}: {error}") from None
+
+    per_copy = {}
+    charges = {}
+    for run in plan.runs:
+        for slot in plan.slots:
+            use = run.uses.get(slot.index)
+            if not use:
+                continue
+            energy = copy_energy(plan, run, slot, values)
+            for output, arc in use[1].items():
+                delay, slew = output_figures(plan, run, slot, output, arc, values)
+                per_copy.setdefault((arc, run.slew, slot.load, run.edge), []).append((delay, slew, energy))
+            if takes_charge(run, slot):
+                charges.setdefault((run.related, run.edge), []).append(abs(values[f"qi_{run.number}_{slot.index}"]))
+
+    results = []
+    for arc in arcs:
+        tables = ArcTables(arc)
+        loads = plan.loads[arc.output]
+        for edge in ("rise", "fall"):
+            rises = output_rises(arc, edge)
+            delays, slews, energies = [], [], []
+            for slew_index in range(len(plan.slews)):
+                delay_row, slew_row, energy_row = [], [], []
+                for load_index in range(len(loads)):
+                    figures = per_copy.get((arc, slew_index, load_index, edge))
+                    if not figures or len(figures) != len(arc.states):
+                        raise CharacterisationError(
+                            f"{plan.cell} at {plan.corner.name}, arc {arc.name}: point ({slew_index}, "
+                            f"{load_index}) on the {edge} of {arc.related} has {len(figures or [])} of "
+                            f"{len(arc.states)} side states")
+                    # The slew is the one of the side state with the slowest delay
+                    delay, chosen = slowest([delay for delay, _, _ in figures])
+                    delay_row.append(delay)
+                    slew_row.append(figures[chosen][1])
+                    energy_row.append(statistics.fmean(energy for _, _, energy in figures))
+                delays.append(delay_row)
+                slews.append(slew_row)
+                energies.append(energy_row)
+            if rises:
+                tables.cell_rise, tables.rise_transition, tables.rise_power = delays, slews, energies
+            else:
+                tables.cell_fall, tables.fall_transition, tables.fall_power = delays, slews, energies
+        results.append(tables)
+
+    # Pin capacitance as charge over swing, averaged over the copies that took it
+    capacitance = {}
+    for pin in plan.inputs:
+        pair = []
+        for edge in ("rise", "fall"):
+            taken = charges.get((pin, edge))
+            if not taken:
+                raise CharacterisationError(f"{plan.cell} at {plan.corner.name}: no pin charge for the {edge} of {pin}")
+            pair.append(statistics.fmean(taken) / plan.corner.vdd * 1e12)
+        capacitance[pin] = tuple(pair)
+
+    # Leakage power in nW for every input state
+    leakage = []
+    for code, state in enumerate(plan.leakage_states):
+        current = values[f"leak_{code}"]
+        # A supply current of zero or into the source means a copy that is not fed
+        if current >= 0:
+            raise CharacterisationError(f"{plan.cell} at {plan.corner.name}: leakage state {state} gives "
+                                        f"{current:.3g} A, which does not flow out of the supply")
+        leakage.append((state, -current * plan.corner.vdd * 1e9))
+    return CellResult(plan.cell, plan.corner, list(plan.slews), dict(plan.loads), results, capacitance, leakage)

@@ -10,18 +10,19 @@ You need the sky130A PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen,
 
 Set-up is two commands:
 
-    make          # draw the cells, write their LEF, extract them and run signoff
+    make          # draw the cells, write their LEF, extract and characterise them, and run signoff
     make test     # the unit tests, then everything that make does
 
-The first run makes a virtual environment in .venv and installs the package and its test tools from PyPI. Each step prints its time. `.ci/run` runs `make test` and prints signoff/pending at the end.
+The first run makes a virtual environment in .venv and installs the package, its Liberty reader (liberty-parser) and its test tools from PyPI. Each step prints its time. `.ci/run` runs `make test` and prints signoff/pending at the end.
 
 ## Cells
 
 | cell | function | width | state |
 |---|---|---|---|
-| kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, no Liberty yet |
+| kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss |
+| kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss |
 
-The header switches, the always-on buffer, the retention flip-flop, the x2 adder and the two structures are listed in signoff/pending until they are built.
+The header switches, the always-on buffer, the retention flip-flop and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders with the kit's.
 
 ## Repository
 
@@ -32,14 +33,19 @@ The header switches, the always-on buffer, the retention flip-flop, the x2 adder
 | kimira/cells/ | one generator per cell family |
 | kimira/sizing.py, pnratio.py, estimate.py, ringsweep.py, pathcheck.py | the sizing rule per stage, the p/n study, the study netlists, the sweep of carry strength and fan-out, and the path-current check |
 | kimira/adderring.py | the figures of the adder_ring bench |
+| kimira/char/ | the characteriser, the Liberty and Verilog writers, the cross-check and the comparison with the kit's adders |
 | cells/ | stick diagrams, the sizing table and the schematics |
-| lef/, verilog/ | LEF abstracts (rebuilt in CI and compared) and behavioural models |
+| lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
 | benches/ | ngspice decks of the studies |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
 | doc/ | sizing.rst, design_review.rst |
 
 Built files go to build/, which is never committed.
+
+## Characterisation
+
+`make char` characterises both adders at the two corners of the specification on the netlists that `signoff extract` writes, and writes build/lib/kimira__tt_025C_1v80.lib and build/lib/kimira__ss_100C_1v60.lib. It then writes the Verilog models, whose path delays come from the tt Liberty, to build/verilog. Each cell and corner is one ngspice process with one thread, and a pool of `nproc` workers runs them (set JOBS to change it). `make models` copies the rebuilt files over lib/ and verilog/. CI rebuilds them, and `signoff run` compares them with the committed ones and simulates their arcs again. `make charcheck` checks one delay against a plain deck and one pin capacitance against the gate areas. doc/results.rst explains the method and compares the adders with the kit's.
 
 ## Studies
 
