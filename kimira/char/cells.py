@@ -48,11 +48,18 @@ CELLS = {
     "kimira__mfa_2": Cell("kimira__mfa_2", ("A", "B", "CIN"), ADDER_FUNCTIONS, "sky130_fd_sc_hd__fa_2"),
 }
 
+# The kit's adders, characterised the same way for doc/results.rst only
+KIT_CELLS = {
+    name: Cell(name, ("A", "B", "CIN"), ADDER_FUNCTIONS, name)
+    for name in ("sky130_fd_sc_hd__fa_1", "sky130_fd_sc_hd__fa_2")
+}
+
 
 def cell(name):
-    if name not in CELLS:
+    entry = CELLS.get(name) or KIT_CELLS.get(name)
+    if entry is None:
         raise ValueError(f"no characterisation entry for cell {name}")
-    return CELLS[name]
+    return entry
 
 
 def evaluate(function, levels):

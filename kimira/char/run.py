@@ -35,21 +35,21 @@ def area(lef_path):
     return float(match.group(1)) * float(match.group(2))
 
 
-def prepare(name, corner, netlist):
+def prepare(name, corner, netlist, settle_factor=deck.SETTLE_FACTOR):
     """Plan and deck of one cell at one corner."""
     entry = cells.cell(name)
     arcs = cells.arcs(entry)
     outputs = list(entry.functions)
     slews, loads = kit.index(corner.name, entry.kit, outputs)
-    settle = [deck.SETTLE_FACTOR * bound for bound in kit.settle_bounds(corner.name, entry.kit, outputs)]
+    settle = [settle_factor * bound for bound in kit.settle_bounds(corner.name, entry.kit, outputs)]
     layout = deck.plan(entry, arcs, corner, slews, loads, settle)
     text = deck.deck(layout, Path(netlist).resolve(), cells.ports(netlist, name))
     return entry, arcs, layout, text
 
 
-def characterise(name, corner, netlist, run_dir):
+def characterise(name, corner, netlist, run_dir, settle_factor=deck.SETTLE_FACTOR):
     started = time.monotonic()
-    entry, arcs, layout, text = prepare(name, corner, netlist)
+    entry, arcs, layout, text = prepare(name, corner, netlist, settle_factor)
     folder = Path(run_dir) / name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -85,9 +85,13 @@ def main(argv=None):
     parser.add_argument("--run-dir", default="build/char")
     parser.add_argument("--out", default="build/lib")
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--settle-factor", type=float, default=deck.SETTLE_FACTOR,
+                        help="share of the kit's slowest delay plus slew that the outputs get to settle")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
+    if args.settle_factor <= 0:
+        parser.error("--settle-factor must be above 0")
     started = time.monotonic()
 
     try:
@@ -98,7 +102,8 @@ def main(argv=None):
                 raise ValueError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
             chosen = [corner for corner in chosen if corner.name in args.corners]
         entries = {name: cells.cell(name) for name in args.cells}
-        areas = {name: area(Path(args.lef) / f"{name}.lef") for name in args.cells}
+        areas = {name: (kit.cell_figures(chosen[0].name, name)["area"] if name in cells.KIT_CELLS
+                        else area(Path(args.lef) / f"{name}.lef")) for name in args.cells}
         netlists = {name: Path(args.netlists) / f"{name}.spice" for name in args.cells}
         for name, path in netlists.items():
             if not path.is_file():
@@ -115,7 +120,8 @@ def main(argv=None):
         workers = min(args.jobs, len(tasks))
         print(f"characterising {len(tasks)} cell corners with {workers} workers", flush=True)
         with ThreadPoolExecutor(max_workers=workers) as pool:
-            futures = {task: pool.submit(characterise, task[0], task[1], netlists[task[0]], args.run_dir)
+            futures = {task: pool.submit(characterise, task[0], task[1], netlists[task[0]], args.run_dir,
+                                         args.settle_factor)
                        for task in tasks}
             results = {}
             failures = []
