@@ -10,13 +10,14 @@ SLEW_LOW = 0.2
 SLEW_HIGH = 0.8
 EDGE_START_NS = 0.1
 # Share of the kit's slowest delay plus slew at each input slew that the outputs get to settle.
-# Every output of both adders had passed 90% within half of it, and the end-value check guards it.
+# Both mirror adders settle within it, the kit's fa_1 needs twice it at tt, and the end-value
+# check stops any run whose outputs do not.
 SETTLE_FACTOR = 1.0
 STEP_PS = 5
 MAX_STEP_PS = 300
 # Much tighter than ngspice's defaults, because meas interpolates linearly between
 # timepoints: with reltol 1e-3 and trtol 7 the 20% and 80% crossings of fast edges
-# moved by up to 26 ps, and with trtol 1 by 5 ps, against runs with 0.2 ps steps
+# moved by up to 26 ps, and with trtol 1 by 5 ps, against runs with 0.5 and 0.2 ps steps
 OPTIONS = "klu reltol=1e-4 trtol=0.2"
 LEAKAGE_GMIN = 1e-15
 DEFAULT_GMIN = 1e-12
