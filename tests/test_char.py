@@ -277,3 +277,9 @@ def test_verilog_point_just_past_the_grid_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(verilog, "SPECIFY_POINT", (2, 1))
     with pytest.raises(ValueError, match="too small"):
         verilog.model(liberty.read(path), CELL, "a test")
+
+
+def test_missing_arc_in_the_liberty_fails(tmp_path):
+    result, path = written_library(tmp_path)
+    with pytest.raises(ValueError, match="no negative_unate arc from A to COUT"):
+        liberty.arc_table(liberty.read(path), CELL, "COUT", "A", "negative_unate", "cell_rise")

@@ -103,14 +103,10 @@ def compare_capacitance(table, hand):
 
 
 def table_entry(library, cell, pin_name, related, sense, name, point):
-    pin = select_pin(select_cell(library, cell), pin_name)
-    for group in pin.get_groups("timing"):
-        if liberty.unquote(group["related_pin"]) == related and liberty.unquote(group["timing_sense"]) == sense:
-            table = group.get_group(name)
-            slews = [float(x) for x in table.get_array("index_1").flatten()]
-            loads = [float(x) for x in table.get_array("index_2").flatten()]
-            return slews[point[0]], loads[point[1]], float(table.get_array("values")[point[0]][point[1]])
-    raise ValueError(f"{cell}: no {sense} arc from {related} to {pin_name}")
+    table = liberty.timing_group(select_cell(library, cell), pin_name, related, sense).get_group(name)
+    slews = [float(x) for x in table.get_array("index_1").flatten()]
+    loads = [float(x) for x in table.get_array("index_2").flatten()]
+    return slews[point[0]], loads[point[1]], float(table.get_array("values")[point[0]][point[1]])
 
 
 def plain_deck(corner, netlist, slew_ns, load_pf):

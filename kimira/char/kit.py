@@ -9,7 +9,6 @@ from liberty.parser import parse_liberty, select_cell, select_pin
 from kimira.spice import pdk_root
 
 KIT_LIBRARIES = {"tt": "sky130_fd_sc_hd__tt_025C_1v80.lib", "ss": "sky130_fd_sc_hd__ss_100C_1v60.lib"}
-TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
 def library_path(corner):
@@ -25,11 +24,6 @@ def library_path(corner):
 def library(path):
     print(f"reading {os.path.basename(str(path))}", flush=True)
     return parse_liberty(Path(path).read_text())
-
-
-def unquote(value):
-    text = str(value)
-    return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
 
 
 def timing_groups(cell_group, output):
@@ -55,34 +49,11 @@ def index(corner, kit_cell, outputs):
     return slews, loads
 
 
-def tables(corner, kit_cell, output, related, sense):
-    """The kit's delay and slew tables of one arc, as lists of rows (ns)."""
-    cell_group = select_cell(library(library_path(corner)), kit_cell)
-    for group in timing_groups(cell_group, output):
-        if unquote(group["related_pin"]) == related and unquote(group["timing_sense"]) == sense:
-            return {name: group.get_group(name).get_array("values").tolist() for name in TABLES}
-    raise ValueError(f"{kit_cell} at {corner}: no {sense} arc from {related} to {output}")
-
-
-def pin_figures(corner, kit_cell, pins):
-    cell_group = select_cell(library(library_path(corner)), kit_cell)
-    return {pin: float(select_pin(cell_group, pin)["capacitance"]) for pin in pins}
-
-
 def cell_figures(corner, kit_cell):
     cell_group = select_cell(library(library_path(corner)), kit_cell)
     leakage = [float(group["value"]) for group in cell_group.get_groups("leakage_power")]
     return {"area": float(cell_group["area"]), "leakage": leakage,
             "cell_leakage_power": float(cell_group["cell_leakage_power"])}
-
-
-def energies(corner, kit_cell, output, related):
-    """The kit's internal rise and fall energy tables of one output and related pin."""
-    cell_group = select_cell(library(library_path(corner)), kit_cell)
-    for group in select_pin(cell_group, output).get_groups("internal_power"):
-        if unquote(group["related_pin"]) == related:
-            return {name: group.get_group(name).get_array("values").tolist() for name in ("rise_power", "fall_power")}
-    raise ValueError(f"{kit_cell} at {corner}: no internal power from {related} to {output}")
 
 
 def settle_bounds(corner, kit_cell, outputs):

@@ -178,10 +178,15 @@ def unquote(value):
     return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
 
 
+def timing_group(cell_group, output, related, sense):
+    """The timing group of one arc of a cell."""
+    for group in select_pin(cell_group, output).get_groups("timing"):
+        if unquote(group["related_pin"]) == related and unquote(group["timing_sense"]) == sense:
+            return group
+    raise ValueError(f"{cell_group.args[0]}: no {sense} arc from {related} to {output}")
+
+
 def arc_table(library, cell, output, related, sense, name):
     """One table of one arc, as a list of rows."""
-    pin = select_pin(select_cell(library, cell), output)
-    for group in pin.get_groups("timing"):
-        if unquote(group["related_pin"]) == related and unquote(group["timing_sense"]) == sense:
-            return group.get_group(name).get_array("values").tolist()
-    raise ValueError(f"{cell}: no {sense} arc from {related} to {output}")
+    group = timing_group(select_cell(library, cell), output, related, sense)
+    return group.get_group(name).get_array("values").tolist()

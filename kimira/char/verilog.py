@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from liberty.parser import select_cell, select_pin
+from liberty.parser import select_cell
 
 from kimira.char import cells, liberty
 
@@ -26,19 +26,14 @@ def path_delays(library, name):
     row, column = SPECIFY_POINT
     lines = []
     for arc in cells.arcs(entry):
-        pin = select_pin(cell_group, arc.output)
+        group = liberty.timing_group(cell_group, arc.output, arc.related, arc.sense)
         values = {}
-        for group in pin.get_groups("timing"):
-            if (liberty.unquote(group["related_pin"]) == arc.related
-                    and liberty.unquote(group["timing_sense"]) == arc.sense):
-                for table in ("cell_rise", "cell_fall"):
-                    grid = group.get_group(table).get_array("values")
-                    if grid.shape[0] <= row or grid.shape[1] <= column:
-                        raise ValueError(f"{name}: {table} of {arc.name} is {grid.shape[0]} by {grid.shape[1]}, "
-                                         f"too small for entry {SPECIFY_POINT}")
-                    values[table] = float(grid[row][column])
-        if len(values) != 2:
-            raise ValueError(f"{name}: the Liberty file has no delay tables for {arc.name}")
+        for table in ("cell_rise", "cell_fall"):
+            grid = group.get_group(table).get_array("values")
+            if grid.shape[0] <= row or grid.shape[1] <= column:
+                raise ValueError(f"{name}: {table} of {arc.name} is {grid.shape[0]} by {grid.shape[1]}, "
+                                 f"too small for entry {SPECIFY_POINT}")
+            values[table] = float(grid[row][column])
         condition = arc.when() if arc.conditional else None
         lines.append((condition, arc.related, arc.output, arc.sense, values["cell_rise"], values["cell_fall"]))
     return lines
