@@ -21,7 +21,17 @@ FANOUT := 3
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-.PHONY: all venv crosscheck pathcheck sizing layout lef extract char charcheck signoff unit test views models pictures studies clean FORCE
+# Routed block of the adders, from OpenROAD-flow-scripts on the sky130hd platform
+BLOCK := capreg_mfa
+BLOCK_WORK := build/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/$(BLOCK)/base
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+STA_LIBS_tt := $(KIT_LIB)/sky130_fd_sc_hd__tt_025C_1v80.lib build/lib/kimira__tt_025C_1v80.lib
+STA_LIBS_ss := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib build/lib/kimira__ss_100C_1v60.lib
+FLOW = KIMIRA_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
+	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
+
+.PHONY: all venv crosscheck pathcheck sizing layout lef extract char charcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
 
 all: signoff
 
@@ -50,6 +60,10 @@ lef: $(LEF)
 build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 	$(PYTHON) -m kimira.lef $< --cell kimira__mfa_$* --inputs A B CIN --outputs COUT SUM --out $@
 
+# The detailed router's pin access on every cell, orientation and track offset
+pinaccess: lef
+	@$(call timed,$(PYTHON) -m kimira.pinaccess $(LEF) --run-dir build/pinaccess --threads $(JOBS))
+
 # Netlists that characterisation and benches simulate
 extract: layout
 	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS))
@@ -63,7 +77,20 @@ char: extract
 charcheck: char
 	@$(call timed,$(PYTHON) -m kimira.char.check --run-dir build/charcheck)
 
-signoff: sizing layout lef extract char
+# Place and route the block from scratch; the flow's log stays in build/block/flow.log
+block: layout lef pinaccess char
+	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
+	@$(call timed,$(FLOW) > $(BLOCK_WORK)/flow.log 2>&1 || { tail -n 40 $(BLOCK_WORK)/flow.log; false; })
+	grep "utilization" $(BLOCK_WORK)/logs/sky130hd/$(BLOCK)/base/6_report.log
+	$(MAKE) --no-print-directory blocktiming
+
+# Time the routed block with the project's Liberty and the extracted parasitics, at tt and ss
+blocktiming:
+	$(foreach corner,tt ss,{ STA_CORNER=$(corner) STA_RESULTS=$(BLOCK_RESULTS) STA_LIBS="$(STA_LIBS_$(corner))" \
+		sta -no_init -exit block/sta.tcl > $(BLOCK_WORK)/sta_$(corner).rpt 2>&1 || { cat $(BLOCK_WORK)/sta_$(corner).rpt; false; }; } \
+		&& grep -H "worst slack" $(BLOCK_WORK)/sta_$(corner).rpt &&) true
+
+signoff: sizing layout lef extract char block
 	@$(call timed,$(SIGNOFF) run $(CONFIG))
 
 unit: | $(PYTHON)
@@ -77,7 +104,7 @@ crosscheck: extract
 pathcheck: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m kimira.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
 
-test: unit pathcheck crosscheck charcheck signoff
+test: unit pathcheck crosscheck charcheck pinaccess block signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef
@@ -97,6 +124,7 @@ studies: extract
 pictures: layout
 	mkdir -p doc/images
 	$(foreach cell,$(CELLS),$(PYTHON) -m kimira.picture build/gds/$(cell).gds --cell $(cell) --out doc/images/$(cell).png &&) true
+	$(PYTHON) -m kimira.picture $(BLOCK_RESULTS)/6_final.gds --cell $(BLOCK) --out doc/images/$(BLOCK).png
 
 clean:
 	rm -rf build

@@ -30,7 +30,7 @@ The 28-transistor mirror full adder with an x1 output stage, 40 sites (18.40 um)
      - supply
      -
 
-The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact. The p side is two strips with one diffusion break: the COUT inverter with the carry stage, and the sum stage with the SUM inverter. Where two groups crowd each other, the generator back-tracks and may put a contact in the gap of the break. Where the finger width changes along a strip, the diffusion steps inside a region that has no gate beside the step. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not.
+The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact. The p side is two strips with one diffusion break: the COUT inverter with the carry stage, and the sum stage with the SUM inverter. Where two groups crowd each other, the generator back-tracks and may put a contact in the gap of the break. Where the finger width changes along a strip, the diffusion steps inside a region that has no gate beside the step. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not. The pin shape is then the whole li1 shape under the label, as in the kit's cells. With only the 0.17 um square under the label as the pin, the rest of that li1 became an obstruction that touched the pin, and OpenROAD's detailed router found no access point on CIN of kimira__mfa_2. ``make pinaccess`` runs the router's pin access on both cells in all four orientations and at each of the 17 offsets between the 0.46 um sites and the 0.34 um met1 tracks, and fails if any signal pin has no access point.
 
 kimira__mfa_2
 -------------

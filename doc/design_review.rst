@@ -19,22 +19,22 @@ First review
      - pdngen inserts no switch that spans one row (PDN-0223, only a warning), so the block has no kimira__hdr_1.
      - high
      - The netlist instantiates both headers, placed FIXED under the KAPWR straps. The block flow fails on PDN-0223.
-     - open: routed block not built
+     - open: the routed block (doc/block.rst) has no header yet and uses the platform's PDN, so it does not prepare this fix
    * - 2
      - pdngen joins the always-on straps only to switches that it inserted, so KAPWR and the island taps' VPB stay open.
      - high
      - The block's own PDN script draws the KAPWR straps and via stacks with the OpenDB API.
-     - open: routed block not built
+     - open: no cell has a KAPWR pin yet. block/keep_adders.tcl already joins the adders' supply pins through the OpenDB API before floorplan, which the KAPWR script can extend
    * - 3
      - The stock flow removes kimira__hdr_2 and kimira__aobuf_1 and puts kit buffers on the switched rail in SAVE, CLK and SLEEP.
      - high
-     - set_dont_touch on those cells and nets, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, no clock tree on CLK.
-     - open: routed block not built
+     - set_dont_touch on those cells and nets, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, no clock tree on CLK. A dont_touch instance is skipped by global_connect (ODB-0383, only a warning), so its supply pins must be joined before it is marked.
+     - partly prepared: block/keep_adders.tcl joins the supply pins of every Kimira instance, then sets dont_touch on it and its signal nets before floorplan. Without the first step the adders' supplies stayed open and signoff's routed lvs failed. DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN = 0 and no clock tree wait for the SAVE, CLK and SLEEP nets
    * - 4
      - The platform's TAP_CELL_NAME puts tapvpwrvgnd_1 on the island and joins KAPWR to VPWR through the well.
      - high
      - The design's own TAPCELL_TCL places tapvgnd_1 under the KAPWR straps.
-     - open: routed block not built
+     - open: the block still takes the platform's tapvpwrvgnd_1, which is right while it has no island
    * - 5
      - A switch sized at ss misses its droop limit at tt, and twice the width gives 0.52 times the droop.
      - high

@@ -121,3 +121,37 @@ def test_crowded_groups_without_a_gap_fail(template, tmp_path):
     devices["MX1"]["terminal_a"] = "q"
     with pytest.raises(StickError, match="gate group X at slots 3..3 has no room for a contact"):
         Plan(template, read_stick(stick, "crowded"), devices)
+
+
+from kimira.cells.mfa import RouteError, _widen_pins
+from kimira.layout.canvas import Canvas
+
+
+class _Grid:
+    """A template stand-in whose slot i and row j lie at (i, j) um."""
+
+    def x(self, i):
+        return float(i)
+
+    def y(self, j):
+        return float(j)
+
+
+def test_pin_takes_its_whole_li1_shape():
+    canvas = Canvas("kimira__pins_1")
+    canvas.box("li1", 0.5, 0.9, 3.5, 1.1)
+    canvas.box("li1", 2.9, 1.1, 3.1, 2.5)
+    canvas.box("li1", 5.0, 0.9, 5.5, 1.1)
+    canvas.box("li1", 0.915, 0.915, 1.085, 1.085, "pin")
+    canvas.merge()
+    _widen_pins(canvas, _Grid(), {"A": (1, 1)})
+    pin = canvas.region("li1", "pin")
+    assert (pin ^ canvas.region("li1").interacting(db.Region(db.Box(1000, 1000, 1001, 1001)))).is_empty()
+    assert pin.area() == 3000 * 200 + 200 * 1400
+
+
+def test_pin_off_li1_fails():
+    canvas = Canvas("kimira__pins_1")
+    canvas.box("li1", 0.5, 0.9, 3.5, 1.1)
+    with pytest.raises(RouteError, match="pin B lies on 0 li1 shapes"):
+        _widen_pins(canvas, _Grid(), {"B": (4, 2)})

@@ -514,6 +514,7 @@ def draw(plan, nets, stubs, pins, cell_name):
     canvas.merge()
     _fill_holes(canvas, "li1")
     _fill_holes(canvas, "met1")
+    _widen_pins(canvas, t, pins)
 
     # Fail unless a router's via can land on every pin
     met1 = canvas.region("met1")
@@ -532,6 +533,21 @@ def landing_blocked(met1, template, x, y):
                            round((x + half_x) * 1000), round((y + half_y) * 1000)))
     reach = round(t.met1_space * 1000) - 1
     return not met1.interacting(pad.sized(reach)).is_empty()
+
+
+def _widen_pins(canvas, t, pins):
+    """Make each signal pin the whole li1 shape under its label, as in the kit's cells."""
+    li1 = canvas.region("li1")
+    shapes = canvas.cell.shapes(canvas.layer("li1", "pin"))
+    for name, (i, j) in pins.items():
+        x, y = round(t.x(i) * 1000), round(t.y(j) * 1000)
+        shape = li1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        if shape.count() != 1:
+            raise RouteError(f"pin {name} lies on {shape.count()} li1 shapes")
+        shapes.insert(shape)
+    merged = db.Region(shapes).merged()
+    shapes.clear()
+    shapes.insert(merged)
 
 
 def _fill_holes(canvas, layer):

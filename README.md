@@ -6,11 +6,11 @@ Every layout is drawn by the Python package `kimira` with klayout.db over a comm
 
 ## Set-up
 
-You need the sky130A PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen, ngspice and the sign-off command `signoff`, which this project needs and does not ship. `signoff` judges what the build makes: DRC, abutment, LVS, extraction, LEF, logic, Liberty and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+You need the sky130A PDK under `$PDK_ROOT`, Python 3.11, KLayout, Magic, Netgen, ngspice, OpenROAD with OpenSTA and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME`, and the sign-off command `signoff`, which this project needs and does not ship. `signoff` judges what the build makes: DRC, abutment, LVS, extraction, LEF, logic, Liberty, the routed block and the specification's benches. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 Set-up is two commands:
 
-    make          # draw the cells, write their LEF, extract and characterise them, and run signoff
+    make          # draw the cells, write their LEF, extract and characterise them, route the block, and run signoff
     make test     # the unit tests, then everything that make does
 
 The first run makes a virtual environment in .venv and installs the package, its Liberty reader (liberty-parser) and its test tools from PyPI. Each step prints its time. `.ci/run` runs `make test` and prints signoff/pending at the end.
@@ -33,19 +33,25 @@ The header switches, the always-on buffer, the retention flip-flop and the two s
 | kimira/cells/ | one generator per cell family |
 | kimira/sizing.py, pnratio.py, estimate.py, ringsweep.py, pathcheck.py | the sizing rule per stage, the p/n study, the study netlists, the sweep of carry strength and fan-out, and the path-current check |
 | kimira/adderring.py | the figures of the adder_ring bench |
+| kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
 | kimira/char/ | the characteriser, the Liberty and Verilog writers, the cross-check and the comparison with the kit's adders |
 | cells/ | stick diagrams, the sizing table and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
 | benches/ | ngspice decks of the studies |
+| block/ | the routed block: its netlist, SDC, flow configuration and timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
-| doc/ | sizing.rst, design_review.rst |
+| doc/ | sizing.rst, cells.rst, results.rst, block.rst, design_review.rst |
 
 Built files go to build/, which is never committed.
 
 ## Characterisation
 
 `make char` characterises both adders at the two corners of the specification on the netlists that `signoff extract` writes, and writes build/lib/kimira__tt_025C_1v80.lib and build/lib/kimira__ss_100C_1v60.lib. It then writes the Verilog models, whose path delays come from the tt Liberty, to build/verilog. Each cell and corner is one ngspice process with one thread, and a pool of `nproc` workers runs them (set JOBS to change it). `make models` copies the rebuilt files over lib/ and verilog/. CI rebuilds them, and `signoff run` compares them with the committed ones and simulates their arcs again. `make charcheck` checks one delay against a plain deck and one pin capacitance against the gate areas. doc/results.rst explains the method and compares the adders with the kit's.
+
+## Routed block
+
+`make block` places and routes capreg_mfa, an 8-bit ripple-carry adder of the Kimira adders between sky130_fd_sc_hd__dfxtp_1 registers, with OpenROAD-flow-scripts on the sky130hd platform. It takes the cells' LEF, tt Liberty and GDS from build/, starts from an empty build/block, and keeps the flow's log in build/block/flow.log. It then times the routed block with OpenSTA at tt and ss (`make blocktiming`) and prints the worst slacks. `signoff run` checks the routed GDS with DRC and LVS. doc/block.rst gives the floorplan, the timing and the carry path. Before the block, `make pinaccess` checks that the detailed router can reach every signal pin of every cell.
 
 ## Studies
 
