@@ -13,7 +13,7 @@ Each cell is characterised at the two corners of the specification on the kit's 
 
 One ngspice process runs every arc of one cell at one corner. Its circuit holds 28 copies of the cell: one for each of the four states of the two side inputs and each of the 7 load indices, with both outputs loaded at that index. Each transient drives one input of every copy with the same ramp, and 42 transients cover the three inputs, the seven slews and both edges. A table entry is the slowest of the side states that its arc allows, and a slew entry is the slew of that same side state. SUM has one arc of each sense for every input, each with its ``when``. The other input's side states give the other sense, so they get the other arc. A loaded COUT moved the SUM delay by under 1% (3.7 ps of 559 ps at a load of 0.157 pF), so one set of copies serves both outputs.
 
-Pin capacitance is the charge that the input source delivers over a whole edge at the smallest slew and load, divided by the swing, averaged over the side states. Internal energy is the supply energy of a copy over the edge, less its leakage over the same time and less the CV\ :sup:`2` of each load that a rising output charged. It is written into every arc that the copy's edge takes. Leakage is the supply current of each input state in one operating point at gmin = 1e-15 S, because ngspice's default gmin of 1e-12 S adds several times the cell's own leakage.
+Pin capacitance is the charge that the input source delivers over a whole edge at the smallest slew and load, divided by the swing, averaged over the side states. The charge is read from a meter on each input source of those copies, a current-controlled current source into a 1 F capacitor, whose charge the step control holds to its tolerance. Integrating the source current with ``meas integ`` instead gave rise and fall capacitances up to 25% apart at ss (8.69 and 13.80 fF on CIN of kimira__mfa_1 at commit 10043fd), because the timepoints around the edge were too sparse. The meters also tighten the steps around each edge for the supply energy, which moved by up to 11% at ss (5 fJ on a falling edge of 70 fJ) and by under 0.5% at tt. Internal energy is the supply energy of a copy over the edge, less its leakage over the same time and less the CV\ :sup:`2` of each load that a rising output charged. It is written into every arc that the copy's edge takes. Leakage is the supply current of each input state in one operating point at gmin = 1e-15 S, because ngspice's default gmin of 1e-12 S adds several times the cell's own leakage.
 
 The transients use ``reltol=1e-4 trtol=0.2`` and a largest step of 300 ps, because the measure commands interpolate linearly between timepoints. With ngspice's defaults the 20% and 80% crossings of the fastest edges moved by up to 26 ps, and with ``trtol=1`` by up to 5 ps, against runs with steps of 2 ps or less. With ``trtol=0.2`` the largest errors seen were 0.06 ps in delay and 0.5 ps in slew at the 10 ps input slew at tt, and 0.6 ps (1.4%) in slew at 0.224 ns and 0.5 fF at ss. Each output gets the input ramp plus the kit adder's slowest delay plus slew at that input slew to settle. A missing, garbled or out-of-order measurement, or an output that is not within 10% of its rail at the end of its window, stops the run with the cell, arc, side state and point named.
 
@@ -33,7 +33,7 @@ The Verilog models take their path delays from the tt Liberty, at the middle ent
 Cross-checks
 ~~~~~~~~~~~~
 
-``make charcheck`` runs two checks of the Liberty that ``signoff`` does not make. A plain ngspice deck with two copies of kimira__mfa_1 (one for each side state) takes the CIN to COUT delay at the middle entry by a trigger and target measurement with 0.5 ps steps, and both edges must agree with the tt Liberty within 2% or 2 ps. The two edges differ by more than that, so a swapped edge fails. The capacitance of CIN must lie within 25% of W (L C\ :sub:`ox` + 2 C\ :sub:`ov`) summed over the drawn fingers that CIN drives, with the oxide thickness and overlap capacitance of the kit's models at tt.
+``make charcheck`` runs three checks of the Liberty that ``signoff`` does not make. A plain ngspice deck with two copies of kimira__mfa_1 (one for each side state) takes the CIN to COUT delay at the middle entry by a trigger and target measurement with 0.5 ps steps, and both edges must agree with the tt Liberty within 2% or 2 ps. The two edges differ by more than that, so a swapped edge fails. The capacitance of CIN must lie within 25% of W (L C\ :sub:`ox` + 2 C\ :sub:`ov`) summed over the drawn fingers that CIN drives, with the oxide thickness and overlap capacitance of the kit's models at tt. A second plain deck at each corner drives every input of kimira__mfa_1 in all four side states, with a charge meter on each copy, and the rise and fall capacitance of each input must agree with the Liberty within 5%. At commit 10043fd this deck found the ss Liberty's rise and fall capacitances of CIN (8.69 and 13.80 fF) and the fall capacitance of B (13.81 fF) against 11.16, 11.25 and 16.73 fF, which led to the meters above.
 
 Comparison
 ~~~~~~~~~~

@@ -38,7 +38,8 @@ def fake_output(plan, delay_of=None, skip=(), replace=None, end_of=None, slew_of
             tag = f"{run.number}_{slot.index}"
             values = {f"qs_{tag}": -2e-14, f"is_{tag}": QUIET}
             if deck.takes_charge(run, slot):
-                values[f"qi_{tag}"] = CHARGE[run.edge]
+                values[f"qa_{tag}"] = 3e-15
+                values[f"qb_{tag}"] = 3e-15 + CHARGE[run.edge]
             for output, arc in taken.items():
                 delay = delay_of(run, slot, arc, dict(state)) if delay_of else 0.1 + 0.01 * slot.load
                 slew = slew_of(run, slot, arc, dict(state)) if slew_of else 0.05 + 0.02 * slot.load
@@ -181,10 +182,24 @@ def test_pin_charge_is_taken_at_the_first_slew_and_load_only(tmp_path):
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt kimira__mfa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n")
     text = deck.deck(plan, netlist, cells.ports(netlist, CELL))
-    taken = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran qi_")]
-    expected = [f"qi_{run.number}_{slot.index}" for run in plan.runs for slot in plan.slots
+    taken = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran qb_")]
+    expected = [f"qb_{run.number}_{slot.index}" for run in plan.runs for slot in plan.slots
                 if run.slew == 0 and slot.load == 0]
     assert taken == expected and len(expected) == 3 * 2 * 4
+
+
+def test_meters_sit_on_the_inputs_of_the_charge_copies(tmp_path):
+    entry, arcs, plan = small_plan()
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt kimira__mfa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n")
+    lines = deck.deck(plan, netlist, cells.ports(netlist, CELL)).splitlines()
+    meters = [line for line in lines if line.startswith("f")]
+    charge_slots = [slot.index for slot in plan.slots if slot.load == 0]
+    assert len(meters) == 3 * len(charge_slots)
+    assert f"f{charge_slots[0]}cin 0 q{charge_slots[0]}cin v{charge_slots[0]}cin 1" in meters
+    reads = [line for line in lines if line.startswith(f"meas tran qa_0_{charge_slots[0]} ")]
+    assert reads == [f"meas tran qa_0_{charge_slots[0]} find v(q{charge_slots[0]}{plan.runs[0].related.lower()}) "
+                     f"at={plan.runs[0].start_ns / 2:g}n"]
 
 
 def test_missing_measurement_fails_with_its_name():

@@ -92,3 +92,88 @@ def test_hand_capacitance_of_an_unknown_pin_fails():
 @pytest.mark.parametrize("share, passes", [(1.24, True), (1.26, False), (0.76, True), (0.74, False)])
 def test_capacitance_limit(share, passes):
     assert (check.compare_capacitance(0.010 * share, 0.010) == []) is passes
+
+
+PORTS = ["A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+
+
+def test_charge_copies_cover_every_input_and_side_state():
+    copies, measures, tags = check.charge_copies(PORTS)
+    assert len(tags) == 12
+    assert {pin for pin, _ in tags} == {"A", "B", "CIN"}
+    assert "X_cin_0v 0 vdd p_cin_0v 0 0 vdd vdd co_cin_0v s_cin_0v kimira__mfa_1" in copies
+    assert measures.count("\n") + 1 == 36
+
+
+def test_charge_copies_with_an_unknown_port_fail():
+    with pytest.raises(ValueError, match="do not match"):
+        check.charge_copies(PORTS + ["KAPWR"])
+
+
+def charges(rise, fall, vdd=1.8, pins=("A",)):
+    """Meter readings that give each pin the rise and fall capacitance (pF) in all four side states."""
+    tags = [(pin, f"{pin.lower()}_{state}") for pin in pins for state in ("00", "0v", "v0", "vv")]
+    values = {}
+    for _, tag in tags:
+        values[f"q0_{tag}"] = 0.0
+        values[f"q1_{tag}"] = rise * vdd * 1e-12
+        values[f"q2_{tag}"] = (rise - fall) * vdd * 1e-12
+    return values, tags
+
+
+def test_edge_capacitances_from_the_meters():
+    values, tags = charges(0.0110, 0.0130)
+    found = check.edge_capacitances(values, tags, 1.8)
+    assert found[("A", "rise")] == pytest.approx(0.0110)
+    assert found[("A", "fall")] == pytest.approx(0.0130)
+
+
+def test_edge_capacitances_average_the_side_states():
+    values, tags = charges(0.0110, 0.0110)
+    values["q1_a_00"] = 0.0150 * 1.8e-12
+    found = check.edge_capacitances(values, tags, 1.8)
+    assert found[("A", "rise")] == pytest.approx(0.0120)
+
+
+def test_a_meter_that_runs_backwards_fails():
+    values, tags = charges(-0.0110, 0.0110)
+    with pytest.raises(ValueError, match="not a positive one"):
+        check.edge_capacitances(values, tags, 1.8)
+
+
+@pytest.mark.parametrize("share, passes", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_edge_capacitance_limit(share, passes):
+    simulated = {("CIN", "rise"): 0.0110, ("CIN", "fall"): 0.0120}
+    table = {("CIN", "rise"): 0.0110 * share, ("CIN", "fall"): 0.0120}
+    problems = check.compare_edge_capacitances(table, simulated, "ss")
+    assert (problems == []) == passes
+    if not passes:
+        assert "rise_capacitance of CIN at ss" in problems[0]
+
+
+def test_swapped_rise_and_fall_capacitance_fail():
+    simulated = {("B", "rise"): 0.0150, ("B", "fall"): 0.0170}
+    table = {("B", "rise"): 0.0170, ("B", "fall"): 0.0150}
+    assert len(check.compare_edge_capacitances(table, simulated, "tt")) == 2
+
+
+def test_missing_liberty_capacitance_fails():
+    with pytest.raises(ValueError, match="no fall_capacitance for A"):
+        check.compare_edge_capacitances({("A", "rise"): 0.011}, {("A", "rise"): 0.011, ("A", "fall"): 0.011}, "tt")
+
+
+def test_garbled_meter_reading_fails():
+    values, tags = charges(0.0110, 0.0130)
+    text = "\n".join(f"{name} = {value:e}" for name, value in values.items()).replace("q1_a_vv = ", "q1_a_vv = x")
+    with pytest.raises(ValueError, match="garbled"):
+        read_measures(text, check.charge_names(tags), "plain charge deck")
+
+
+def test_ss_liberty_before_the_meters_fails():
+    # CIN and B of kimira__mfa_1 in the ss Liberty of commit 10043fd, against the charge deck at that commit
+    table = {("CIN", "rise"): 0.008692109, ("CIN", "fall"): 0.01380433,
+             ("B", "rise"): 0.01673348, ("B", "fall"): 0.01380563}
+    simulated = {("CIN", "rise"): 0.01116, ("CIN", "fall"): 0.01125,
+                 ("B", "rise"): 0.01676, ("B", "fall"): 0.01673}
+    problems = check.compare_edge_capacitances(table, simulated, "ss")
+    assert len(problems) == 3 and not any("rise_capacitance of B" in problem for problem in problems)

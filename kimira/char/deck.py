@@ -134,6 +134,26 @@ def output_node(slot, pin):
     return f"o{slot}{pin.lower()}"
 
 
+def meter_node(slot, pin):
+    return f"q{slot}{pin.lower()}"
+
+
+def meter_lines(slot, inputs):
+    """Charge meters on the input sources of one copy.
+
+    Each meter mirrors its source's current into a 1 F capacitor. Integrating the source current
+    with meas integ left the pin charge up to 25% off at ss, because the timepoints around the
+    edge were too sparse. The meter's own charge is held to the step control's tolerance.
+    """
+    lines = []
+    for pin in inputs:
+        node = meter_node(slot, pin)
+        lines += [f"f{slot}{pin.lower()} 0 {node} {source_name(slot, pin)} 1",
+                  f"cq{slot}{pin.lower()} {node} 0 1",
+                  f"rq{slot}{pin.lower()} {node} 0 1e12"]
+    return lines
+
+
 def pulse(first, second, start_ns=0.0, ramp=0.001):
     return f"[ {first:g} {second:g} {start_ns:g}n {ramp:g}n {ramp:g}n 1 2 ]"
 
@@ -148,7 +168,7 @@ def measure_names(run, slot, outputs):
     names = [f"{quantity}_{tag}_{output.lower()}" for output in outputs for quantity in ("tm", "tl", "th", "ve")]
     names += [f"qs_{tag}", f"is_{tag}"]
     if takes_charge(run, slot):
-        names.append(f"qi_{tag}")
+        names += [f"qa_{tag}", f"qb_{tag}"]
     return names
 
 
@@ -185,6 +205,8 @@ def deck(plan_, netlist, ports):
         lines.append(f"{supply_name(slot.index)} p{slot.index} 0 {vdd:g}")
         for pin in plan_.inputs:
             lines.append(f"{source_name(slot.index, pin)} i{slot.index}{pin.lower()} 0 pulse(0 0 0 1p 1p 1 2)")
+        if slot.load == 0:
+            lines += meter_lines(slot.index, plan_.inputs)
         lines.append(f"x{slot.index} {' '.join(nodes)} {plan_.cell}")
         for output in plan_.outputs:
             load = plan_.loads[output][slot.load]
@@ -239,8 +261,9 @@ def deck(plan_, netlist, ports):
                          f"from={run.start_ns:g}n to={run.stop_ns:g}n")
             lines.append(f"meas tran is_{tag} find i({supply_name(slot.index)}) at={run.start_ns / 2:g}n")
             if takes_charge(run, slot):
-                lines.append(f"meas tran qi_{tag} integ i({source_name(slot.index, run.related)}) "
-                             f"from={run.start_ns / 2:g}n to={run.stop_ns:g}n")
+                meter = meter_node(slot.index, run.related)
+                lines.append(f"meas tran qa_{tag} find v({meter}) at={run.start_ns / 2:g}n")
+                lines.append(f"meas tran qb_{tag} find v({meter}) at={run.stop_ns - END_MARGIN_NS:g}n")
         lines.append("destroy all")
     lines += ["", "quit", ".endc", ".end", ""]
     return "\n".join(lines)

@@ -117,7 +117,8 @@ def reduce(plan, arcs, text, source):
                 delay, slew = output_figures(plan, run, slot, output, arc, values)
                 per_copy.setdefault((arc, run.slew, slot.load, run.edge), []).append((delay, slew, energy))
             if takes_charge(run, slot):
-                charges.setdefault((run.related, run.edge), []).append(abs(values[f"qi_{run.number}_{slot.index}"]))
+                tag = f"{run.number}_{slot.index}"
+                charges.setdefault((run.related, run.edge), []).append(abs(values[f"qb_{tag}"] - values[f"qa_{tag}"]))
 
     results = []
     for arc in arcs:
