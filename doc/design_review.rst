@@ -202,3 +202,23 @@ The characteriser shares one set of copies between COUT and SUM, which the plan 
      - fixed: tests/test_charcheck.py (test_instances_follow_the_netlist_port_order, test_slew_just_past_the_limit_fails)
 
 The reviewer also found that in 93 of 3,528 table points two side states differ in delay by at most 2 ps or 1% while their slews differ by more than 5%. Such a point can fail the arcs check if ``signoff``'s own run ranks the two states the other way. No such failure has been seen, and the case is open.
+
+Found in the routed block
+-------------------------
+
+The first timing of the routed block at ss showed CIN of kimira__mfa_1 with a rise capacitance of 8.69 fF and a fall capacitance of 13.80 fF, where tt gave 11.31 and 11.33 fF. A plain deck with 1 ps steps gave 10.8 fF on both edges.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - At ss the pin charge, taken by ``meas integ`` of the input source's current, put the rise and fall capacitance of CIN 22% below and 23% above the charge deck, and the fall capacitance of B 17% below. The timepoints around the edge were too sparse. The mean capacitance, which ``signoff``'s arcs check compares, stayed within 4%, so no check failed.
+     - medium
+     - A charge meter (a current-controlled current source into 1 F) on each input source of the copies that take the charge, so the step control holds the charge to its tolerance. The same steps moved the supply energy at ss by up to 11%.
+     - fixed: the charge deck of ``make charcheck`` (every input of kimira__mfa_1, both edges, both corners, within 5%), tests/test_charcheck.py (test_ss_liberty_before_the_meters_fails, test_edge_capacitance_limit)

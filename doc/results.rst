@@ -26,7 +26,7 @@ You can run it again with ``make char``, which runs:
    .venv/bin/python -m kimira.char.run --cells kimira__mfa_1 kimira__mfa_2 --jobs $(nproc)
    .venv/bin/python -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib
 
-Each run prints its time for every cell and corner. The run that made the Liberty of commit b73ea8d took 654 s on 4 of this machine's 8 cores: 505 s for kimira__mfa_1 at tt, 538 s at ss, 613 s for kimira__mfa_2 at tt and 637 s at ss. Its slowest table (the rising edge of A across all seven slews, which serves both outputs) took 113 s of transient time, and the same table of kimira__mfa_1 at tt took 83 s. CI's ``make char`` on a clean clone of that commit, pinned to 2 cores with ``taskset -c 0,1``, took 1,116 s.
+Each run prints its time for every cell and corner. The run that made the Liberty of commit c691e5b took 614 s on 4 of this machine's 8 cores: 437 s for kimira__mfa_1 at tt, 491 s at ss, 574 s for kimira__mfa_2 at tt and 598 s at ss. Its slowest table (the rising edge of B of kimira__mfa_2 at ss, which serves both outputs) took 98 s of transient time, and the slowest of kimira__mfa_1 at tt (the rising edge of CIN) took 72 s. The charge meters did not slow it: the run before them, at commit b73ea8d, took 654 s.
 
 The Verilog models take their path delays from the tt Liberty, at the middle entry of each table (input slew 0.122 ns, load index 3).
 
@@ -43,7 +43,7 @@ The mirror adders are faster than the kit's on most arcs and loads, and the kit'
 The kit's adders are better in these respects:
 
 - Area: fa_1 is 2.5 times and fa_2 2.6 times smaller.
-- Input capacitance: 2.2 to 2.8 times lower on every pin, so the mirror adder loads its drivers more.
+- Input capacitance: 2.2 to 2.9 times lower on every pin, so the mirror adder loads its drivers more.
 - Energy: in the same characterisation the mirror adders take 2.0 to 2.4 times the kit adders' internal energy per edge, and the adder ring takes 2.29 times fa_1's energy per adder per cycle at tt.
 - Leakage: 2.1 to 2.5 times lower in the same characterisation.
 - The CIN to COUT rise at light loads: at 0.5 fF and a 0.122 ns input slew kimira__mfa_1 takes 0.180 ns against fa_1's 0.152 ns, and the ratio reaches 1.34 at tt. kimira__mfa_2 reaches 1.15 against fa_2.
