@@ -37,7 +37,7 @@ Flow
 
 block/config.mk is an OpenROAD-flow-scripts design on the installed sky130hd platform. It takes the cells' LEF, the tt Liberty and the GDS from build/ through ADDITIONAL_LEFS, ADDITIONAL_LIBS and ADDITIONAL_GDS, so the block always uses the cells as just built. ``make block`` clears build/block, runs the whole flow to 6_final.odb and 6_final.gds, prints the step's time and the utilisation, and then times the routed block (below). The flow's log is build/block/flow.log.
 
-Before floorplan, block/keep_adders.tcl marks every Kimira instance and every signal net on it dont_touch, so that no step resizes, swaps, removes or buffers them. It first joins the instances' VPWR, VPB, VGND and VNB pins to the platform's VDD and VSS nets through the OpenDB API, because global_connect skips a dont_touch instance (ODB-0383, only a warning). In the first run without that step the adders' supply pins stayed open and signoff's LVS of the routed block failed. In the final netlist the eight adders keep their masters, and each carry net joins one COUT to the next CIN with no other cell on it.
+Before floorplan, block/keep_adders.tcl marks every Kimira instance and every signal net on it dont_touch, so that no step resizes, swaps, removes or buffers them. It first joins the instances' VPWR, VPB, VGND and VNB pins to the platform's VDD and VSS nets through the OpenDB API, because global_connect skips a dont_touch instance (ODB-0383, only a warning). In the first run without that step the adders' supply pins stayed open and signoff's LVS of the routed block failed. In the final netlist the eight adders keep their masters, and each carry net joins one COUT to the next CIN, or the last to co_reg, with no other cell on it.
 
 OpenROAD's detailed router first found no access point on CIN of kimira__mfa_2, because each pin was only the 0.17 um li1 square under its label and the rest of the same li1 was an obstruction that touched it. Each pin is now the whole li1 shape under its label, as in the kit's cells. ``make pinaccess`` runs the router's pin access on both cells in every orientation and track offset before the block (doc/cells.rst).
 
@@ -205,7 +205,7 @@ The hand sums and OpenSTA's agree within 0.13% on both edges, and no stage diffe
 Run time
 --------
 
-``make block`` at commit c691e5b took 68 s for the flow with NUM_CORES set to this machine's 8 cores, and ``make blocktiming`` about 1 s for both corners. The same flow pinned to 2 cores (``taskset -c 0,1``, NUM_CORES=2) took 75 s at commit 10043fd, whose block differs only in the Liberty at ss. ``make pinaccess`` took 11 s on 8 cores. Every figure on this page comes from that ``make block`` run.
+``make block`` at commit c691e5b took 68 s for the flow with NUM_CORES set to this machine's 8 cores, and ``make blocktiming`` about 1 s for both corners. ``make pinaccess`` took 11 s. CI on a clean clone of commit 0c1532d, pinned to 2 cores with ``taskset -c 0,1``, took 75 s for the block and 30 s for the pin access, and 1,601 s for the whole ``.ci/run``, well inside its 60 minutes. That run gave the same slacks. The other figures on this page come from ``make block`` at commit c691e5b.
 
 What is not checked
 -------------------

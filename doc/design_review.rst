@@ -54,7 +54,7 @@ First review
      - One ngspice process per arc does not fit the CI budget.
      - high
      - One process per cell and corner, side states and loads as parallel copies, constraint searches of fixed count.
-     - fixed for the adders: ``make char`` took 1,116 s on 2 cores (``taskset -c 0,1``) in CI at commit b73ea8d, against 20 minutes. Constraint searches wait for the flop.
+     - fixed for the adders: ``make char`` took 1,155 s on 2 cores (``taskset -c 0,1``) in CI at commit 0c1532d, against 20 minutes. Constraint searches wait for the flop.
    * - 9
      - With SLEEP high the island holds its charge for about a millisecond, so a bench judges retention on a live island.
      - high

@@ -19,8 +19,8 @@ The first run makes a virtual environment in .venv and installs the package, its
 
 | cell | function | width | state |
 |---|---|---|---|
-| kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss |
-| kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss |
+| kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
+| kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 
 The header switches, the always-on buffer, the retention flip-flop and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders with the kit's.
 
