@@ -9,8 +9,9 @@ timed = start=$$(date +%s); $(1); status=$$?; echo "step $@: $$(( $$(date +%s) -
 SIGNOFF ?= signoff
 CONFIG := signoff/kimira.toml
 ADDERS := kimira__mfa_1 kimira__mfa_2
-CELLS := $(ADDERS)
-KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1
+FLOPS := kimira__rdfxtp_1
+CELLS := $(ADDERS) $(FLOPS)
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
 JOBS ?= $(shell nproc)
 
 # Results of the p/n study and the sweep of carry strength and fan-out (doc/sizing.rst)
@@ -31,7 +32,7 @@ STA_LIBS_ss := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib build/lib/kimira__ss
 FLOW = KIMIRA_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
-.PHONY: all venv crosscheck pathcheck sizing layout lef extract char charcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
+.PHONY: all venv crosscheck pathcheck sizing layout lef extract char charcheck clkcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
 
 all: signoff
 
@@ -47,6 +48,7 @@ sizing: | $(PYTHON)
 	mkdir -p build/cells
 	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --carry $(CARRY) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
 	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
+	$(PYTHON) -m kimira.schematic --table cells/kimira__rdfxtp_1.devices.csv --cell kimira__rdfxtp_1 --out build/cells/kimira__rdfxtp_1.spice
 
 # Layout from the stick diagram and the sizing table
 layout: $(GDS)
@@ -54,11 +56,17 @@ layout: $(GDS)
 build/gds/kimira__mfa_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.mfa --cell kimira__mfa_$* --out $@
 
+build/gds/kimira__rdfxtp_%.gds: FORCE | $(PYTHON)
+	$(PYTHON) -m kimira.cells.rdfxtp --cell kimira__rdfxtp_$* --out $@
+
 # LEF abstracts of the drawn cells
 lef: $(LEF)
 
 build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 	$(PYTHON) -m kimira.lef $< --cell kimira__mfa_$* --inputs A B CIN --outputs COUT SUM --out $@
+
+build/lef/kimira__rdfxtp_%.lef: build/gds/kimira__rdfxtp_%.gds
+	$(PYTHON) -m kimira.lef $< --cell kimira__rdfxtp_$* --inputs CLK D SAVE --outputs Q --out $@
 
 # The detailed router's pin access on every cell, orientation and track offset
 pinaccess: lef
@@ -76,6 +84,10 @@ char: extract
 # Plain deck against one Liberty delay, and the gate areas against one pin capacitance
 charcheck: char
 	@$(call timed,$(PYTHON) -m kimira.char.check --run-dir build/charcheck)
+
+# The clkpin bench at tt against a hand sum of the CLK gates and wiring
+clkcheck: extract
+	@$(call timed,$(PYTHON) -m kimira.clkcheck)
 
 # Place and route the block from scratch; the flow's log stays in build/block/flow.log
 block: layout lef pinaccess char
@@ -104,11 +116,11 @@ crosscheck: extract
 pathcheck: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m kimira.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
 
-test: unit pathcheck crosscheck charcheck pinaccess block signoff
+test: unit pathcheck crosscheck charcheck clkcheck pinaccess block signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef
-	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice cells/
+	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice build/cells/kimira__rdfxtp_1.spice cells/
 	cp $(LEF) lef/
 
 # Copy the rebuilt Liberty and Verilog models over the committed ones

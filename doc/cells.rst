@@ -42,16 +42,135 @@ The same core as kimira__mfa_1 with both output inverters doubled, as the kit's 
 
 The stick diagram has a section of its own in cells/kimira__mfa.stick. The wider inverters move the routing of A, B, CIN, con and son between the two stages into one channel, where the router found no solution in 150 passes, so the x2 cell has one empty column more in the diffusion break. The SUM inverter's pfets are wider than the sum stage's, so the diffusion steps in a region between them, as it does before the carry stage.
 
+kimira__rdfxtp_1
+----------------
+
+A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switched off. It is 21 sites (9.66 um, 26.28 um\ :sup:`2`) wide, against 19 sites (23.77 um\ :sup:`2`) for sky130_fd_sc_hd__dfxtp_1 and a budget of 24.
+
+.. image:: images/kimira__rdfxtp_1.png
+   :width: 100%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - CLK
+     - input
+     - clock, rising edge
+   * - D
+     - input
+     - data
+   * - SAVE
+     - input
+     - while high, the slave holds and CLK is ignored
+   * - Q
+     - output
+     - the stored value
+   * - KAPWR
+     - supply
+     - always-on supply of the clock logic and the slave, on met2
+   * - VPWR, VGND, VPB, VNB
+     - supply
+     -
+
+The flop is clocked on CLK and not SAVE (``clocked_on : "CLK&!SAVE"``, ``next_state : "D"``). SAVE may change only while CLK is low, and it must be launched from a falling CLK edge. These rules bind the flop's Liberty and retention bench, which follow the layout:
+
+- A rising SAVE is checked against the rising CLK edge (setup_rising and hold_rising, rise_constraint only). A falling SAVE is checked by a setup to the rising CLK edge (fall_constraint) and a hold to the falling edge, so a SAVE that arrives after the next rising edge is a violation.
+- Retention is judged on both values of every bit. D is changed while the island sleeps, and Q is read after SAVE falls and before the next CLK edge.
+
+Circuit
+~~~~~~~
+
+The internal clock ck is made from CLK by one inverter (ckb) and a NOR of ckb and SAVE, so ck is CLK and not SAVE, and a third inverter makes ckn. The master latch is a transmission gate from D, an inverter and a clocked inverter that closes the loop. It is transparent while ck is low. The slave latch is built the same way behind a transmission gate from the master's output (mb), and it is transparent while ck is high. Q is an inverter on the slave's input node (sa).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Devices
+     - Supply
+     - Widths (um)
+   * - CLK inverter
+     - MNCK, MPCK
+     - KAPWR
+     - n 0.42, p 0.42
+   * - NOR (ckb, SAVE) to ck
+     - MNCB, MNSV, MPSV, MPCB
+     - KAPWR
+     - n 0.42, p 0.84
+   * - ck inverter to ckn
+     - MNCI, MPCI
+     - KAPWR
+     - n 0.42, p 0.84
+   * - master: gate from D, inverter, clocked inverter
+     - MNTM, MPTM, MNMI, MPMI, MNMD, MNMC, MPMD, MPMC
+     - VPWR
+     - 0.42
+   * - slave: gate from mb, inverter, clocked inverter
+     - MNTS, MPTS, MNSI, MPSI, MNSD, MNSC, MPSD, MPSC
+     - KAPWR
+     - 0.42
+   * - Q inverter
+     - MNQ, MPQ
+     - VPWR
+     - n 0.65, p 1.0
+
+Every pull-up is pfet_01v8_hvt and every pull-down nfet_01v8, at L = 0.15 um. The choices follow from the power-down:
+
+- CLK drives only the gates of one minimum inverter, so its load is close to the least that a static gate can present.
+- The clock logic runs on KAPWR. With SAVE high, ck stays low while VPWR is off, so the slave's transmission gate stays off and its clocked inverter keeps the loop closed.
+- The master runs on VPWR. It holds nothing across a power-down, and SAVE keeps it transparent, so it follows D again as soon as VPWR returns.
+- The Q inverter runs on VPWR, because Q only drives cells of the island, which lose power with it. It reads sa, so Q shows the kept value as soon as VPWR is back.
+- All pfets share the n-well VPB, which is KAPWR on the island. The pfets whose sources are at VPWR then have their junctions reverse-biased while VPWR is off, and no p+ source at KAPWR sits in a well that falls.
+
+The schematic (cells/kimira__rdfxtp_1.spice) is written by kimira.schematic from the device table cells/kimira__rdfxtp_1.devices.csv, which is the design's source. The Verilog model (cells/kimira__rdfxtp_1.v) captures D on each rising edge of CLK and not SAVE. Its path delays come with the flop's Liberty.
+
+Layout
+~~~~~~
+
+The flop is placed from cells/kimira__rdfxtp_1.stick by kimira/cells/rdfxtp.py with the adders' generator (kimira/layout/cell.py). Each side has four diffusion strips, so the cell has three breaks: the CLK inverter at the left edge, which keeps the CLK pin short, the NOR and ck inverter, the Q inverter, and the slave and master in one strip. A transmission gate and a clocked inverter take their p and n clock devices on opposite phases, so each column pairs one latch's p device with the other latch's n device of the same phase, and four clock devices stand alone in their columns. The series nodes cx, mn, mp, sn and sp are each shared by exactly two single-finger devices, so they are plain diffusion with no contact. The generator refuses a contactless node that any other device or finger touches, because LVS would then see chains that the schematic does not have.
+
+KAPWR is a met2 strip 0.26 um high across the whole width of the cell, centred 2.21 um above its lower edge, so the KAPWR strips of abutted always-on cells join. In a flipped row the strip lies 0.51 um above the row's lower edge. Each of the three KAPWR diffusion regions climbs to it through a contact stack (licon, li1, mcon, a 0.32 by 0.26 um met1 pad and a via), and the in-cell router keeps other met1 and vias clear of those pads. The p contact row lies under the strip, so a pin with no gate (D and Q) sits on its n stub, where OpenROAD's detailed router can reach it. ``make pinaccess`` covers the flop as it does the adders.
+
+``signoff run`` passes drc, abutment, lvs, pex, lef and original for the flop, and its logic check finds the extracted flop in agreement with the Verilog model at tt and ss. The fault swap_save_clk_layout exchanges the CLK and SAVE labels in the layout only, and lvs must fail on it.
+
+Clock-pin load
+~~~~~~~~~~~~~~
+
+The clkpin bench (benches/clkpin.sp) drives the CLK pins of the extracted kimira__rdfxtp_1 and the extracted sky130_fd_sc_hd__dfxtp_1 from separate sources with 0.1 ns ramps, with D low, SAVE low and KAPWR at the supply. A first edge captures D, so the measured rising and falling edges find the same state. A charge meter on each source (a current-controlled current source into 1 F) gives the charge of each edge, and cap_ff is the mean of the rising and falling charge over the swing, as Liberty's capacitance is. A third source drives a 2 fF capacitor, and kimira.clkpin fails the run unless it reads within 1% on both edges and CLK sits within 1% of its rails at each reading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - kimira__rdfxtp_1
+     - dfxtp_1, same bench
+     - Ratio
+     - Limit on kimira__rdfxtp_1
+   * - tt
+     - 1.506 fF
+     - 2.037 fF
+     - 0.739
+     - 1.794 fF
+   * - ss
+     - 1.460 fF
+     - 1.993 fF
+     - 0.732
+     - 1.657 fF
+
+Both capacitance rows are met. The ratio misses its stretch target of 0.6, which stands in signoff/pending. The CLK wiring of the extracted flop is about 0.42 fF (hand sum below). Taking the rest of the bench figure as the gates' share, the target of 1.22 fF at tt would need that wiring below about 0.13 fF.
+
+``make clkcheck`` compares the bench at tt with a hand sum from the extracted netlist. Each gate on CLK counts C\ :sub:`ox` W L and its two overlaps, the drain's twice because the drain swings the other way, with the oxide thickness and overlap capacitance of the kit's model cards. Each wiring capacitor on CLK counts once, and twice where it couples to such a drain. The sum is 1.422 fF of gates and 0.418 fF of wiring, and the bench's 1.506 fF is 0.82 times it. The check fails beyond 25%. The same sum reads 2.44 fF for dfxtp_1 against its bench figure of 2.04 fF (0.83 times), because a gate draws less than C\ :sub:`ox` W L over a swing.
+
 Cells not drawn yet
 -------------------
 
 The rules below bind these cells when they are drawn. Each stands in signoff/pending until then.
 
-kimira__rdfxtp_1
-   The function is ``clocked_on : "CLK&!SAVE"``. SAVE may change only while CLK is low, and it must be launched from a falling CLK edge. A rising SAVE is checked against the rising CLK edge (setup_rising and hold_rising, rise_constraint only). A falling SAVE is checked by a setup to the rising CLK edge (fall_constraint) and a hold to the falling edge, so a SAVE that arrives after the next rising edge is a violation. Retention is judged on both values of every bit: D is changed while the island sleeps, and Q is read after SAVE falls and before the next CLK edge.
-
 kimira__hdr_1, kimira__hdr_2, kimira__aobuf_1
-   KAPWR is a horizontal met2 strip across the full width of each cell that has it, at one height for every such cell.
+   KAPWR is a met2 strip across the full width of each cell that has it, 0.26 um high and centred 2.21 um above the cell's lower edge, as in kimira__rdfxtp_1.
 
 Routed block
    The floorplan draws a continuous met2 KAPWR strip along every island row at the cells' KAPWR height, with vias to the met4 straps, so that a flop or always-on buffer placed between two straps is still fed. Cells without KAPWR keep met2 free for the strip.

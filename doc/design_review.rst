@@ -49,7 +49,7 @@ First review
      - SAVE setup and hold against one CLK edge contradict the flop's function CLK&!SAVE.
      - high
      - SAVE gets a rising window and a falling window, each found by bisection on whether Q captures.
-     - open: flop not drawn
+     - open: the flop is drawn, and its Liberty with the SAVE windows is the next step
    * - 8
      - One ngspice process per arc does not fit the CI budget.
      - high
@@ -59,12 +59,12 @@ First review
      - With SLEEP high the island holds its charge for about a millisecond, so a bench judges retention on a live island.
      - high
      - Benches pull VVDD to 0 V through a bench-only switch and judge retention below 0.1 V. The fault slave_on_vpwr must fail.
-     - open: flop and benches not built
+     - open: the flop is drawn, and the retention bench is not built yet
    * - 10
      - The clock-pin bound is dfxtp_1's Liberty value, which a charge-over-swing bench does not reproduce.
      - medium
      - The clkpin bench runs on both flops' extracted netlists, and the ratio is a stretch row.
-     - open: flop not drawn
+     - fixed: the clkpin bench in ``signoff run`` at tt and ss, its reading in tests/test_clkpin.py, and ``make clkcheck`` against a hand sum of the CLK gates and wiring
    * - 11
      - The wake-up figure was undefined between VVDD at 90% and the first full swing of OUT.
      - medium
@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan. None of their parts is built yet, so no simulation could show them. Each rule below is written into the part's description in doc/cells.rst, and each case stands in signoff/pending under unbuilt:review.
+These cases were found by reading the plan, before any of their parts was built, so no simulation could show them. Each rule below is written into the part's description in doc/cells.rst, and each case stands in signoff/pending under unbuilt:review.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ These cases were found by reading the plan. None of their parts is built yet, so
      - A flop or always-on buffer placed between two KAPWR straps has no met4 above its KAPWR pin, and its met2 strip ends at the cell edge, so its slave latch and clock logic are unpowered.
      - high
      - The floorplan draws a met2 KAPWR strip along every island row at the cells' KAPWR height. The adders keep met2 free for it: they have none, and their pins are li1 reached from met1.
-     - open: unbuilt:review:kapwr_row_strip
+     - prepared in the cell: kimira__rdfxtp_1 has KAPWR as a met2 strip across its width, centred 2.21 um above its lower edge (tests/test_cell_layout.py, test_strip_and_vias and test_always_on_row). The strip along the rows waits for the flops in the routed block (unbuilt:review:kapwr_row_strip)
    * - S3
      - The retention rows pass when a flop keeps only one of its two values, or when it recaptures an unchanged D as SAVE falls.
      - high

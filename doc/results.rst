@@ -1,7 +1,7 @@
 Results
 =======
 
-This document compares the mirror adders with the kit's own adders. The figures of kimira__mfa_1 and kimira__mfa_2 come from their Liberty files, which kimira.char writes from ngspice runs on the netlists that ``signoff extract`` writes from the drawn layouts. The figures of sky130_fd_sc_hd__fa_1 and fa_2 come from the kit's Liberty files at the same corners (sky130_fd_sc_hd__tt_025C_1v80 and sky130_fd_sc_hd__ss_100C_1v60).
+This document compares the mirror adders with the kit's own adders, and the retention flip-flop with sky130_fd_sc_hd__dfxtp_1. The adders' figures of kimira__mfa_1 and kimira__mfa_2 come from their Liberty files, which kimira.char writes from ngspice runs on the netlists that ``signoff extract`` writes from the drawn layouts. The figures of sky130_fd_sc_hd__fa_1 and fa_2 come from the kit's Liberty files at the same corners (sky130_fd_sc_hd__tt_025C_1v80 and sky130_fd_sc_hd__ss_100C_1v60).
 
 Adders
 ------
@@ -51,3 +51,30 @@ The kit's adders are better in these respects:
 The kit's Liberty gives fa_1 an internal energy of 2.7 fJ per rising and falling edge at the point below, and a leakage of 9.7 nW at ss. The kit's own extracted fa_1, characterised like the mirror adders with the same models, gives 54 fJ at tt and 17 pW at ss. So the energy and leakage of the two designs are compared in the same characterisation only, in the last table of each corner. The delay ratios against the kit's adders characterised this way differ from those against the kit's Liberty by up to 0.07 at tt and 0.13 at ss.
 
 .. include:: results_adders.inc
+
+Retention flip-flop
+-------------------
+
+kimira__rdfxtp_1 is drawn and extracted, and its Liberty is not written yet, so it is compared with sky130_fd_sc_hd__dfxtp_1 in area and CLK load only. The CLK figures come from the clkpin bench on both flops' netlists from ``signoff extract`` (doc/cells.rst gives the method), run with ``signoff sim signoff/kimira.toml clkpin --corner tt`` and ``--corner ss`` at commit @COMMIT@.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - kimira__rdfxtp_1
+     - dfxtp_1
+     - Ratio
+   * - Width
+     - 21 sites
+     - 19 sites
+     - 1.11
+   * - CLK capacitance, tt, same bench
+     - 1.506 fF
+     - 2.037 fF
+     - 0.739
+   * - CLK capacitance, ss, same bench
+     - 1.460 fF
+     - 1.993 fF
+     - 0.732
+
+The kit's Liberty gives dfxtp_1's CLK 1.794 fF at tt and 1.657 fF at ss. On the same bench its extracted netlist reads 14% and 20% more, so only the same-bench ratio compares like with like. The flop holds 26 devices against dfxtp_1's 24, and four of its clock devices stand alone in their columns (doc/cells.rst).

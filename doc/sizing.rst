@@ -411,7 +411,7 @@ Each device is drawn as its fingers side by side, every finger an edge of its ow
 .. include:: ../cells/kimira__mfa.stick
    :literal:
 
-The devices of each gate net stand together, so each group of columns takes one poly strap and one contact. A contact pad on a neighbouring column of another group breaks poly.2, so kimira.cells.mfa back-tracks when an early contact leaves a later group no room. In the sum strip the first CO contact moves into the gap of the diffusion break. The cell is 41 gate columns on a 0.43 um pitch, 40 sites (18.40 um) wide, and the router needs 42 passes.
+The devices of each gate net stand together, so each group of columns takes one poly strap and one contact. A contact pad on a neighbouring column of another group breaks poly.2, so the generator (kimira.layout.cell) back-tracks when an early contact leaves a later group no room. In the sum strip the first CO contact moves into the gap of the diffusion break. The cell is 41 gate columns on a 0.43 um pitch, 40 sites (18.40 um) wide, and the router needs 42 passes.
 
 Second simulation
 -----------------

@@ -1,11 +1,8 @@
 """Adder ring figures"""
 
-import math
-import os
 import sys
-from pathlib import Path
 
-from kimira.spice import read_measures, require_numbers
+from kimira.spice import post_main, read_measures, require_numbers
 
 RINGS = {"mfa": "kimira__mfa_1", "fa": "sky130_fd_sc_hd__fa_1"}
 QUANTITIES = ("tstart", "tstop", "iadders", "vhigh", "vlow")
@@ -54,38 +51,8 @@ def figures(text, vdd, source="run.log"):
     return results
 
 
-def supply(environ):
-    text = environ.get("SIGNOFF_VDD")
-    if text is None:
-        raise ValueError("SIGNOFF_VDD is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"SIGNOFF_VDD is not a number ({text!r})") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"SIGNOFF_VDD is not a positive voltage ({text!r})")
-    return value
-
-
 def main(environ=None):
-    environ = os.environ if environ is None else environ
-    try:
-        folder = environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise ValueError("SIGNOFF_DIR is not set")
-        log = Path(folder) / "run.log"
-        if not log.is_file():
-            raise FileNotFoundError(f"{log} does not exist")
-        vdd = supply(environ)
-        print(f"adder ring: reading {log} at {vdd:g} V", flush=True)
-        results = figures(log.read_text(), vdd, str(log))
-    except (OSError, ValueError) as error:
-        print(f"adder ring failed: {error}", file=sys.stderr)
-        return 1
-
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("adder ring", figures, environ)
 
 
 if __name__ == "__main__":

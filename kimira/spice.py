@@ -5,6 +5,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -103,3 +104,38 @@ def require_numbers(values, names, source):
             raise ValueError(f"{source}: missing measurement {key}")
         if not isinstance(values[key], (int, float)) or not math.isfinite(values[key]):
             raise ValueError(f"{source}: measurement {key} is not a number ({values[key]!r})")
+
+
+def supply(environ):
+    text = environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise ValueError("SIGNOFF_VDD is not set")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_VDD is not a number ({text!r})") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"SIGNOFF_VDD is not a positive voltage ({text!r})")
+    return value
+
+
+def post_main(title, figures, environ=None):
+    """Read a bench's run.log in SIGNOFF_DIR and print its figures as signoff wants them."""
+    environ = os.environ if environ is None else environ
+    try:
+        folder = environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise ValueError("SIGNOFF_DIR is not set")
+        log = Path(folder) / "run.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{log} does not exist")
+        vdd = supply(environ)
+        print(f"{title}: reading {log} at {vdd:g} V", flush=True)
+        results = figures(log.read_text(), vdd, str(log))
+    except (OSError, ValueError) as error:
+        print(f"{title} failed: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from kimira.cells.mfa import Template, landing_blocked
+from kimira.layout.cell import Template, landing_blocked
 from kimira.tech import load_rules, load_template
 
 
@@ -39,7 +39,7 @@ def test_landing_below_met1(template, gap, blocked):
 # Plans built from small stick diagrams
 from pathlib import Path
 
-from kimira.cells.mfa import Plan, _distance
+from kimira.layout.cell import Plan, _distance
 from kimira.layout.stick import StickError, read_stick
 
 CASES = Path(__file__).parent / "cases" / "stick"
@@ -123,7 +123,7 @@ def test_crowded_groups_without_a_gap_fail(template, tmp_path):
         Plan(template, read_stick(stick, "crowded"), devices)
 
 
-from kimira.cells.mfa import RouteError, _widen_pins
+from kimira.layout.cell import RouteError, _widen_pins
 from kimira.layout.canvas import Canvas
 
 

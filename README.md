@@ -21,21 +21,23 @@ The first run makes a virtual environment in .venv and installs the package, its
 |---|---|---|---|
 | kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
+| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 21 sites | drawn, LVS and DRC clean, CLK load measured at tt and ss; Liberty, retention bench and routing to follow |
 
-The header switches, the always-on buffer, the retention flip-flop and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders with the kit's.
+The header switches, the always-on buffer, the flop's Liberty and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
 
 ## Repository
 
 | path | contents |
 |---|---|
 | kimira/tech/ | the design-rule and layer tables and their loader |
-| kimira/layout/ | canvas, stick-diagram reader and the in-cell router |
-| kimira/cells/ | one generator per cell family |
+| kimira/layout/ | canvas, stick-diagram reader, the in-cell router and the cell generator that both families share |
+| kimira/cells/ | one entry per cell family, with its pins, inner nodes and supplies |
 | kimira/sizing.py, pnratio.py, estimate.py, ringsweep.py, pathcheck.py | the sizing rule per stage, the p/n study, the study netlists, the sweep of carry strength and fan-out, and the path-current check |
 | kimira/adderring.py | the figures of the adder_ring bench |
 | kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
+| kimira/clkpin.py, clkcheck.py | the figures of the clkpin bench, and its comparison with a hand sum |
 | kimira/char/ | the characteriser, the Liberty and Verilog writers, the cross-check and the comparison with the kit's adders |
-| cells/ | stick diagrams, the sizing table and the schematics |
+| cells/ | stick diagrams, the adders' sizing table, the flop's device table and Verilog model, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
 | benches/ | ngspice decks of the studies |
 | block/ | the routed block: its netlist, SDC, flow configuration and timing script |
@@ -52,6 +54,10 @@ Built files go to build/, which is never committed.
 ## Routed block
 
 `make block` places and routes capreg_mfa, an 8-bit ripple-carry adder of the Kimira adders between sky130_fd_sc_hd__dfxtp_1 registers, with OpenROAD-flow-scripts on the sky130hd platform. It takes the cells' LEF, tt Liberty and GDS from build/, starts from an empty build/block, and keeps the flow's log in build/block/flow.log. It then times the routed block with OpenSTA at tt and ss (`make blocktiming`) and prints the worst slacks. `signoff run` checks the routed GDS with DRC and LVS. doc/block.rst gives the floorplan, the timing and the carry path. Before the block, `make pinaccess` checks that the detailed router can reach every signal pin of every cell.
+
+## Retention flip-flop
+
+kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on KAPWR, a met2 strip across the cell, and its master latch and Q inverter on VPWR. The clkpin bench of `signoff run` measures the charge that CLK draws on the extracted flop and on the extracted sky130_fd_sc_hd__dfxtp_1 at tt and ss. `make clkcheck` runs that bench at tt through `signoff sim` and compares it with a hand sum of the CLK gates and wiring in the extracted netlist. doc/cells.rst gives the circuit, the layout and the figures.
 
 ## Studies
 
