@@ -45,7 +45,7 @@ The stick diagram has a section of its own in cells/kimira__mfa.stick. The wider
 kimira__rdfxtp_1
 ----------------
 
-A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switched off. It is 21 sites (9.66 um, 26.28 um\ :sup:`2`) wide, against 19 sites (23.77 um\ :sup:`2`) for sky130_fd_sc_hd__dfxtp_1 and a budget of 24.
+A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switched off. It is 23 sites (10.58 um, 28.78 um\ :sup:`2`) wide, against 19 sites (23.77 um\ :sup:`2`) for sky130_fd_sc_hd__dfxtp_1 and a budget of 24.
 
 .. image:: images/kimira__rdfxtp_1.png
    :width: 100%
@@ -97,13 +97,13 @@ The internal clock ck is made from CLK by one inverter (ckb) and a NOR of ckb an
      - KAPWR
      - n 0.42, p 0.42
    * - NOR (ckb, SAVE) to ck
-     - MNCB, MNSV, MPSV, MPCB
+     - MNCB, MNSV, MPSV1, MPCB1, MPSV2, MPCB2
      - KAPWR
-     - n 0.42, p 0.84
+     - n 0.42, p 1.0 in two stacks of two
    * - ck inverter to ckn
      - MNCI, MPCI
      - KAPWR
-     - n 0.42, p 0.84
+     - n 0.42, p 1.0
    * - master: gate from D, inverter, clocked inverter
      - MNTM, MPTM, MNMI, MPMI, MNMD, MNMC, MPMD, MPMC
      - VPWR
@@ -117,9 +117,10 @@ The internal clock ck is made from CLK by one inverter (ckb) and a NOR of ckb an
      - VPWR
      - n 0.65, p 1.0
 
-Every pull-up is pfet_01v8_hvt and every pull-down nfet_01v8, at L = 0.15 um. The choices follow from the power-down:
+Every pull-up is pfet_01v8_hvt and every pull-down nfet_01v8, at L = 0.15 um. The choices follow from the clock load and the power-down:
 
 - CLK drives only the gates of one minimum inverter, so its load is close to the least that a static gate can present.
+- The NOR's pull-up is two stacks of 1.0 um pfets side by side, because ck rises through it at every rising CLK edge and it drives six gates. With one stack of 0.84 um pfets the master closed late, and the flop needed 210 ps of hold time at tt (doc/design_review.rst, row R1).
 - The clock logic runs on KAPWR. With SAVE high, ck stays low while VPWR is off, so the slave's transmission gate stays off and its clocked inverter keeps the loop closed.
 - The master runs on VPWR. It holds nothing across a power-down, and SAVE keeps it transparent, so it follows D again as soon as VPWR returns.
 - The Q inverter runs on VPWR, because Q only drives cells of the island, which lose power with it. It reads sa, so Q shows the kept value as soon as VPWR is back.
@@ -130,7 +131,7 @@ The schematic (cells/kimira__rdfxtp_1.spice) is written by kimira.schematic from
 Layout
 ~~~~~~
 
-The flop is placed from cells/kimira__rdfxtp_1.stick by kimira/cells/rdfxtp.py with the adders' generator (kimira/layout/cell.py). Each side has four diffusion strips, so the cell has three breaks: the CLK inverter at the left edge, which keeps the CLK pin short, the NOR and ck inverter, the Q inverter, and the slave and master in one strip. A transmission gate and a clocked inverter take their p and n clock devices on opposite phases, so each column pairs one latch's p device with the other latch's n device of the same phase, and four clock devices stand alone in their columns. The series nodes cx, mn, mp, sn and sp are each shared by exactly two single-finger devices, so they are plain diffusion with no contact. The generator refuses a contactless node that any other device or finger touches, because LVS would then see chains that the schematic does not have.
+The flop is placed from cells/kimira__rdfxtp_1.stick by kimira/cells/rdfxtp.py with the adders' generator (kimira/layout/cell.py). Each side has four diffusion strips, so the cell has three breaks: the CLK inverter at the left edge, which keeps the CLK pin short, the ck inverter and the NOR, the Q inverter, and the slave and master in one strip. A transmission gate and a clocked inverter take their p and n clock devices on opposite phases, so each column pairs one latch's p device with the other latch's n device of the same phase, and four of the latches' clock devices stand alone in their columns, as does the NOR's second pfet stack. The series nodes cx1, cx2, mn, mp, sn and sp are each shared by exactly two single-finger devices, so they are plain diffusion with no contact. The generator refuses a contactless node that any other device or finger touches, because LVS would then see chains that the schematic does not have.
 
 KAPWR is a met2 strip 0.26 um high across the whole width of the cell, centred 2.21 um above its lower edge, so the KAPWR strips of abutted always-on cells join. In a flipped row the strip lies 0.51 um above the row's lower edge. Each of the three KAPWR diffusion regions climbs to it through a contact stack (licon, li1, mcon, a 0.32 by 0.26 um met1 pad and a via), and the in-cell router keeps other met1 and vias clear of those pads. The p contact row lies under the strip, so a pin with no gate (D and Q) sits on its n stub, where OpenROAD's detailed router can reach it. ``make pinaccess`` covers the flop as it does the adders.
 
@@ -150,19 +151,19 @@ The clkpin bench (benches/clkpin.sp) drives the CLK pins of the extracted kimira
      - Ratio
      - Limit on kimira__rdfxtp_1
    * - tt
-     - 1.506 fF
+     - 1.500 fF
      - 2.037 fF
-     - 0.739
+     - 0.736
      - 1.794 fF
    * - ss
-     - 1.460 fF
+     - 1.454 fF
      - 1.993 fF
-     - 0.732
+     - 0.729
      - 1.657 fF
 
-The figures come from ``signoff sim signoff/kimira.toml clkpin`` at each corner, at commit 2d6596f. Both capacitance rows are met. The ratio misses its stretch target of 0.6, which stands in signoff/pending. The CLK wiring of the extracted flop is about 0.42 fF (hand sum below). Taking the rest of the bench figure as the gates' share, the target of 1.22 fF at tt would need that wiring below about 0.13 fF.
+The figures come from ``signoff sim signoff/kimira.toml clkpin`` at each corner, at commit 2d6596f. Both capacitance rows are met. The ratio misses its stretch target of 0.6, which stands in signoff/pending. The CLK wiring of the extracted flop is about 0.42 fF (hand sum below). Taking the rest of the bench figure as the gates' share, the target of 1.22 fF at tt would need that wiring below about 0.14 fF.
 
-``make clkcheck`` compares the bench at tt with a hand sum from the extracted netlist (figures below from commit 2d6596f). Each gate on CLK counts C\ :sub:`ox` W L and its two overlaps, the drain's twice because the drain swings the other way, with the oxide thickness and overlap capacitance of the kit's model cards. Each wiring capacitor on CLK counts once, and twice where it couples to such a drain. The sum is 1.422 fF of gates and 0.418 fF of wiring, and the bench's 1.506 fF is 0.82 times it. The check fails beyond 25%. The same sum reads 2.44 fF for dfxtp_1 against its bench figure of 2.04 fF (0.83 times), because a gate draws less than C\ :sub:`ox` W L over a swing.
+``make clkcheck`` compares the bench at tt with a hand sum from the extracted netlist (figures below from commit 2d6596f). Each gate on CLK counts C\ :sub:`ox` W L and its two overlaps, the drain's twice because the drain swings the other way, with the oxide thickness and overlap capacitance of the kit's model cards. Each wiring capacitor on CLK counts once, and twice where it couples to such a drain. The sum is 1.422 fF of gates and 0.420 fF of wiring, and the bench's 1.500 fF is 0.81 times it. The check fails beyond 25%. The same sum reads 2.44 fF for dfxtp_1 against its bench figure of 2.04 fF (0.83 times), because a gate draws less than C\ :sub:`ox` W L over a swing.
 
 Cells not drawn yet
 -------------------

@@ -65,16 +65,16 @@ kimira__rdfxtp_1 is drawn and extracted, and its Liberty is not written yet, so 
      - dfxtp_1
      - Ratio
    * - Width
-     - 21 sites
+     - 23 sites
      - 19 sites
-     - 1.11
+     - 1.21
    * - CLK capacitance, tt, same bench
-     - 1.506 fF
+     - 1.500 fF
      - 2.037 fF
-     - 0.739
+     - 0.736
    * - CLK capacitance, ss, same bench
-     - 1.460 fF
+     - 1.454 fF
      - 1.993 fF
-     - 0.732
+     - 0.729
 
-The kit's Liberty gives dfxtp_1's CLK 1.794 fF at tt and 1.657 fF at ss. On the same bench its extracted netlist reads 14% and 20% more, so only the same-bench ratio compares like with like. The flop holds 26 devices against dfxtp_1's 24, and four of its clock devices stand alone in their columns (doc/cells.rst).
+The kit's Liberty gives dfxtp_1's CLK 1.794 fF at tt and 1.657 fF at ss. On the same bench its extracted netlist reads 14% and 20% more, so only the same-bench ratio compares like with like. The flop holds 28 devices against dfxtp_1's 24, and six of its devices stand alone in their columns (doc/cells.rst).

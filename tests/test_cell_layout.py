@@ -73,6 +73,18 @@ def test_unknown_contactless_net_fails(template):
         Plan(template, read_stick(STICK, "nor_tail"), nor_devices(), {"w"})
 
 
+# Gate contact rows, whose npc band must clear the stub contacts
+def test_gate_rows_clear_the_stub_contacts(template):
+    npc = 0.085 + 0.1
+    n_top = 0.34 - 0.085 + 0.08 + 0.17
+    p_bottom = 2.38 + 0.085 - 0.08 - 0.17
+    assert template.gate_rows == [5, 6, 7, 8, 9, 10, 11]
+    assert template.y(5) - npc - n_top >= 0.09 - 1e-9
+    assert template.y(4) - npc - n_top < 0.09
+    assert p_bottom - template.y(11) - npc >= 0.09 - 1e-9
+    assert p_bottom - template.y(12) - npc < 0.09
+
+
 # The KAPWR strip
 def test_always_on_row(template):
     assert template.always_on_row == 13
@@ -140,7 +152,7 @@ def test_adders_have_no_met2():
 def test_flop_table_and_diagram_agree(template):
     devices = {row["device"]: row for row in load_table(rdfxtp.TABLE) if row["cell"] == "kimira__rdfxtp_1"}
     plan = Plan(template, read_stick(rdfxtp.STICK, "kimira__rdfxtp_1"), devices, rdfxtp.STYLE.contactless)
-    assert len(devices) == 26
+    assert len(devices) == 28
     supplies = {device["terminal_a"] for device in devices.values() if device["kind"].startswith("pfet")}
     assert supplies >= {"KAPWR", "VPWR"}
-    assert plan.count == 43
+    assert plan.count == 47

@@ -93,6 +93,14 @@ class Template:
             raise StickError("no p contact row is a met1 track, so KAPWR has no via row")
         self.always_on_row = rows[0]
 
+        # Keep the npc band of every gate contact clear of the lowest n and highest p stub contact
+        npc = self.licon / 2 + self.npc_licon
+        n_top = self.y(self.stub["n"][0]) - self.li / 2 + self.li_licon + self.licon
+        p_bottom = self.y(self.stub["p"][1]) + self.li / 2 - self.li_licon - self.licon
+        self.gate_rows = [row for row in range(1, self.rows - 1)
+                          if self.y(row) - npc >= n_top + self.npc_diff_licon - 1e-9
+                          and self.y(row) + npc <= p_bottom - self.npc_diff_licon + 1e-9]
+
     def _stub_rows(self, side):
         """Two grid rows whose li1 holds a licon with li.5 margin above and below."""
         top = self.rows - 1
@@ -294,7 +302,7 @@ class Plan:
         first = t.x(min(group.slots + [pad]))
         last = t.x(max(group.slots + [pad]))
         rows = []
-        for row in range(1, t.rows - 1):
+        for row in t.gate_rows:
             y = t.y(row)
             licon = (x - t.licon / 2, y - t.licon / 2, x + t.licon / 2, y + t.licon / 2)
             pad_x, pad_y = t.licon / 2 + t.licon_poly, t.licon / 2 + t.licon_poly_end
