@@ -135,7 +135,7 @@ The flop is placed from cells/kimira__rdfxtp_1.stick by kimira/cells/rdfxtp.py w
 
 KAPWR is a met2 strip 0.26 um high across the whole width of the cell, centred 2.21 um above its lower edge, so the KAPWR strips of abutted always-on cells join. In a flipped row the strip lies 0.51 um above the row's lower edge. Each of the three KAPWR diffusion regions climbs to it through a contact stack (licon, li1, mcon, a 0.32 by 0.26 um met1 pad and a via), and the in-cell router keeps other met1 and vias clear of those pads. The p contact row lies under the strip, so a pin with no gate (D and Q) sits on its n stub, where OpenROAD's detailed router can reach it. ``make pinaccess`` covers the flop as it does the adders.
 
-``signoff run signoff/kimira.toml`` at commit 2d6596f passes drc, abutment, lvs, pex, lef and original for the flop, and its logic check finds the extracted flop in agreement with the Verilog model at tt and ss. The fault swap_save_clk_layout exchanges the CLK and SAVE labels in the layout only, and lvs must fail on it.
+``signoff run signoff/kimira.toml`` at commit 4b94109 passes drc, abutment, lvs, pex, lef and original for the flop, and its logic check finds the extracted flop in agreement with the Verilog model at tt and ss. The fault swap_save_clk_layout exchanges the CLK and SAVE labels in the layout only, and lvs must fail on it.
 
 Clock-pin load
 ~~~~~~~~~~~~~~
@@ -161,9 +161,9 @@ The clkpin bench (benches/clkpin.sp) drives the CLK pins of the extracted kimira
      - 0.729
      - 1.657 fF
 
-The figures come from ``signoff sim signoff/kimira.toml clkpin`` at each corner, at commit 2d6596f. Both capacitance rows are met. The ratio misses its stretch target of 0.6, which stands in signoff/pending. The CLK wiring of the extracted flop is about 0.42 fF (hand sum below). Taking the rest of the bench figure as the gates' share, the target of 1.22 fF at tt would need that wiring below about 0.14 fF.
+The figures come from ``signoff sim signoff/kimira.toml clkpin`` at each corner, at commit 4b94109. Both capacitance rows are met. The ratio misses its stretch target of 0.6, which stands in signoff/pending. The CLK wiring of the extracted flop is about 0.42 fF (hand sum below). Taking the rest of the bench figure as the gates' share, the target of 1.22 fF at tt would need that wiring below about 0.14 fF.
 
-``make clkcheck`` compares the bench at tt with a hand sum from the extracted netlist (figures below from commit 2d6596f). Each gate on CLK counts C\ :sub:`ox` W L and its two overlaps, the drain's twice because the drain swings the other way, with the oxide thickness and overlap capacitance of the kit's model cards. Each wiring capacitor on CLK counts once, and twice where it couples to such a drain. The sum is 1.422 fF of gates and 0.420 fF of wiring, and the bench's 1.500 fF is 0.81 times it. The check fails beyond 25%. The same sum reads 2.44 fF for dfxtp_1 against its bench figure of 2.04 fF (0.83 times), because a gate draws less than C\ :sub:`ox` W L over a swing.
+``make clkcheck`` compares the bench at tt with a hand sum from the extracted netlist (figures below from commit 4b94109). Each gate on CLK counts C\ :sub:`ox` W L and its two overlaps, the drain's twice because the drain swings the other way, with the oxide thickness and overlap capacitance of the kit's model cards. Each wiring capacitor on CLK counts once, and twice where it couples to such a drain. The sum is 1.422 fF of gates and 0.420 fF of wiring, and the bench's 1.500 fF is 0.81 times it. The check fails beyond 25%. The same sum reads 2.44 fF for dfxtp_1 against its bench figure of 2.04 fF (0.83 times), because a gate draws less than C\ :sub:`ox` W L over a swing.
 
 Cells not drawn yet
 -------------------

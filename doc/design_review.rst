@@ -226,7 +226,7 @@ The first timing of the routed block at ss showed CIN of kimira__mfa_1 with a ri
 Review of the drawn flop
 ------------------------
 
-After kimira__rdfxtp_1 was first drawn (21 sites, one NOR pull-up stack of 0.84 um pfets), one reviewer with no part in it got the flop's description in doc/cells.rst, its schematic and the netlists that ``signoff extract`` writes for it and for sky130_fd_sc_hd__dfxtp_1, and probed them in ngspice at tt and ss, with ff as an extra corner outside the specification. Q was loaded with 5 fF. The probe decks are not committed. Row R1 is its finding. Its other probes held: retention of both values with VPWR pulled below 0.1 V and D changed during sleep, a slow return of VPWR, SAVE falling while CLK is low, CLK toggling while SAVE is high, races at the falling CLK edge, and the KAPWR current during sleep (at most 19 pA at ss, with no path into the switched-off domain).
+After kimira__rdfxtp_1 was first drawn (commit 2d6596f, 21 sites, one NOR pull-up stack of 0.84 um pfets), one reviewer with no part in it got the flop's description in doc/cells.rst, its schematic and the netlists that ``signoff extract`` writes for it and for sky130_fd_sc_hd__dfxtp_1, and probed them in ngspice at tt and ss, with ff as an extra corner outside the specification. Q was loaded with 5 fF. The probe decks are not committed. Row R1 is its finding. Its other probes held: retention of both values with VPWR pulled below 0.1 V and D changed during sleep, a slow return of VPWR, SAVE falling while CLK is low, CLK toggling while SAVE is high, races at the falling CLK edge, and the KAPWR current during sleep (at most 19 pA at ss, with no path into the switched-off domain).
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +240,6 @@ After kimira__rdfxtp_1 was first drawn (21 sites, one NOR pull-up stack of 0.84 
    * - R1
      - At ss a D that fell 300 ps after a rising CLK edge was captured by kimira__rdfxtp_1 and not by dfxtp_1 on the same bench. The master closes only when ckn falls, three gates after CLK, and ck rose through one stack of two 0.84 um hvt pfets (ck crossed half swing 288 ps and ckn 462 ps after CLK). With a 60 ps CLK slew the hold time of D was 210 ps at tt and 340 ps at ss, against -70 and -130 ps for dfxtp_1, and CLK to Q at tt was 449 ps against 327 ps.
      - medium
-     - The NOR's pull-up is two stacks of 1.0 um pfets side by side, and the ck inverter's pfet is 1.0 um, so the cell grew to 23 sites. The same sweep on the redrawn cell gives a hold time of 150 ps at tt and 230 ps at ss and a CLK to Q of 320 ps at tt. With a 1.5 ns CLK slew the hold time is 270 ps at tt and 560 ps at ss, against 80 and 210 ps for dfxtp_1. The rest of the gap comes from the three gates before the master closes, which the plan's CLK inverter and NOR set. A NAND of CLK and an inverted SAVE has one gate fewer before the master closes, for the same CLK load, but it changes the plan's circuit and was not simulated, so it is left to a review of the plan.
+     - The NOR's pull-up is two stacks of 1.0 um pfets side by side, and the ck inverter's pfet is 1.0 um, so the cell grew to 23 sites. The same sweep on the redrawn cell (commit 4b94109) gives a hold time of 150 ps at tt and 230 ps at ss and a CLK to Q of 320 ps at tt. With a 1.5 ns CLK slew the hold time is 270 ps at tt and 560 ps at ss, against 80 and 210 ps for dfxtp_1. The rest of the gap comes from the three gates before the master closes, which the plan's CLK inverter and NOR set. A NAND of CLK and an inverted SAVE has one gate fewer before the master closes, for the same CLK load, but it changes the plan's circuit and was not simulated, so it is left to a review of the plan.
      - open: the hold tables of the flop's Liberty must carry the figure, so that OpenSTA repairs hold paths to the flop
 

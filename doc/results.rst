@@ -55,7 +55,7 @@ The kit's Liberty gives fa_1 an internal energy of 2.7 fJ per rising and falling
 Retention flip-flop
 -------------------
 
-kimira__rdfxtp_1 is drawn and extracted, and its Liberty is not written yet, so it is compared with sky130_fd_sc_hd__dfxtp_1 in area and CLK load only. The CLK figures come from the clkpin bench on both flops' netlists from ``signoff extract`` (doc/cells.rst gives the method), run with ``signoff sim signoff/kimira.toml clkpin --corner tt`` and ``--corner ss`` at commit 2d6596f.
+kimira__rdfxtp_1 is drawn and extracted, and its Liberty is not written yet, so it is compared with sky130_fd_sc_hd__dfxtp_1 in area and CLK load only. The CLK figures come from the clkpin bench on both flops' netlists from ``signoff extract`` (doc/cells.rst gives the method), run with ``signoff sim signoff/kimira.toml clkpin --corner tt`` and ``--corner ss`` at commit 4b94109.
 
 .. list-table::
    :header-rows: 1
