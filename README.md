@@ -21,7 +21,7 @@ The first run makes a virtual environment in .venv and installs the package, its
 |---|---|---|---|
 | kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
-| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 21 sites | drawn, LVS and DRC clean, CLK load measured at tt and ss; Liberty, retention bench and routing to follow |
+| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, CLK load measured at tt and ss; Liberty, retention bench and routing to follow |
 
 The header switches, the always-on buffer, the flop's Liberty and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
 
@@ -39,7 +39,7 @@ The header switches, the always-on buffer, the flop's Liberty and the two struct
 | kimira/char/ | the characteriser, the Liberty and Verilog writers, the cross-check and the comparison with the kit's adders |
 | cells/ | stick diagrams, the adders' sizing table, the flop's device table and Verilog model, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
-| benches/ | ngspice decks of the studies |
+| benches/ | ngspice decks of the studies and the sign-off benches |
 | block/ | the routed block: its netlist, SDC, flow configuration and timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
