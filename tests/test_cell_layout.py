@@ -143,6 +143,13 @@ def test_pin_without_a_gate_sits_on_the_n_stub(tmp_path):
     assert places["Z"] == 510
 
 
+def test_pin_without_a_stub_fails(tmp_path):
+    style = Style(pins=("A", "x"), contactless=frozenset({"x"}), always_on=True)
+    with pytest.raises(StickError, match="pin x has no gate and no n contact stub"):
+        build("nor_tail", tmp_path / "out.gds", STICK, table(tmp_path / "table.csv", nor_devices()), style,
+              log=lambda _: None)
+
+
 # The committed cells
 def test_adders_have_no_met2():
     assert not mfa.STYLE.always_on

@@ -434,7 +434,10 @@ def route(plan, style, log):
     pin_side = "n" if style.always_on else "p"
     for name in style.pins:
         if name not in pins:
-            side, index, nodes = next(member for member in stubs[name] if member[0] == pin_side)
+            candidates = [member for member in stubs.get(name, []) if member[0] == pin_side]
+            if not candidates:
+                raise StickError(f"pin {name} has no gate and no {pin_side} contact stub to carry it")
+            side, index, nodes = candidates[0]
             rows = [j for _, j in nodes]
             pins[name] = (index, max(rows) if pin_side == "n" else min(rows))
     landing_x = t.mcon / 2 + t.met1_mcon_end
