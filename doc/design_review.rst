@@ -54,7 +54,7 @@ First review
      - One ngspice process per arc does not fit the CI budget.
      - high
      - One process per cell and corner, side states and loads as parallel copies, constraint searches of fixed count.
-     - fixed for the adders: ``make char`` took 1,155 s on 2 cores (``taskset -c 0,1``) in CI at commit 0c1532d, against 20 minutes. Constraint searches wait for the flop.
+     - open: ``make char`` took 1,155 s on 2 cores (``taskset -c 0,1``) in CI at commit 0c1532d, and with the same characteriser 1,514 s at commit a221b0f on a slower machine, against 20 minutes (budget:char:two_cores in signoff/pending). Constraint searches wait for the flop.
    * - 9
      - With SLEEP high the island holds its charge for about a millisecond, so a bench judges retention on a live island.
      - high

@@ -26,7 +26,7 @@ You can run it again with ``make char``, which runs:
    .venv/bin/python -m kimira.char.run --cells kimira__mfa_1 kimira__mfa_2 --jobs $(nproc)
    .venv/bin/python -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib
 
-Each run prints its time for every cell and corner. The run that made the Liberty of commit c691e5b took 614 s on 4 of this machine's 8 cores: 437 s for kimira__mfa_1 at tt, 491 s at ss, 574 s for kimira__mfa_2 at tt and 598 s at ss. Its slowest table (the rising edge of B of kimira__mfa_2 at ss, which serves both outputs) took 98 s of transient time, and the slowest of kimira__mfa_1 at tt (the rising edge of CIN) took 72 s. The charge meters did not slow it: the run before them, at commit b73ea8d, took 654 s. CI's ``make char`` on a clean clone of commit 0c1532d, pinned to 2 cores with ``taskset -c 0,1``, took 1,155 s against its budget of 20 minutes, and 1,116 s at commit b73ea8d.
+Each run prints its time for every cell and corner. The run that made the Liberty of commit c691e5b took 614 s on 4 of this machine's 8 cores: 437 s for kimira__mfa_1 at tt, 491 s at ss, 574 s for kimira__mfa_2 at tt and 598 s at ss. Its slowest table (the rising edge of B of kimira__mfa_2 at ss, which serves both outputs) took 98 s of transient time, and the slowest of kimira__mfa_1 at tt (the rising edge of CIN) took 72 s. The charge meters did not slow it: the run before them, at commit b73ea8d, took 654 s. CI's ``make char`` on a clean clone of commit 0c1532d, pinned to 2 cores with ``taskset -c 0,1``, took 1,155 s against its budget of 20 minutes, and 1,116 s at commit b73ea8d. The same step with the same characteriser took 1,514 s at commit a221b0f on a slower machine (Intel Xeon at 2.0 GHz), where each process ran about 1.4 times longer, so it crosses its budget and stands in signoff/pending.
 
 The Verilog models take their path delays from the tt Liberty, at the middle entry of each table (input slew 0.122 ns, load index 3).
 
