@@ -27,7 +27,7 @@ CAP_LINE = re.compile(r"^C\S+\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 
 
-def number(text, where):
+def parse_number(text, where):
     try:
         return float(text)
     except ValueError:
@@ -43,21 +43,21 @@ def hand_sum(text, pin, source):
     gates = 0.0
     drains = set()
     devices = 0
-    for number_, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         match = DEVICE_LINE.match(line)
         if not match:
             continue
         drain, gate, source_net, _, model, rest = match.groups()
         if gate != pin:
             continue
-        where = f"{source} line {number_}"
+        where = f"{source} line {line_number}"
         if model not in DEVICES:
             raise ValueError(f"{where}: no hand figures for {model}")
         values = dict(PARAMETER.findall(rest))
         if "w" not in values or "l" not in values:
             raise ValueError(f"{where}: device on {pin} has no w or l")
-        width = number(values["w"], where) * 1e-6
-        length = number(values["l"], where) * 1e-6
+        width = parse_number(values["w"], where) * 1e-6
+        length = parse_number(values["l"], where) * 1e-6
         card = DEVICES[model]
         channel = EPSILON_OX / card["toxe"] * width * length
         gates += channel + 3 * card["overlap"] * width
@@ -67,12 +67,12 @@ def hand_sum(text, pin, source):
         raise ValueError(f"{source}: no device has its gate on {pin}")
 
     wiring = 0.0
-    for number_, line in enumerate(text.splitlines(), start=1):
+    for line_number, line in enumerate(text.splitlines(), start=1):
         match = CAP_LINE.match(line)
         if not match or pin not in match.group(1, 2):
             continue
         other = match.group(2) if match.group(1) == pin else match.group(1)
-        value = number(match.group(3), f"{source} line {number_}")
+        value = parse_number(match.group(3), f"{source} line {line_number}")
         wiring += value * (2 if other in drains else 1)
     return gates * 1e15, wiring * 1e15
 
