@@ -78,15 +78,19 @@ extract: layout
 
 # Liberty at every corner from the extracted netlists, then the Verilog models from the tt Liberty
 char: extract
-	@$(call timed,$(PYTHON) -m kimira.char.run --cells $(ADDERS) --jobs $(JOBS) --run-dir build/char --out build/lib)
-	$(PYTHON) -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib --cells $(ADDERS) --out build/verilog
+	@$(call timed,$(PYTHON) -m kimira.char.run --cells $(CELLS) --jobs $(JOBS) --run-dir build/char --out build/lib)
+	$(PYTHON) -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib --cells $(CELLS) --out build/verilog
 
 # Plain deck against one Liberty delay, and the gate areas against one pin capacitance
 charcheck: char
 	@$(call timed,$(PYTHON) -m kimira.char.check --run-dir build/charcheck)
 
-# The clkpin bench at tt against a hand sum of the CLK gates and wiring
-clkcheck: extract
+# Plain decks that step D's and SAVE's edge in 1 ps steps around two of the flop's constraints
+flopcheck: char
+	@$(call timed,$(PYTHON) -m kimira.char.flopcheck --lib build/lib/kimira__tt_025C_1v80.lib --run-dir build/flopcheck)
+
+# The clkpin bench at tt against a hand sum of the CLK gates and wiring, and against the tt Liberty
+clkcheck: char
 	@$(call timed,$(PYTHON) -m kimira.clkcheck)
 
 # Place and route the block from scratch; the flow's log stays in build/block/flow.log
@@ -116,7 +120,7 @@ crosscheck: extract
 pathcheck: | $(PYTHON)
 	@$(call timed,$(PYTHON) -m kimira.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
 
-test: unit pathcheck crosscheck charcheck clkcheck pinaccess block signoff
+test: unit pathcheck crosscheck charcheck flopcheck clkcheck pinaccess block signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef

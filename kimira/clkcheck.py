@@ -14,6 +14,8 @@ CONFIG = "signoff/kimira.toml"
 RUN_LOG = Path("build/signoff/kimira.sim.clkpin/spec/clkpin/tt/run.log")
 VDD = 1.8
 TOLERANCE = 0.25
+LIBERTY_TOLERANCE = 0.05
+CELL = "kimira__rdfxtp_1"
 
 # Oxide thickness (m) and overlap capacitance per gate edge (F/m) of the kit's
 # BSIM4 model cards, which the tt corner does not change
@@ -87,6 +89,29 @@ def compare(measured, gates, wiring):
     return ratio
 
 
+def liberty_clock(path, cell=CELL, pin="CLK"):
+    """(rise, fall) capacitance of a pin in a Liberty file, in fF."""
+    from liberty.parser import parse_liberty, select_cell, select_pin
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} does not exist")
+    try:
+        group = select_pin(select_cell(parse_liberty(path.read_text()), cell), pin)
+        return float(group["rise_capacitance"]) * 1e3, float(group["fall_capacitance"]) * 1e3
+    except (KeyError, TypeError, ValueError) as error:
+        raise ValueError(f"{path}: no rise and fall capacitance of {cell} {pin} ({error})") from None
+
+
+def compare_liberty(measured, rise, fall):
+    """Fail unless the bench's cap_ff, the mean of both edges, matches the Liberty's mean."""
+    mean = (rise + fall) / 2
+    ratio = mean / measured
+    if abs(ratio - 1) > LIBERTY_TOLERANCE:
+        raise ValueError(f"the Liberty's CLK capacitance {mean:.4f} fF is {ratio:.3f} times the clkpin bench's "
+                         f"{measured:.4f} fF, beyond {LIBERTY_TOLERANCE:.0%}")
+    return ratio
+
+
 def run_bench():
     if shutil.which("signoff") is None:
         raise RuntimeError("signoff is not on PATH")
@@ -103,6 +128,7 @@ def run_bench():
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.clkcheck")
     parser.add_argument("--netlist", default="build/extracted/kimira__rdfxtp_1.spice")
+    parser.add_argument("--lib", default="build/lib/kimira__tt_025C_1v80.lib")
     args = parser.parse_args(argv)
     try:
         path = Path(args.netlist)
@@ -113,11 +139,15 @@ def main(argv=None):
         print("clkcheck: running the clkpin bench at tt", flush=True)
         results = run_bench()
         ratio = compare(results["cap_ff"], gates, wiring)
+        print(f"clkcheck: bench cap_ff {results['cap_ff']:.4f} fF, {ratio:.3f} times the hand sum "
+              f"{gates + wiring:.4f} fF", flush=True)
+        rise, fall = liberty_clock(args.lib)
+        agreement = compare_liberty(results["cap_ff"], rise, fall)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"clkcheck failed: {error}", file=sys.stderr)
         return 1
-    print(f"clkcheck: bench cap_ff {results['cap_ff']:.4f} fF, {ratio:.3f} times the hand sum "
-          f"{gates + wiring:.4f} fF")
+    print(f"clkcheck: the tt Liberty gives CLK {rise:.4f} fF rising and {fall:.4f} fF falling, "
+          f"{agreement:.3f} times the bench")
     return 0
 
 

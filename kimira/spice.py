@@ -6,6 +6,7 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -139,3 +140,97 @@ def post_main(title, figures, environ=None):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+FAILED_MEASURE = re.compile(r"^\s*meas\s+\S+\s+([A-Za-z_]\w*)\s.*failed!\s*$")
+
+
+class Session:
+    """One interactive ngspice process that loads the models once and takes commands in rounds.
+
+    ngspice writes to a pipe in blocks, so stdbuf makes it flush each line, and every
+    batch of commands ends with an echo of a marker that the reader waits for.
+    """
+
+    def __init__(self, deck, run_dir, name, spiceinit=""):
+        for tool in ("ngspice", "stdbuf"):
+            if shutil.which(tool) is None:
+                raise RuntimeError(f"{tool} is not on PATH")
+        self.run_dir = Path(run_dir)
+        self.run_dir.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        (self.run_dir / f"{name}.sp").write_text(deck)
+        (self.run_dir / ".spiceinit").write_text(spiceinit)
+        self.log_path = self.run_dir / f"{name}.log"
+        self.log = open(self.log_path, "w")
+        self.count = 0
+        self.process = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-p", f"{name}.sp"], cwd=self.run_dir,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.command(["set num_threads=1"])
+
+    def command(self, lines):
+        """Send commands and return what ngspice printed for them."""
+        self.count += 1
+        marker = f"@@{self.name}_{self.count}@@"
+        failures = []
+
+        # Write from a thread of its own, since a batch larger than the pipe would block while
+        # ngspice waits for its own output to be read
+        def send():
+            try:
+                self.process.stdin.write("\n".join(lines) + f"\necho {marker}\n")
+                self.process.stdin.flush()
+            except (BrokenPipeError, ValueError) as error:
+                failures.append(error)
+
+        writer = threading.Thread(target=send, daemon=True)
+        writer.start()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == marker:
+                break
+            if any(fatal in line for fatal in FATAL_LINES):
+                self.close()
+                raise RuntimeError(f"ngspice failed on {self.name}: {line.strip()} (see {self.log_path})")
+            output.append(line)
+        else:
+            self.close()
+            raise RuntimeError(f"ngspice ended during batch {self.count} of {self.name}, see {self.log_path}")
+        writer.join()
+        if failures:
+            raise RuntimeError(f"ngspice stopped taking batch {self.count} of {self.name}: {failures[0]}")
+        return "".join(output)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+            except BrokenPipeError:
+                pass
+            self.process.communicate()
+        self.log.close()
+
+
+def read_outcomes(text, names, source):
+    """Values of the named measures, with None for each one that ngspice reports as failed."""
+    failed = {match.group(1) for match in map(FAILED_MEASURE.match, text.splitlines()) if match}
+    found = {}
+    for line in text.splitlines():
+        match = RESULT_LINE.match(line)
+        if match and match.group(1) in names:
+            name = match.group(1)
+            value = parse_value(match.group(2), name, source)
+            if name in found and found[name] != value:
+                raise ValueError(f"{source}: measurement {name} reported as {found[name]} and {value}")
+            found[name] = value
+    for name in names:
+        if name in found and name in failed:
+            raise ValueError(f"{source}: measurement {name} both failed and gave a value")
+        if name not in found:
+            if name not in failed:
+                raise ValueError(f"{source}: missing measurement {name}")
+            found[name] = None
+    return found

@@ -30,33 +30,29 @@ def fake_output(plan, delay_of=None, skip=(), replace=None, end_of=None, slew_of
     vdd = plan.corner.vdd
     lines = [f"leak_{code} = {leak * (code + 1):.6e}" for code in range(len(plan.leakage_states))]
     for run in plan.runs:
-        for slot in plan.slots:
-            use = run.uses.get(slot.index)
-            if not use:
+        state = dict(run.state)
+        tag = f"{run.number}"
+        values = {f"qs_{tag}": -2e-14, f"is_{tag}": QUIET}
+        if deck.takes_charge(run):
+            values[f"qa_{tag}"] = 3e-15
+            values[f"qb_{tag}"] = 3e-15 + CHARGE[run.edge]
+        for output, arc in run.arcs.items():
+            delay = delay_of(run, arc, state) if delay_of else 0.1 + 0.01 * run.load
+            slew = slew_of(run, arc, state) if slew_of else 0.05 + 0.02 * run.load
+            middle = (run.crossing_ns + delay) * 1e-9
+            rises = output_rises(arc, run.edge)
+            sign = order if rises else -order
+            end = vdd if rises else 0.0
+            if end_of:
+                end = end_of(run, output, end)
+            name = f"{tag}_{output.lower()}"
+            values.update({f"tm_{name}": middle, f"tl_{name}": middle - sign * slew / 2 * 1e-9,
+                           f"th_{name}": middle + sign * slew / 2 * 1e-9, f"ve_{name}": end})
+        for name, value in values.items():
+            if name in skip:
                 continue
-            state, taken = use
-            tag = f"{run.number}_{slot.index}"
-            values = {f"qs_{tag}": -2e-14, f"is_{tag}": QUIET}
-            if deck.takes_charge(run, slot):
-                values[f"qa_{tag}"] = 3e-15
-                values[f"qb_{tag}"] = 3e-15 + CHARGE[run.edge]
-            for output, arc in taken.items():
-                delay = delay_of(run, slot, arc, dict(state)) if delay_of else 0.1 + 0.01 * slot.load
-                slew = slew_of(run, slot, arc, dict(state)) if slew_of else 0.05 + 0.02 * slot.load
-                middle = (run.crossing_ns + delay) * 1e-9
-                rises = output_rises(arc, run.edge)
-                sign = order if rises else -order
-                end = vdd if rises else 0.0
-                if end_of:
-                    end = end_of(run, slot, output, end)
-                name = f"{tag}_{output.lower()}"
-                values.update({f"tm_{name}": middle, f"tl_{name}": middle - sign * slew / 2 * 1e-9,
-                               f"th_{name}": middle + sign * slew / 2 * 1e-9, f"ve_{name}": end})
-            for name, value in values.items():
-                if name in skip:
-                    continue
-                text = replace.get(name, f"{value:.9e}") if replace else f"{value:.9e}"
-                lines.append(f"{name:20s} = {text}")
+            text = replace.get(name, f"{value:.9e}") if replace else f"{value:.9e}"
+            lines.append(f"{name:20s} = {text}")
     return "\n".join(lines)
 
 
@@ -81,15 +77,15 @@ def test_unknown_cell_fails():
         cells.cell("nokit_fa_1")
 
 
-def test_plan_puts_every_side_state_and_load_in_each_transient():
+def test_plan_gives_each_edge_slew_load_and_side_state_its_own_run():
     entry, arcs, plan = small_plan()
-    assert len(plan.runs) == 3 * len(SLEWS) * 2
-    # Four side states, each with both outputs loaded, for each of 2 loads
-    assert len(plan.slots) == 2 * 4
-    for run in plan.runs:
-        assert len(run.uses) == len(plan.slots)
-        carry = [use for use in run.uses.values() if "COUT" in use[1]]
-        assert len(carry) == 2 * 2
+    # Four side states of each input, for 2 slews, 2 edges and 2 loads
+    assert len(plan.runs) == 3 * len(SLEWS) * 2 * 2 * 4
+    keys = {(run.related, run.slew, run.edge, run.load, run.state) for run in plan.runs}
+    assert len(keys) == len(plan.runs)
+    carry = [run for run in plan.runs if run.related == "A" and "COUT" in run.arcs]
+    assert len(carry) == len(SLEWS) * 2 * 2 * 2
+    assert [run.number for run in plan.runs] == list(range(len(plan.runs)))
 
 
 def test_slowest_takes_the_larger_in_both_orders():
@@ -106,11 +102,11 @@ def test_slowest_of_nothing_fails():
 def test_tables_give_the_slowest_side_state(slow_state):
     entry, arcs, plan = small_plan()
 
-    def delay_of(run, slot, arc, state):
-        base = 0.1 + 0.01 * slot.load
+    def delay_of(run, arc, state):
+        base = 0.1 + 0.01 * run.load
         return base + (0.05 if state == slow_state and arc.output == "COUT" and run.related == "A" else 0.0)
 
-    def slew_of(run, slot, arc, state):
+    def slew_of(run, arc, state):
         # The slow state has the faster edge, so a slew table that took the largest would differ
         return 0.04 if state == slow_state else 0.06
 
@@ -154,7 +150,7 @@ def test_tables_read_slews_energy_capacitance_and_leakage():
 def test_output_short_of_its_rail_is_charged_for_its_end_value():
     entry, arcs, plan = small_plan()
 
-    def end_of(run, slot, output, end):
+    def end_of(run, output, end):
         return end - 0.09 if end > 0 else end
 
     result = tables.reduce(plan, arcs, fake_output(plan, end_of=end_of), "fake")
@@ -183,42 +179,45 @@ def test_pin_charge_is_taken_at_the_first_slew_and_load_only(tmp_path):
     netlist.write_text(".subckt kimira__mfa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n")
     text = deck.deck(plan, netlist, cells.ports(netlist, CELL))
     taken = [line.split()[2] for line in text.splitlines() if line.startswith("meas tran qb_")]
-    expected = [f"qb_{run.number}_{slot.index}" for run in plan.runs for slot in plan.slots
-                if run.slew == 0 and slot.load == 0]
+    expected = [f"qb_{run.number}" for run in plan.runs if run.slew == 0 and run.load == 0]
     assert taken == expected and len(expected) == 3 * 2 * 4
 
 
-def test_meters_sit_on_the_inputs_of_the_charge_copies(tmp_path):
+def test_meters_sit_on_every_input_and_each_run_sets_its_load(tmp_path):
     entry, arcs, plan = small_plan()
     netlist = tmp_path / "cell.spice"
     netlist.write_text(".subckt kimira__mfa_1 A B CIN VGND VNB VPB VPWR COUT SUM\n.ends\n")
     lines = deck.deck(plan, netlist, cells.ports(netlist, CELL)).splitlines()
     meters = [line for line in lines if line.startswith("f")]
-    charge_slots = [slot.index for slot in plan.slots if slot.load == 0]
-    assert len(meters) == 3 * len(charge_slots)
-    assert f"f{charge_slots[0]}cin 0 q{charge_slots[0]}cin v{charge_slots[0]}cin 1" in meters
-    reads = [line for line in lines if line.startswith(f"meas tran qa_0_{charge_slots[0]} ")]
-    assert reads == [f"meas tran qa_0_{charge_slots[0]} find v(q{charge_slots[0]}{plan.runs[0].related.lower()}) "
-                     f"at={plan.runs[0].start_ns / 2:g}n"]
+    assert meters == ["fa 0 qa va 1", "fb 0 qb vb 1", "fcin 0 qcin vcin 1"]
+    assert lines.count("x0 ia ib icin 0 0 p p ocout osum kimira__mfa_1") == 1
+    reads = [line for line in lines if line.startswith("meas tran qa_0 ")]
+    assert reads == [f"meas tran qa_0 find v(q{plan.runs[0].related.lower()}) at={plan.runs[0].start_ns / 2:g}n"]
+    last = plan.runs[-1]
+    block = lines[lines.index(f"* run {last.number}: {last.related} {last.edge}, slew {SLEWS[last.slew]:g} ns, "
+                              f"load index {last.load}, {dict(last.state)}"):]
+    assert f"alter ccout = {LOADS['COUT'][last.load]:g}p" in block[:8]
+    assert sum(1 for line in lines if line.startswith("tran ")) == len(plan.runs)
+    assert sum(1 for line in lines if line == "op") == 8
 
 
 def test_missing_measurement_fails_with_its_name():
     entry, arcs, plan = small_plan()
-    with pytest.raises(tables.CharacterisationError, match="tm_3_2_sum"):
-        tables.reduce(plan, arcs, fake_output(plan, skip={"tm_3_2_sum"}), "fake")
+    with pytest.raises(tables.CharacterisationError, match="tm_3_sum"):
+        tables.reduce(plan, arcs, fake_output(plan, skip={"tm_3_sum"}), "fake")
 
 
 def test_garbled_measurement_fails():
     entry, arcs, plan = small_plan()
     with pytest.raises(tables.CharacterisationError, match="garbled"):
-        tables.reduce(plan, arcs, fake_output(plan, replace={"th_1_4_sum": "1.2.3e-9"}), "fake")
+        tables.reduce(plan, arcs, fake_output(plan, replace={"th_1_sum": "1.2.3e-9"}), "fake")
 
 
 def test_output_that_does_not_settle_names_the_arc_and_point():
     entry, arcs, plan = small_plan()
 
-    def end_of(run, slot, output, end):
-        return 0.9 if run.number == 5 and slot.index == 1 and output == "COUT" else end
+    def end_of(run, output, end):
+        return 0.9 if (run.related, run.edge, run.slew, run.load) == ("B", "fall", 0, 0) and output == "COUT" else end
 
     with pytest.raises(tables.CharacterisationError,
                        match=r"B fall, slew 0.01 ns, load index 0 \(0.001 pF on COUT\), arc B->COUT"):
@@ -228,7 +227,7 @@ def test_output_that_does_not_settle_names_the_arc_and_point():
 def test_output_just_inside_the_settle_margin_passes():
     entry, arcs, plan = small_plan()
 
-    def end_of(run, slot, output, end):
+    def end_of(run, output, end):
         return end - 0.17 if end > 0 else end + 0.17
 
     tables.reduce(plan, arcs, fake_output(plan, end_of=end_of), "fake")
@@ -237,7 +236,7 @@ def test_output_just_inside_the_settle_margin_passes():
 def test_output_just_past_the_settle_margin_fails():
     entry, arcs, plan = small_plan()
 
-    def end_of(run, slot, output, end):
+    def end_of(run, output, end):
         return end - 0.19 if end > 0 else end + 0.19
 
     with pytest.raises(tables.CharacterisationError, match="not within 10%"):
@@ -273,8 +272,8 @@ def test_liberty_name_follows_the_corner():
 def test_verilog_delays_come_from_the_table(tmp_path, monkeypatch):
     entry, arcs, plan = small_plan()
 
-    def delay_of(run, slot, arc, state):
-        return 0.1 + 0.01 * slot.load + (0.05 if output_rises(arc, run.edge) else 0.0)
+    def delay_of(run, arc, state):
+        return 0.1 + 0.01 * run.load + (0.05 if output_rises(arc, run.edge) else 0.0)
 
     result = tables.reduce(plan, arcs, fake_output(plan, delay_of), "fake")
     path = liberty.write([result], {CELL: entry}, {CELL: 50.048}, CORNER, "a test", tmp_path / "test.lib")

@@ -153,3 +153,41 @@ def test_agreement_limit(measured, fails):
             clkcheck.compare(measured, 0.8, 0.2)
     else:
         assert clkcheck.compare(measured, 0.8, 0.2) == pytest.approx(measured)
+
+
+def flop_liberty(tmp_path, rise="0.0015", fall="0.0016"):
+    path = tmp_path / "flop.lib"
+    path.write_text('library ("test") {\n    cell ("kimira__rdfxtp_1") {\n        pin ("CLK") {\n'
+                    f'            direction : input;\n            rise_capacitance : {rise};\n'
+                    f'            fall_capacitance : {fall};\n        }}\n    }}\n}}\n')
+    return path
+
+
+def test_liberty_clock_reads_both_edges_in_femtofarads(tmp_path):
+    assert clkcheck.liberty_clock(flop_liberty(tmp_path)) == pytest.approx((1.5, 1.6))
+
+
+@pytest.mark.parametrize("mean, passes", [(1.5 * 1.049, True), (1.5 * 1.051, False), (1.5 * 0.951, True),
+                                          (1.5 * 0.949, False)])
+def test_liberty_clock_just_inside_and_just_past_five_percent(mean, passes):
+    if passes:
+        assert clkcheck.compare_liberty(1.5, mean, mean) == pytest.approx(mean / 1.5)
+    else:
+        with pytest.raises(ValueError, match="beyond 5%"):
+            clkcheck.compare_liberty(1.5, mean, mean)
+
+
+def test_liberty_clock_that_is_half_the_bench_fails():
+    with pytest.raises(ValueError, match="0.500 times"):
+        clkcheck.compare_liberty(3.0, 1.5, 1.5)
+
+
+def test_liberty_without_the_flop_or_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        clkcheck.liberty_clock(tmp_path / "missing.lib")
+    path = tmp_path / "other.lib"
+    path.write_text('library ("test") {\n    cell ("other") {\n    }\n}\n')
+    with pytest.raises(ValueError, match="no rise and fall capacitance"):
+        clkcheck.liberty_clock(path)
+    with pytest.raises(ValueError, match="no rise and fall capacitance"):
+        clkcheck.liberty_clock(flop_liberty(tmp_path, rise="garbled"))

@@ -9,7 +9,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimira.char import cells, deck, kit, liberty, tables
+from kimira.char import cells, deck, flop, kit, liberty, tables
 from kimira.spice import ROOT, run_ngspice
 
 LIMITS = ROOT / "signoff" / "kimira.limits.toml"
@@ -48,17 +48,37 @@ def prepare(name, corner, netlist, settle_factor=deck.SETTLE_FACTOR):
 
 
 def characterise(name, corner, netlist, run_dir, settle_factor=deck.SETTLE_FACTOR):
+    if name in flop.FLOPS or name in flop.KIT_FLOPS:
+        return characterise_flop(name, corner, netlist, run_dir)
     started = time.monotonic()
     entry, arcs, layout, text = prepare(name, corner, netlist, settle_factor)
     folder = Path(run_dir) / name / corner.name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    print(f"{name} at {corner.name}: {len(layout.slots)} copies, {len(layout.runs)} transients", flush=True)
+    print(f"{name} at {corner.name}: {len(layout.runs)} one-copy transients", flush=True)
     output = run_ngspice(text, folder, "char")
     result = tables.reduce(layout, arcs, output, str(folder / "char.log"))
     print(f"{name} at {corner.name}: done in {time.monotonic() - started:.1f} s; {timing(layout, output)}",
           flush=True)
     return result
+
+
+def characterise_flop(name, corner, netlist, run_dir):
+    started = time.monotonic()
+
+    def log(text):
+        print(f"{text} after {time.monotonic() - started:.1f} s", flush=True)
+
+    result = flop.characterise(name, corner, netlist, run_dir, log)
+    print(f"{name} at {corner.name}: done in {time.monotonic() - started:.1f} s; {result.trials} one-copy "
+          f"transients", flush=True)
+    return result
+
+
+def entry_of(name):
+    if name in flop.FLOPS or name in flop.KIT_FLOPS:
+        return flop.flop(name)
+    return cells.cell(name)
 
 
 def timing(layout, output):
@@ -78,7 +98,7 @@ def timing(layout, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.char.run")
-    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS))
+    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS) + list(flop.FLOPS))
     parser.add_argument("--corners", nargs="+", help="corner names of the specification (default: all)")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="lef")
@@ -101,22 +121,22 @@ def main(argv=None):
             if unknown:
                 raise ValueError(f"no corner {', '.join(sorted(unknown))} in {LIMITS}")
             chosen = [corner for corner in chosen if corner.name in args.corners]
-        entries = {name: cells.cell(name) for name in args.cells}
-        areas = {name: (kit.cell_figures(chosen[0].name, name)["area"] if name in cells.KIT_CELLS
+        entries = {name: entry_of(name) for name in args.cells}
+        areas = {name: (kit.cell_figures(chosen[0].name, name)["area"]
+                        if name in cells.KIT_CELLS or name in flop.KIT_FLOPS
                         else area(Path(args.lef) / f"{name}.lef")) for name in args.cells}
         netlists = {name: Path(args.netlists) / f"{name}.spice" for name in args.cells}
         for name, path in netlists.items():
             if not path.is_file():
                 raise FileNotFoundError(f"{path} does not exist; run `make extract` first")
 
-        # Read the kit's index before the pool starts, so that workers share it
+        # Read the kit's libraries before the pool starts, so that workers share them
         for corner in chosen:
-            for entry in entries.values():
-                kit.index(corner.name, entry.kit, list(entry.functions))
+            kit.library(kit.library_path(corner.name))
 
-        # Slow corners first, since they take longest
-        tasks = [(name, corner) for corner in sorted(chosen, key=lambda item: item.name != "ss")
-                 for name in reversed(args.cells)]
+        # Flops and slow corners first, since they take longest
+        tasks = sorted([(name, corner) for corner in chosen for name in args.cells],
+                       key=lambda task: (task[0] not in flop.FLOPS, task[1].name != "ss"))
         workers = min(args.jobs, len(tasks))
         print(f"characterising {len(tasks)} cell corners with {workers} workers", flush=True)
         with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -44,18 +44,17 @@ def slowest(values):
     return values[best], best
 
 
-def point_name(plan, run, slot):
+def point_name(plan, run):
     return (f"{plan.cell} at {plan.corner.name}, {run.related} {run.edge}, slew {plan.slews[run.slew]:g} ns, "
-            f"load index {slot.load}")
+            f"load index {run.load}")
 
 
-def output_figures(plan, run, slot, output, arc, values):
-    """Delay and slew (ns) of one output of one copy in one run."""
-    state = run.uses[slot.index][0]
-    where = (f"{point_name(plan, run, slot)} ({plan.loads[output][slot.load]:g} pF on {output}), "
-             f"arc {arc.name}, side state {dict(state)}")
+def output_figures(plan, run, output, arc, values):
+    """Delay and slew (ns) of one output in one run."""
+    where = (f"{point_name(plan, run)} ({plan.loads[output][run.load]:g} pF on {output}), "
+             f"arc {arc.name}, side state {dict(run.state)}")
     vdd = plan.corner.vdd
-    name = f"{run.number}_{slot.index}_{output.lower()}"
+    name = f"{run.number}_{output.lower()}"
     rises = output_rises(arc, run.edge)
 
     # The output must have reached its new rail
@@ -73,28 +72,25 @@ def output_figures(plan, run, slot, output, arc, values):
     return middle * 1e9 - run.crossing_ns, (last - first) * 1e9
 
 
-def copy_energy(plan, run, slot, values):
-    """Supply energy (pJ) of one copy, less leakage and the energy that rising outputs put into their loads.
+def run_energy(plan, run, values):
+    """Supply energy (pJ) of one run, less leakage and the energy that rising outputs put into their loads.
 
     A load's share is C V vdd with V the output's end value, so that an output
     a little short of its rail is not charged for the whole CV^2.
     """
     vdd = plan.corner.vdd
-    tag = f"{run.number}_{slot.index}"
-    energy = -vdd * (values[f"qs_{tag}"] - values[f"is_{tag}"] * (run.stop_ns - run.start_ns) * 1e-9)
-    for output, arc in run.uses[slot.index][1].items():
+    energy = -vdd * (values[f"qs_{run.number}"] - values[f"is_{run.number}"] * (run.stop_ns - run.start_ns) * 1e-9)
+    for output, arc in run.arcs.items():
         if output_rises(arc, run.edge):
-            end = values[f"ve_{run.number}_{slot.index}_{output.lower()}"]
-            energy -= plan.loads[output][slot.load] * 1e-12 * end * vdd
+            end = values[f"ve_{run.number}_{output.lower()}"]
+            energy -= plan.loads[output][run.load] * 1e-12 * end * vdd
     return energy * 1e12
 
 
 def wanted(plan):
     names = [f"leak_{code}" for code in range(len(plan.leakage_states))]
     for run in plan.runs:
-        for slot in plan.slots:
-            if slot.index in run.uses:
-                names += measure_names(run, slot, run.uses[slot.index][1])
+        names += measure_names(run)
     return names
 
 
@@ -105,20 +101,16 @@ def reduce(plan, arcs, text, source):
     except ValueError as error:
         raise CharacterisationError(f"{plan.cell} at {plan.corner.name}: {error}") from None
 
-    per_copy = {}
+    per_point = {}
     charges = {}
     for run in plan.runs:
-        for slot in plan.slots:
-            use = run.uses.get(slot.index)
-            if not use:
-                continue
-            energy = copy_energy(plan, run, slot, values)
-            for output, arc in use[1].items():
-                delay, slew = output_figures(plan, run, slot, output, arc, values)
-                per_copy.setdefault((arc, run.slew, slot.load, run.edge), []).append((delay, slew, energy))
-            if takes_charge(run, slot):
-                tag = f"{run.number}_{slot.index}"
-                charges.setdefault((run.related, run.edge), []).append(abs(values[f"qb_{tag}"] - values[f"qa_{tag}"]))
+        energy = run_energy(plan, run, values)
+        for output, arc in run.arcs.items():
+            delay, slew = output_figures(plan, run, output, arc, values)
+            per_point.setdefault((arc, run.slew, run.load, run.edge), []).append((delay, slew, energy))
+        if takes_charge(run):
+            charges.setdefault((run.related, run.edge), []).append(
+                abs(values[f"qb_{run.number}"] - values[f"qa_{run.number}"]))
 
     results = []
     for arc in arcs:
@@ -130,7 +122,7 @@ def reduce(plan, arcs, text, source):
             for slew_index in range(len(plan.slews)):
                 delay_row, slew_row, energy_row = [], [], []
                 for load_index in range(len(loads)):
-                    figures = per_copy.get((arc, slew_index, load_index, edge))
+                    figures = per_point.get((arc, slew_index, load_index, edge))
                     if not figures or len(figures) != len(arc.states):
                         raise CharacterisationError(
                             f"{plan.cell} at {plan.corner.name}, arc {arc.name}: point ({slew_index}, "
@@ -150,7 +142,7 @@ def reduce(plan, arcs, text, source):
                 tables.cell_fall, tables.fall_transition, tables.fall_power = delays, slews, energies
         results.append(tables)
 
-    # Pin capacitance as charge over swing, averaged over the copies that took it
+    # Pin capacitance as charge over swing, averaged over the runs that took it
     capacitance = {}
     for pin in plan.inputs:
         pair = []
