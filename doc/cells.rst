@@ -45,7 +45,7 @@ The stick diagram has a section of its own in cells/kimira__mfa.stick. The wider
 kimira__rdfxtp_1
 ----------------
 
-A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switched off. It is 23 sites (10.58 um, 28.78 um\ :sup:`2`) wide, against 19 sites (23.77 um\ :sup:`2`) for sky130_fd_sc_hd__dfxtp_1 and a budget of 24.
+A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switched off. It is 23 sites (10.58 um, 28.78 um\ :sup:`2`) wide, against 16 sites (7.36 um, 20.02 um\ :sup:`2`) for sky130_fd_sc_hd__dfxtp_1 and a budget of 24.
 
 .. image:: images/kimira__rdfxtp_1.png
    :width: 100%
@@ -75,7 +75,7 @@ A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switch
      - supply
      -
 
-The flop is clocked on CLK and not SAVE (``clocked_on : "CLK&!SAVE"``, ``next_state : "D"``). SAVE may change only while CLK is low, and it must be launched from a falling CLK edge. These rules bind the flop's Liberty and retention bench, which follow the layout:
+The flop is clocked on CLK and not SAVE (``clocked_on : "CLK&!SAVE"``, ``next_state : "D"``). SAVE may change only while CLK is low, and it must be launched from a falling CLK edge. These rules bind the flop's Liberty (doc/results.rst) and its retention bench, which is still to come:
 
 - A rising SAVE is checked against the rising CLK edge (setup_rising and hold_rising, rise_constraint only). A falling SAVE is checked by a setup to the rising CLK edge (fall_constraint) and a hold to the falling edge, so a SAVE that arrives after the next rising edge is a violation.
 - Retention is judged on both values of every bit. D is changed while the island sleeps, and Q is read after SAVE falls and before the next CLK edge.
@@ -126,7 +126,7 @@ Every pull-up is pfet_01v8_hvt and every pull-down nfet_01v8, at L = 0.15 um. Th
 - The Q inverter runs on VPWR, because Q only drives cells of the island, which lose power with it. It reads sa, so Q shows the kept value as soon as VPWR is back.
 - All pfets share the n-well VPB, which is KAPWR on the island. The pfets whose sources are at VPWR then have their junctions reverse-biased while VPWR is off, and no p+ source at KAPWR sits in a well that falls.
 
-The schematic (cells/kimira__rdfxtp_1.spice) is written by kimira.schematic from the device table cells/kimira__rdfxtp_1.devices.csv, which is the design's source. The Verilog model (cells/kimira__rdfxtp_1.v) captures D on each rising edge of CLK and not SAVE. Its path delays come with the flop's Liberty.
+The schematic (cells/kimira__rdfxtp_1.spice) is written by kimira.schematic from the device table cells/kimira__rdfxtp_1.devices.csv, which is the design's source. The Verilog model (verilog/kimira__rdfxtp_1.v) captures D on each rising edge of CLK and not SAVE. kimira.char.verilog writes it with its path delays and the setup and hold of D from the tt Liberty.
 
 Layout
 ~~~~~~

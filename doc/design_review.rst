@@ -49,12 +49,12 @@ First review
      - SAVE setup and hold against one CLK edge contradict the flop's function CLK&!SAVE.
      - high
      - SAVE gets a rising window and a falling window, each found by bisection on whether Q captures.
-     - open: the flop is drawn, and its Liberty with the SAVE windows is the next step
+     - fixed: the SAVE tables of the flop's Liberty (doc/results.rst), which ``signoff run`` (liberty, arcs) passes at tt and ss except the setup_rising fall_constraint of case S1 (a tool row in signoff/pending), and tests/test_flop.py (test_search_finds_the_same_edge_in_either_sense, test_narrow_takes_the_pair_around_the_edge_in_any_order, test_bracket_that_never_flips_names_the_cell_table_and_point)
    * - 8
      - One ngspice process per arc does not fit the CI budget.
      - high
      - One process per cell and corner, side states and loads as parallel copies, constraint searches of fixed count.
-     - open: ``make char`` took 1,155 s on 2 cores (``taskset -c 0,1``) in CI at commit 0c1532d, and with the same characteriser 1,514 s at commit a221b0f on a slower machine, against 20 minutes (budget:char:two_cores in signoff/pending). Constraint searches wait for the flop.
+     - fixed, with a change: one process per cell and corner, but one copy a transient, because a transient of many copies steps through every copy's edges (row M4). ``make char`` with the flop took 289 s on 8 cores at commit 21a4a9d. On 2 cores (``taskset -c 0,1``) it took 655 s at the same commit, against 20 minutes.
    * - 9
      - With SLEEP high the island holds its charge for about a millisecond, so a bench judges retention on a live island.
      - high
@@ -99,7 +99,7 @@ These cases were found by reading the plan, before any of their parts was built,
      - A SAVE released by one falling CLK edge that arrives after the next rising edge is checked only against falling edges, so the flop captures a D that changed after its hold, with no timing violation.
      - high
      - A falling SAVE is constrained by a setup to the rising CLK edge (a fall_constraint table) and keeps its hold to the falling edge. SAVE must be launched from a falling CLK edge.
-     - open: unbuilt:review:save_late_fall
+     - fixed in the Liberty: SAVE's setup_rising fall_constraint and hold_falling fall_constraint, and doc/results.rst says that SAVE must be launched from a falling CLK edge. ``signoff``'s arcs check rejects the setup_rising fall_constraint as racing the wrong edge, so ``make flopcheck`` stands in for it with a plain deck at tt (a tool row in signoff/pending)
    * - S2
      - A flop or always-on buffer placed between two KAPWR straps has no met4 above its KAPWR pin, and its met2 strip ends at the cell edge, so its slave latch and clock logic are unpowered.
      - high
@@ -241,5 +241,25 @@ After kimira__rdfxtp_1 was first drawn (commit 2d6596f, 21 sites, one NOR pull-u
      - At ss a D that fell 300 ps after a rising CLK edge was captured by kimira__rdfxtp_1 and not by dfxtp_1 on the same bench. The master closes only when ckn falls, three gates after CLK, and ck rose through one stack of two 0.84 um hvt pfets (ck crossed half swing 288 ps and ckn 462 ps after CLK). With a 60 ps CLK slew the hold time of D was 210 ps at tt and 340 ps at ss, against -70 and -130 ps for dfxtp_1, and CLK to Q at tt was 449 ps against 327 ps.
      - medium
      - The NOR's pull-up is two stacks of 1.0 um pfets side by side, and the ck inverter's pfet is 1.0 um, so the cell grew to 23 sites. The same sweep on the redrawn cell (commit 4b94109) gives a hold time of 150 ps at tt and 230 ps at ss and a CLK to Q of 320 ps at tt. With a 1.5 ns CLK slew the hold time is 270 ps at tt and 560 ps at ss, against 80 and 210 ps for dfxtp_1. The rest of the gap comes from the three gates before the master closes, which the plan's CLK inverter and NOR set. A NAND of CLK and an inverted SAVE has one gate fewer before the master closes, for the same CLK load, but it changes the plan's circuit and was not simulated, so it is left to a review of the plan.
-     - open: the hold tables of the flop's Liberty must carry the figure, so that OpenSTA repairs hold paths to the flop
+     - covered: the hold_rising tables of the flop's Liberty carry the figure (0.18 to 1.19 ns at tt, found with a 1% CLK to Q push-out), and ``signoff``'s arcs check finds the flop working at 1.05 times a hold entry and disturbed at 0.7 times it at tt and ss. The gap to dfxtp_1 stays open for a review of the plan
+
+Review of the measured-width plan
+---------------------------------
+
+The plan's third review worked through the measured widths, the compacted adders and the flop's characterisation cost. Row M4 is the one that this characterisation answers, and rows M1 to M3 and M5 come with the adders' measured widths.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M4
+     - The flop's tables cross the 2-core line: 72 search points at 4 rounds of 8 copies are 288 transients a corner, at least 78 s at the adder's 0.27 s a transient, against 45 s left.
+     - medium
+     - Project the cost from one measured 8-copy flop transient at ss before adding the tables, drop side states that cannot be the slowest and search from the neighbour's bracket.
+     - measured: one transient of 8 extracted flops at ss with D edges spread over 0.5 ns took 0.99 s (1.24 s with three CLK slews among them), against 0.047 s for one copy, and 72 copies took 84 s. The plan's 288 such transients would have cost about 290 to 360 s a corner, and the adders' 28-copy transients showed the same loss (15.5 s against 3.9 s for 28 one-copy transients). So every transient now holds one copy, and the search takes one trial a round, a bisection to 1 ps that needs 2.7 times fewer trials than 8 offsets a round. Of the plan's remedies, the searches start from the neighbour's bracket, and the SAVE windows and pulse widths keep only the starting value of Q that needs the larger constraint at the first point. The flop took 220 s at tt and 253 s at ss (1,461 and 1,669 transients) at commit 21a4a9d. The whole ``make char`` took 655 s on 2 cores, inside the 20-minute line, which was not raised.
 

@@ -11,9 +11,9 @@ How the Liberty is made
 
 Each cell is characterised at the two corners of the specification on the kit's own 7 by 7 index of input slew and output load for the same adder (fa_1 for kimira__mfa_1, fa_2 for kimira__mfa_2), so every entry can be read against the kit's at the same point. Delays are taken at 50% and slews from 20% to 80%, with a straight input ramp whose 20% to 80% time is the index slew.
 
-One ngspice process runs every arc of one cell at one corner. Its circuit holds 28 copies of the cell: one for each of the four states of the two side inputs and each of the 7 load indices, with both outputs loaded at that index. Each transient drives one input of every copy with the same ramp, and 42 transients cover the three inputs, the seven slews and both edges. A table entry is the slowest of the side states that its arc allows, and a slew entry is the slew of that same side state. SUM has one arc of each sense for every input, each with its ``when``. The other input's side states give the other sense, so they get the other arc. A loaded COUT moved the SUM delay by under 1% (3.7 ps of 559 ps at a load of 0.157 pF), so one set of copies serves both outputs.
+One ngspice process runs every arc of one cell at one corner. Its circuit holds a single copy of the cell, and each transient drives one input with one ramp at one load in one state of the two side inputs, with both outputs loaded at that index: 1,176 transients a cell and corner. An earlier layout put 28 copies (four side states by seven loads) into each of 42 transients, but one such transient took 15.5 s at ss on kimira__mfa_1, while the same 28 points as one-copy transients in one process took 3.9 s. The outputs of different loads switch at different times, and every copy steps through every other copy's edges. A table entry is the slowest of the side states that its arc allows, and a slew entry is the slew of that same side state. SUM has one arc of each sense for every input, each with its ``when``. The other input's side states give the other sense, so they get the other arc. A loaded COUT moved the SUM delay by under 1% (3.7 ps of 559 ps at a load of 0.157 pF), so one transient serves both outputs.
 
-Pin capacitance is the charge that the input source delivers over a whole edge at the smallest slew and load, divided by the swing, averaged over the side states. The charge is read from a meter on each input source of those copies, a current-controlled current source into a 1 F capacitor, whose charge the step control holds to its tolerance. Integrating the source current with ``meas integ`` instead gave rise and fall capacitances up to 25% apart at ss (8.69 and 13.80 fF on CIN of kimira__mfa_1 at commit 10043fd), because the timepoints around the edge were too sparse. The meters also tighten the steps around each edge for the supply energy, which moved by up to 11% at ss (5 fJ on a falling edge of 70 fJ) and by under 0.5% at tt. Internal energy is the supply energy of a copy over the edge, less its leakage over the same time and less the CV\ :sup:`2` of each load that a rising output charged. It is written into every arc that the copy's edge takes. Leakage is the supply current of each input state in one operating point at gmin = 1e-15 S, because ngspice's default gmin of 1e-12 S adds several times the cell's own leakage.
+Pin capacitance is the charge that the input source delivers over a whole edge at the smallest slew and load, divided by the swing, averaged over the side states. The charge is read from a meter on each input source, a current-controlled current source into a 1 F capacitor, whose charge the step control holds to its tolerance. Integrating the source current with ``meas integ`` instead gave rise and fall capacitances up to 25% apart at ss (8.69 and 13.80 fF on CIN of kimira__mfa_1 at commit 10043fd), because the timepoints around the edge were too sparse. The meters also tighten the steps around each edge for the supply energy, which moved by up to 11% at ss (5 fJ on a falling edge of 70 fJ) and by under 0.5% at tt. Internal energy is the supply energy of a transient over the edge, less its leakage over the same time and less the CV\ :sup:`2` of each load that a rising output charged. It is written into every arc that the edge takes. Leakage is the supply current of each input state in an operating point at gmin = 1e-15 S, because ngspice's default gmin of 1e-12 S adds several times the cell's own leakage.
 
 The transients use ``reltol=1e-4 trtol=0.2`` and a largest step of 300 ps, because the measure commands interpolate linearly between timepoints. With ngspice's defaults the 20% and 80% crossings of the fastest edges moved by up to 26 ps, and with ``trtol=1`` by up to 5 ps, against runs with steps of 2 ps or less. With ``trtol=0.2`` the largest errors seen were 0.06 ps in delay and 0.5 ps in slew at the 10 ps input slew at tt, and 0.6 ps (1.4%) in slew at 0.224 ns and 0.5 fF at ss. Each output gets the input ramp plus the kit adder's slowest delay plus slew at that input slew to settle. A missing, garbled or out-of-order measurement, or an output that is not within 10% of its rail at the end of its window, stops the run with the cell, arc, side state and point named.
 
@@ -23,10 +23,10 @@ You can run it again with ``make char``, which runs:
 
 .. code-block:: sh
 
-   .venv/bin/python -m kimira.char.run --cells kimira__mfa_1 kimira__mfa_2 --jobs $(nproc)
+   .venv/bin/python -m kimira.char.run --cells kimira__mfa_1 kimira__mfa_2 kimira__rdfxtp_1 --jobs $(nproc)
    .venv/bin/python -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib
 
-Each run prints its time for every cell and corner. The run that made the Liberty of commit c691e5b took 614 s on 4 of this machine's 8 cores: 437 s for kimira__mfa_1 at tt, 491 s at ss, 574 s for kimira__mfa_2 at tt and 598 s at ss. Its slowest table (the rising edge of B of kimira__mfa_2 at ss, which serves both outputs) took 98 s of transient time, and the slowest of kimira__mfa_1 at tt (the rising edge of CIN) took 72 s. The charge meters did not slow it: the run before them, at commit b73ea8d, took 654 s. CI's ``make char`` on a clean clone of commit 0c1532d, pinned to 2 cores with ``taskset -c 0,1``, took 1,155 s against its budget of 20 minutes, and 1,116 s at commit b73ea8d. The same step with the same characteriser took 1,514 s at commit a221b0f on a slower machine (Intel Xeon at 2.0 GHz), where each process ran about 1.4 times longer, so it crosses its budget and stands in signoff/pending.
+Each run prints its time for every cell and corner. ``make char`` at commit 21a4a9d, the first with one copy a transient, took 289 s on this machine's 8 cores (Intel Xeon at 2.0 GHz): 191 s for kimira__mfa_1 at tt, 208 s at ss, 227 s and 229 s for kimira__mfa_2, and 220 s and 253 s for kimira__rdfxtp_1. Against the Liberty of the 28-copy run, the delays of kimira__mfa_1 at ss moved by at most 1.3 ps (0.14%) and its slews by at most 2.4 ps, and its pin capacitances and leakage by under 0.01%. The 28-copy characteriser took 1,514 s for the adders alone in CI's ``make char`` on 2 cores (``taskset -c 0,1``) at commit a221b0f, against the budget of 20 minutes. With one copy a transient and the flop added, the same step took 655 s on 2 cores (``taskset -c 0,1 make char`` on a clean clone of commit 21a4a9d) and wrote the committed Liberty and Verilog files byte for byte.
 
 The Verilog models take their path delays from the tt Liberty, at the middle entry of each table (input slew 0.122 ns, load index 3).
 
@@ -55,26 +55,61 @@ The kit's Liberty gives fa_1 an internal energy of 2.7 fJ per rising and falling
 Retention flip-flop
 -------------------
 
-kimira__rdfxtp_1 is drawn and extracted, and its Liberty is not written yet, so it is compared with sky130_fd_sc_hd__dfxtp_1 in area and CLK load only. The CLK figures come from the clkpin bench on both flops' netlists from ``signoff extract`` (doc/cells.rst gives the method), run with ``signoff sim signoff/kimira.toml clkpin --corner tt`` and ``--corner ss`` at commit 4b94109.
+How the Liberty is made
+~~~~~~~~~~~~~~~~~~~~~~~
+
+kimira__rdfxtp_1 is characterised by the same ``make char`` on its netlist from ``signoff extract``, on the index of sky130_fd_sc_hd__dfxtp_1 at each corner: 7 CLK slews by 7 loads for CLK to Q, 3 CLK slews by 3 data slews for the constraints and 3 CLK slews for the pulse widths. One ngspice process runs every table of one corner, and Python sends it the transients in batches through a pipe, because each search round depends on the last. Each transient holds one copy of the flop. It first stores Q's starting value with one CLK pulse of fast edges, held until Q has settled on its load, since the latches have no DC state of their own. The inputs then take their presets, and the transient's own edges follow.
+
+The Liberty holds these groups:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - kimira__rdfxtp_1
-     - dfxtp_1
-     - Ratio
-   * - Width
-     - 23 sites
-     - 19 sites
-     - 1.21
-   * - CLK capacitance, tt, same bench
-     - 1.500 fF
-     - 2.037 fF
-     - 0.736
-   * - CLK capacitance, ss, same bench
-     - 1.454 fF
-     - 1.993 fF
-     - 0.729
+   * - Group
+     - Pin, related pin
+     - Tables
+   * - rising_edge
+     - Q, CLK
+     - delay, slew and internal energy of Q rising and falling
+   * - falling_edge
+     - Q, SAVE
+     - the same for a SAVE that falls while CLK is high, which stores D by the function
+   * - setup_rising, hold_rising
+     - D, CLK
+     - rise and fall constraints
+   * - setup_rising
+     - SAVE, CLK
+     - rise_constraint (a rising SAVE must block the next rising CLK edge) and fall_constraint (a falling SAVE must be released before the next rising CLK edge)
+   * - hold_rising
+     - SAVE, CLK
+     - rise_constraint (a rising SAVE must let the last rising CLK edge store)
+   * - hold_falling
+     - SAVE, CLK
+     - fall_constraint (a falling SAVE must come after the falling CLK edge)
+   * - min_pulse_width
+     - CLK, CLK
+     - CLK high (rise_constraint) and low (fall_constraint)
 
-The kit's Liberty gives dfxtp_1's CLK 1.794 fF at tt and 1.657 fF at ss. On the same bench its extracted netlist reads 14% and 20% more, so only the same-bench ratio compares like with like. The flop holds 28 devices against dfxtp_1's 24, and six of its devices stand alone in their columns (doc/cells.rst).
+The two fall_constraint tables of SAVE confine its release to the time when CLK is low, so SAVE must be launched from a falling CLK edge. A SAVE released after the next rising edge would move the capture to its own fall, past D's hold, and the setup_rising fall_constraint makes such a path fail timing.
+
+Each constraint is the smallest offset at which the flop still works, found by a bisection of fixed count. A trial that must store the new value works when Q ends within 10% of its new rail, crosses half swing once, and its CLK to Q delay is at most 1% longer than in a relaxed trial, with the moving edge 1 ns plus the largest index slew away on the safe side (2.5 ns at tt and 6 ns at ss). A trial that must keep Q works when Q never crosses half swing. The first point of each table searches a bracket that holds every edge of the slowest slews, and each later point searches 0.25 ns either side of its neighbour's result, widened by a quarter of the slew step. Every search runs until its bracket is 1 ps wide or less, 10 or 11 rounds from a neighbour's bracket and 12 to 14 from the wide one, and a bracket whose ends do not differ stops the run with the cell, table, point and starting value named. The SAVE windows and pulse widths are searched from both starting values of Q at the first point of each table, and only the one that needs the larger constraint is kept for the other points. The searches run with ``reltol=1e-4 trtol=1``: at ngspice's default reltol the delays moved by 3 ps between trials, as much as the 1% push-out, and the tables came out erratic.
+
+Pin capacitance is charge over swing at the smallest slew, read from a meter on each input source. D drives the master through a transmission gate, so it draws 5.0 fF while CLK is low and the master is open and 1.3 fF while CLK is high. The Liberty gives the larger, since data normally arrives while the master is open. Leakage is the current of every supply and input source, averaged over the second half of a 50 us rest after the state is set, at gmin = 1e-15 S. Floating inner nodes drift for microseconds, and a 3 us rest read 1.7 times the final figure.
+
+The Verilog model (verilog/kimira__rdfxtp_1.v) clocks on CLK and not SAVE. Its specify block takes CLK to Q, SAVE to Q and the setup and hold of D from the tt Liberty, the delays at the middle of the 7 by 7 grid and the constraints at the middle of the 3 by 3 grid.
+
+In the 2-core run of ``make char`` at commit 21a4a9d the flop took 212 s at tt and 237 s at ss (1,461 and 1,669 transients), and on 8 cores 220 s and 253 s.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+``make flopcheck`` steps the moving edge in 1 ps steps in a plain deck around two entries of the tt Liberty (CLK slew 0.5 ns, data slew 0.5 ns), with 1 ps timesteps, and the edge where the flop starts to work must agree with the table within 2 ps or 5%. At commit 21a4a9d the setup of D rising read 176.5 ps against 173.5 ps in the Liberty, and the setup of a falling SAVE to the rising CLK edge 183.4 ps against 182.4 ps. ``make clkcheck`` compares the Liberty's CLK capacitance with the clkpin bench at tt within 5%: both read 1.500 fF.
+
+Comparison
+~~~~~~~~~~
+
+kimira__rdfxtp_1 is compared with sky130_fd_sc_hd__dfxtp_1 characterised the same way, on dfxtp_1's netlist from ``signoff extract``, and with the kit's Liberty. The tables below are written by ``python -m kimira.char.flopcompare`` from lib/ and from ``python -m kimira.char.run --cells sky130_fd_sc_hd__dfxtp_1 --out build/kitflop``, both at commit 21a4a9d. Delays are at slew index 3 and load index 3, energies at the smallest slew and load, and constraint entries are given as (CLK slew index, data slew index).
+
+The flop takes 0.74 times dfxtp_1's CLK load and matches its CLK to Q rise, and it keeps its state while VPWR is off. Everything else costs: it is 1.44 times the area, its CLK to Q fall is 1.38 times slower, its capture takes 1.5 times the energy, D loads its driver 2.7 times as much while the master is open, and its hold times are 0.18 to 1.19 ns across the tt tables, where dfxtp_1 characterised the same way gives -0.27 to 0.21 ns (review row R1). Its setup times are shorter at the fast CLK slews, because the master closes late. The clkpin bench (``signoff sim signoff/kimira.toml clkpin``, commit 4b94109) read 1.500 fF against dfxtp_1's 2.037 fF at tt and 1.454 against 1.993 fF at ss, so only the same-bench ratio compares like with like: the kit's Liberty gives dfxtp_1 1.794 and 1.657 fF.
+
+.. include:: results_flop.inc

@@ -20,7 +20,7 @@ def trial_values(trial, stores_new, glitch=False, delay=0.3, end=None):
     values = {f"ve_{tag}": end if end is not None else (new if stores_new else trial.start) * VDD,
               f"tr_{tag}": None, f"tf_{tag}": None, f"hi_{tag}": VDD, f"lo_{tag}": 0.0}
     if stores_new:
-        crossing = (trial.reference_ns + delay) * 1e-9
+        crossing = ((trial.reference_ns or trial.begin_ns) + delay) * 1e-9
         values[f"tr_{tag}" if new else f"tf_{tag}"] = crossing
         if glitch:
             values[f"tf_{tag}" if new else f"tr_{tag}"] = crossing + 1e-10
@@ -259,3 +259,55 @@ def test_constraint_entry_just_inside_and_just_past_the_index(tmp_path, monkeypa
         assert "$setuphold(posedge CLK, posedge D, 0.0400, 0.0400, notifier);" in text
         assert "(posedge CLK => (Q +: D)) = (0.2100:0.2100:0.2100, 0.2100:0.2100:0.2100);" in text
         assert "wire clock = CLK & ~SAVE;" in text
+
+
+class StartCharacteriser(FakeCharacteriser):
+    """A cell whose edge depends on Q's starting value."""
+
+    def __init__(self, edges):
+        super().__init__(0.0)
+        self.edges = edges
+
+    def simulate(self, trials):
+        values = {}
+        for trial in trials:
+            good = trial.offset >= self.edges[trial.start]
+            values.update(trial_values(trial, trial.stores == good))
+        self.trials += len(trials)
+        return values
+
+
+@pytest.mark.parametrize("edges, kept", [({0: 0.1, 1: 0.2}, 1), ({0: 0.2, 1: 0.1}, 0)])
+def test_constraints_keep_the_starting_value_with_the_larger_edge(edges, kept):
+    characteriser = StartCharacteriser(edges)
+    found = characteriser.constraints()
+    # Tables tried from both starting values take the larger edge, in either order
+    assert found["save_hold_rise"][2][2] == pytest.approx(0.2, abs=flop.RESOLUTION_NS)
+    assert found["pulse_low"][1][0] == pytest.approx(0.2, abs=flop.RESOLUTION_NS)
+    assert f"save_hold_rise: Q from {kept} kept after the first point" in characteriser.notes
+    # Tables with one starting value take its own edge
+    assert found["setup_rise"][1][1] == pytest.approx(edges[0], abs=flop.RESOLUTION_NS)
+    assert found["setup_fall"][1][1] == pytest.approx(edges[1], abs=flop.RESOLUTION_NS)
+
+
+def test_comparison_reads_the_written_flop(tmp_path, monkeypatch):
+    from kimira.char import flopcompare
+    monkeypatch.setattr(flopcompare, "DELAY_POINT", (1, 1))
+    path = liberty.write([flop_result()], {ENTRY.name: ENTRY}, {ENTRY.name: 28.7776}, CORNER, "a test",
+                         tmp_path / "flop.lib")
+    figures = flopcompare.figures(liberty.read(path), ENTRY.name)
+    assert figures["area (um2)"] == pytest.approx(28.7776)
+    assert figures["CLK capacitance (fF)"] == pytest.approx(1.6)
+    assert figures["setup of D rise, entry 1,1 (ns)"] == pytest.approx(0.02)
+    assert figures["CLK high pulse (ns)"] == pytest.approx(0.3)
+    assert figures["CLK to Q rise (ns)"] == pytest.approx(0.21)
+    assert figures["CLK to Q energy, rise plus fall (fJ)"] == pytest.approx(200)
+
+
+def test_comparison_entry_past_the_table_fails(tmp_path, monkeypatch):
+    from kimira.char import flopcompare
+    path = liberty.write([flop_result()], {ENTRY.name: ENTRY}, {ENTRY.name: 28.7776}, CORNER, "a test",
+                         tmp_path / "flop.lib")
+    monkeypatch.setattr(flopcompare, "DELAY_POINT", (2, 0))
+    with pytest.raises(ValueError, match="lies past"):
+        flopcompare.figures(liberty.read(path), ENTRY.name)

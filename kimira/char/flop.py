@@ -1,6 +1,5 @@
 """Flip-flop characterisation"""
 
-import statistics
 from dataclasses import dataclass, field
 
 from kimira.char.deck import OPTIONS, SLEW_HIGH, SLEW_LOW, ramp_ns
@@ -25,7 +24,7 @@ PUSH_OUT = 0.01
 NARROW_NS = 0.25
 NARROW_PER_SLEW = 0.25
 # One trial a round, at the middle of the bracket. Each trial is a transient of one copy, and
-# 8 copies in one transient cost as much as 8 to 26 one-copy transients, so 8 offsets a round
+# 8 copies in one transient cost as much as 11 to 26 one-copy transients, so 8 offsets a round
 # would buy nothing and take 2.7 times the trials of a bisection to the same resolution
 OFFSETS = 1
 RESOLUTION_NS = 0.001
@@ -798,10 +797,6 @@ class Characteriser:
 
 def blank(index):
     return [[None] * len(index.loads) for _ in index.slews]
-
-
-def mean(values):
-    return statistics.fmean(values)
 
 
 def build_index(entry, corner):

@@ -21,9 +21,9 @@ The first run makes a virtual environment in .venv and installs the package, its
 |---|---|---|---|
 | kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
-| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, CLK load measured at tt and ss; Liberty, retention bench and routing to follow |
+| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, Liberty at tt and ss with its SAVE windows; retention bench and routing to follow |
 
-The header switches, the always-on buffer, the flop's Liberty and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
+The header switches, the always-on buffer, the flop's retention bench and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
 
 ## Repository
 
@@ -36,8 +36,8 @@ The header switches, the always-on buffer, the flop's Liberty and the two struct
 | kimira/adderring.py | the figures of the adder_ring bench |
 | kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
 | kimira/clkpin.py, clkcheck.py | the figures of the clkpin bench, and its comparison with a hand sum |
-| kimira/char/ | the characteriser, the Liberty and Verilog writers, the cross-check and the comparison with the kit's adders |
-| cells/ | stick diagrams, the adders' sizing table, the flop's device table and Verilog model, and the schematics |
+| kimira/char/ | the characterisers of the adders and the flop, the Liberty and Verilog writers, the cross-checks and the comparisons with the kit's adders and dfxtp_1 |
+| cells/ | stick diagrams, the adders' sizing table, the flop's device table, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
 | benches/ | ngspice decks of the studies and the sign-off benches |
 | block/ | the routed block: its netlist, SDC, flow configuration and timing script |
@@ -49,7 +49,7 @@ Built files go to build/, which is never committed.
 
 ## Characterisation
 
-`make char` characterises both adders at the two corners of the specification on the netlists that `signoff extract` writes, and writes build/lib/kimira__tt_025C_1v80.lib and build/lib/kimira__ss_100C_1v60.lib. It then writes the Verilog models, whose path delays come from the tt Liberty, to build/verilog. Each cell and corner is one ngspice process with one thread, and a pool of `nproc` workers runs them (set JOBS to change it). `make models` copies the rebuilt files over lib/ and verilog/. CI rebuilds them, and `signoff run` compares them with the committed ones and simulates their arcs again. `make charcheck` checks one delay against a plain deck, one pin capacitance against the gate areas, and the rise and fall capacitance of every input at both corners against a charge deck. doc/results.rst explains the method and compares the adders with the kit's.
+`make char` characterises both adders and the flop at the two corners of the specification on the netlists that `signoff extract` writes, and writes build/lib/kimira__tt_025C_1v80.lib and build/lib/kimira__ss_100C_1v60.lib. It then writes the Verilog models, whose path delays come from the tt Liberty, to build/verilog. Each cell and corner is one ngspice process with one thread, each transient holds one copy of the cell, and a pool of `nproc` workers runs the processes (set JOBS to change it). `make models` copies the rebuilt files over lib/ and verilog/. CI rebuilds them, and `signoff run` compares them with the committed ones and simulates their arcs again. `make charcheck` checks one delay against a plain deck, one pin capacitance against the gate areas, and the rise and fall capacitance of every input at both corners against a charge deck. `make flopcheck` steps D's and SAVE's edges in 1 ps steps in a plain deck around two of the flop's setup entries. doc/results.rst explains the method and compares the adders and the flop with the kit's.
 
 ## Routed block
 
@@ -57,7 +57,7 @@ Built files go to build/, which is never committed.
 
 ## Retention flip-flop
 
-kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on KAPWR, a met2 strip across the cell, and its master latch and Q inverter on VPWR. The clkpin bench of `signoff run` measures the charge that CLK draws on the extracted flop and on the extracted sky130_fd_sc_hd__dfxtp_1 at tt and ss. `make clkcheck` runs that bench at tt through `signoff sim` and compares it with a hand sum of the CLK gates and wiring in the extracted netlist. doc/cells.rst gives the circuit, the layout and the figures.
+kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on KAPWR, a met2 strip across the cell, and its master latch and Q inverter on VPWR. The clkpin bench of `signoff run` measures the charge that CLK draws on the extracted flop and on the extracted sky130_fd_sc_hd__dfxtp_1 at tt and ss. `make clkcheck` runs that bench at tt through `signoff sim` and compares it with a hand sum of the CLK gates and wiring in the extracted netlist, and with the CLK capacitance of the tt Liberty. The Liberty clocks the flop on `CLK&!SAVE` and gives SAVE two windows: a rising SAVE must come before the rising CLK edge that it blocks, and a falling SAVE must come after the falling CLK edge and before the next rising one, so SAVE must be launched from a falling CLK edge. doc/cells.rst gives the circuit and the layout, and doc/results.rst the characterisation and the comparison with dfxtp_1.
 
 ## Studies
 
