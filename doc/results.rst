@@ -26,7 +26,7 @@ You can run it again with ``make char``, which runs:
    .venv/bin/python -m kimira.char.run --cells kimira__mfa_1 kimira__mfa_2 kimira__rdfxtp_1 --jobs $(nproc)
    .venv/bin/python -m kimira.char.verilog --lib build/lib/kimira__tt_025C_1v80.lib
 
-Each run prints its time for every cell and corner. ``make char`` at commit 21a4a9d, the first with one copy a transient, took 289 s on this machine's 8 cores (Intel Xeon at 2.0 GHz): 191 s for kimira__mfa_1 at tt, 208 s at ss, 227 s and 229 s for kimira__mfa_2, and 220 s and 253 s for kimira__rdfxtp_1. Against the Liberty of the 28-copy run, the delays of kimira__mfa_1 at ss moved by at most 1.3 ps (0.14%) and its slews by at most 2.4 ps, and its pin capacitances and leakage by under 0.01%. The 28-copy characteriser took 1,514 s for the adders alone in CI's ``make char`` on 2 cores (``taskset -c 0,1``) at commit a221b0f, against the budget of 20 minutes. With one copy a transient and the flop added, the same step took 655 s on 2 cores (``taskset -c 0,1 make char`` on a clean clone of commit 21a4a9d) and wrote the committed Liberty and Verilog files byte for byte.
+Each run prints its time for every cell and corner. ``make char`` on the tree of commit 21a4a9d, the first with one copy a transient, took 289 s on this machine's 8 cores (Intel Xeon at 2.0 GHz), and 265 s in CI on a clean clone of commit b6c249d: 191 s for kimira__mfa_1 at tt, 208 s at ss, 227 s and 229 s for kimira__mfa_2, and 220 s and 253 s for kimira__rdfxtp_1. Against the Liberty of the 28-copy run, the delays of kimira__mfa_1 at ss moved by at most 1.3 ps (0.14%) and its slews by at most 2.4 ps, and its pin capacitances and leakage by under 0.01%. The 28-copy characteriser took 1,514 s for the adders alone in CI's ``make char`` on 2 cores (``taskset -c 0,1``) at commit a221b0f, against the budget of 20 minutes. With one copy a transient and the flop added, the same step took 655 s on 2 cores (``taskset -c 0,1 make char`` on a clean clone of commit 21a4a9d) and wrote the committed Liberty and Verilog files byte for byte.
 
 The Verilog models take their path delays from the tt Liberty, at the middle entry of each table (input slew 0.122 ns, load index 3).
 

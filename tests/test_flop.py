@@ -190,6 +190,15 @@ def test_pulse_shorter_than_its_edges_stays_a_triangle():
     assert text.startswith("[ 0n 0 ") and text.endswith(" ]")
 
 
+def test_points_that_print_at_one_time_are_merged():
+    wave = flop.Wave(0)
+    flop.edge(wave, 1.0, 0.6, 0, 1)
+    flop.edge(wave, 2.0 + 1e-9, 0.6, 1, 0)
+    times = wave.pwl(1.0)[2:-2].split()[::2]
+    assert times == sorted(set(times), key=times.index)
+    assert times.count("1.5n") == 1
+
+
 def test_leakage_trial_holds_its_state():
     state = {"CLK": 1, "D": 0, "SAVE": 1, "Q": 1}
     trial = builder().leakage(state)

@@ -142,7 +142,7 @@ def tables_of(entry):
 class Trial:
     """One transient of the single copy."""
     number: int
-    waves: dict  # pin -> [(ns, level 0..1)]
+    waves: dict  # pin -> Wave, in shares of the supply
     load: float  # pF
     stop_ns: float
     start: int  # Q before the trial's own edges
@@ -161,7 +161,6 @@ class Trial:
 class Outcome:
     passed: bool
     delay_ns: float = None
-    slew_ns: float = None
     why: str = ""
 
 
@@ -185,7 +184,13 @@ class Wave:
         return max((end for _, end, _ in self.ramps), default=0.0)
 
     def pwl(self, vdd):
-        return "[ " + " ".join(f"{time_ns:.6g}n {self.at(time_ns) * vdd:.6g}" for time_ns in self.times()) + " ]"
+        # Drop a point that prints at the time of the one before, since ngspice needs rising times
+        points = []
+        for time_ns in self.times():
+            text = f"{time_ns:.6g}n"
+            if not points or points[-1][0] != text:
+                points.append((text, f"{self.at(time_ns) * vdd:.6g}"))
+        return "[ " + " ".join(f"{time_text} {level}" for time_text, level in points) + " ]"
 
 
 def edge(wave, time_ns, slew_ns, first, second):
