@@ -19,6 +19,19 @@ FATAL_LINES = ("Error on line", "could not find a valid modelname", "unknown sub
                "Timestep too small", "fatal error")
 
 
+def fatal(line):
+    """Whether an ngspice line means the run did not do what its deck asked.
+
+    A measure that finds no crossing prints an error too, and its name is then missing or
+    reported as failed, so only the other errors stop a run here: a failed alter, for one,
+    leaves the last waveform in place and says so on a line of its own.
+    """
+    text = line.strip()
+    if text.startswith("Error") and not text.startswith("Error: measure"):
+        return True
+    return any(marker in line for marker in FATAL_LINES)
+
+
 def pdk_root():
     value = os.environ.get("PDK_ROOT")
     if not value:
@@ -52,7 +65,7 @@ def run_ngspice(deck, run_dir, name):
     if result.returncode != 0:
         raise RuntimeError(f"ngspice failed on {name} with exit code {result.returncode}, see {log_path}")
     for line in result.stdout.splitlines():
-        if any(marker in line for marker in FATAL_LINES):
+        if fatal(line):
             raise RuntimeError(f"ngspice failed on {name}: {line.strip()} (see {log_path})")
     return result.stdout
 
@@ -191,7 +204,7 @@ class Session:
             self.log.write(line)
             if line.strip() == marker:
                 break
-            if any(fatal in line for fatal in FATAL_LINES):
+            if fatal(line):
                 self.close()
                 raise RuntimeError(f"ngspice failed on {self.name}: {line.strip()} (see {self.log_path})")
             output.append(line)
@@ -214,8 +227,8 @@ class Session:
         self.log.close()
 
 
-def read_outcomes(text, names, source):
-    """Values of the named measures, with None for each one that ngspice reports as failed."""
+def read_outcomes(text, names, source, optional=()):
+    """Values of the named measures, with None for each optional one that ngspice reports as failed."""
     failed = {match.group(1) for match in map(FAILED_MEASURE.match, text.splitlines()) if match}
     found = {}
     for line in text.splitlines():
@@ -232,5 +245,7 @@ def read_outcomes(text, names, source):
         if name not in found:
             if name not in failed:
                 raise ValueError(f"{source}: missing measurement {name}")
+            if name not in optional:
+                raise ValueError(f"{source}: measurement {name} failed")
             found[name] = None
     return found

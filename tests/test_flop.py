@@ -215,7 +215,7 @@ def test_missing_and_garbled_measures_fail():
     with pytest.raises(ValueError, match="garbled"):
         read_outcomes("ve_3 = 1.8.1\n", ["ve_3"], "fake")
     found = read_outcomes("ve_3 = 1.8\n meas tran tr_3 when v(oq)=0.9 rise=1 from=1.5n failed!\n",
-                          ["ve_3", "tr_3"], "fake")
+                          ["ve_3", "tr_3"], "fake", optional={"tr_3"})
     assert found == {"ve_3": 1.8, "tr_3": None}
 
 
@@ -318,5 +318,25 @@ def test_comparison_entry_past_the_table_fails(tmp_path, monkeypatch):
     path = liberty.write([flop_result()], {ENTRY.name: ENTRY}, {ENTRY.name: 28.7776}, CORNER, "a test",
                          tmp_path / "flop.lib")
     monkeypatch.setattr(flopcompare, "DELAY_POINT", (2, 0))
-    with pytest.raises(ValueError, match="lies past"):
+    with pytest.raises(ValueError, match="too small for entry"):
         flopcompare.figures(liberty.read(path), ENTRY.name)
+
+
+def test_only_optional_measures_may_fail():
+    from kimira.spice import read_outcomes
+    text = "ve_3 = 1.8\n meas tran hi_3 max v(oq) from=1.5n to=3n failed!\n"
+    with pytest.raises(ValueError, match="measurement hi_3 failed"):
+        read_outcomes(text, ["ve_3", "hi_3"], "fake", optional={"tr_3"})
+
+
+@pytest.mark.parametrize("line, stops", [
+    ("Error: no such device or model name vnope", True),
+    ("Error: no such parameter pwlx.", True),
+    ("Error on line 12 :", True),
+    ("Error: measure  tr_9  when(WHEN) : out of interval", False),
+    (" meas tran tr_9 when v(oq)=0.9 rise=1 from=1.5n failed!", False),
+    ("ve_3                =  1.800000e+00", False),
+])
+def test_errors_other_than_a_measure_stop_a_run(line, stops):
+    from kimira.spice import fatal
+    assert fatal(line) == stops

@@ -1,10 +1,13 @@
 """Flip-flop characterisation"""
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
+from kimira.char import kit
+from kimira.char.cells import ports
 from kimira.char.deck import OPTIONS, SLEW_HIGH, SLEW_LOW, ramp_ns
 from kimira.char.tables import SETTLE_MARGIN, CharacterisationError
-from kimira.spice import model_library, read_outcomes
+from kimira.spice import Session, model_library, read_outcomes
 
 # Every trial first stores its starting value with a clock pulse of fast edges, because the
 # latches have no DC state of their own. The pulse lasts until Q has settled on its load, the
@@ -563,7 +566,9 @@ class Characteriser:
         output = self.session.command(lines)
         self.trials += len(trials)
         try:
-            return read_outcomes(output, names, f"{self.entry.name} at {self.corner.name}")
+            # Only the crossings of Q may be absent, when Q does not move
+            crossings = {name for name in names if name.startswith(("tr_", "tf_"))}
+            return read_outcomes(output, names, f"{self.entry.name} at {self.corner.name}", crossings)
         except ValueError as error:
             raise CharacterisationError(str(error)) from None
 
@@ -805,16 +810,14 @@ def blank(index):
 
 
 def build_index(entry, corner):
-    from kimira.char import kit
     figures = kit.flop_index(corner.name, entry.kit, CONSTRAINT_LOAD, entry.clock, entry.data, entry.output)
     return Index(**figures)
 
 
 def characterise(name, corner, netlist, run_dir, log=print):
-    from pathlib import Path
+    # run.py imports this module, so its ngspice settings are read here
     from kimira.char.run import SPICEINIT
-    from kimira.char.cells import ports
-    from kimira.spice import Session
+
     entry = flop(name)
     index = build_index(entry, corner)
     folder = Path(run_dir) / name / corner.name

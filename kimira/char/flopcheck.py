@@ -302,7 +302,9 @@ def compare(where, table_ns, stepped_ns):
 
 def reduce(constraint, transient_list, output, vdd, source, log=print):
     """Stepped edge (ns) of a deck's output, taking the larger one over the starting values of Q."""
-    values = read_outcomes(output, measure_names(transient_list), source)
+    names = measure_names(transient_list)
+    crossings = {name for name in names if name.startswith(("qrise_", "qfall_"))}
+    values = read_outcomes(output, names, source, crossings)
     edges, references, outcomes = {}, {}, {}
     for transient in transient_list:
         if transient.relaxed:

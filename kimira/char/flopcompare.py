@@ -27,13 +27,7 @@ def timing_group(cell_group, pin, related, timing_type):
 
 
 def entry(group, table, point):
-    grid = group.get_group(table).get_array("values")
-    if grid.ndim == 1:
-        grid = grid.reshape(1, -1)
-    row, column = point
-    if row >= grid.shape[0] or column >= grid.shape[1]:
-        raise ValueError(f"entry {point} lies past the {grid.shape[0]} by {grid.shape[1]} {table} table")
-    return float(grid[row][column])
+    return liberty.table_entry(group, table, point, f"{liberty.unquote(group['related_pin'])} group")
 
 
 def figures(library, cell):

@@ -321,3 +321,13 @@ def arc_table(library, cell, output, related, sense, name):
     """One table of one arc, as a list of rows."""
     group = timing_group(select_cell(library, cell), output, related, sense)
     return group.get_group(name).get_array("values").tolist()
+
+
+def table_entry(group, table, point, where):
+    """One entry of a table of a group, a one-dimensional table being one row."""
+    grid = group.get_group(table).get_array("values")
+    if grid.ndim == 1:
+        grid = grid.reshape(1, -1)
+    if grid.shape[0] <= point[0] or grid.shape[1] <= point[1]:
+        raise ValueError(f"{where}: {table} is {grid.shape[0]} by {grid.shape[1]}, too small for entry {point}")
+    return float(grid[point[0]][point[1]])

@@ -42,15 +42,6 @@ def path_delays(library, name):
     return lines
 
 
-def grid_entry(group, table, point, where):
-    grid = group.get_group(table).get_array("values")
-    if grid.ndim == 1:
-        grid = grid.reshape(1, -1)
-    if grid.shape[0] <= point[0] or grid.shape[1] <= point[1]:
-        raise ValueError(f"{where}: {table} is {grid.shape[0]} by {grid.shape[1]}, too small for entry {point}")
-    return float(grid[point[0]][point[1]])
-
-
 def flop_timing(library, name):
     """CLK-to-Q delays and the setup and hold of D, each from its table's middle entry."""
     entry = flop.flop(name)
@@ -62,13 +53,13 @@ def flop_timing(library, name):
         if prefix is None:
             continue
         for table in ("cell_rise", "cell_fall"):
-            found[prefix + table.split("_")[1]] = grid_entry(group, table, SPECIFY_POINT,
+            found[prefix + table.split("_")[1]] = liberty.table_entry(group, table, SPECIFY_POINT,
                                                             f"{name} {related}->{entry.output}")
     for group in select_pin(cell_group, entry.data).get_groups("timing"):
         kind = liberty.unquote(group["timing_type"])
         if kind in ("setup_rising", "hold_rising"):
             for table in ("rise_constraint", "fall_constraint"):
-                found[f"{kind.split('_')[0]}_{table.split('_')[0]}"] = grid_entry(
+                found[f"{kind.split('_')[0]}_{table.split('_')[0]}"] = liberty.table_entry(
                     group, table, CONSTRAINT_POINT, f"{name} {kind} of {entry.data}")
     wanted = ("rise", "fall", "setup_rise", "setup_fall", "hold_rise", "hold_fall")
     wanted += ("save_rise", "save_fall") if entry.save else ()
