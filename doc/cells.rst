@@ -75,7 +75,7 @@ A rising-edge D flip-flop whose slave latch keeps its value while VPWR is switch
      - supply
      -
 
-The flop is clocked on CLK and not SAVE (``clocked_on : "CLK&!SAVE"``, ``next_state : "D"``). SAVE may change only while CLK is low, and it must be launched from a falling CLK edge. These rules bind the flop's Liberty (doc/results.rst) and its retention bench, which is still to come:
+The flop is clocked on CLK and not SAVE (``clocked_on : "CLK&!SAVE"``, ``next_state : "D"``). SAVE may change only while CLK is low, and it must be launched from a falling CLK edge. These rules bind the flop's Liberty and its retention bench (doc/results.rst):
 
 - A rising SAVE is checked against the rising CLK edge (setup_rising and hold_rising, rise_constraint only). A falling SAVE is checked by a setup to the rising CLK edge (fall_constraint) and a hold to the falling edge, so a SAVE that arrives after the next rising edge is a violation.
 - Retention is judged on both values of every bit. D is changed while the island sleeps, and Q is read after SAVE falls and before the next CLK edge.
@@ -136,6 +136,73 @@ The flop is placed from cells/kimira__rdfxtp_1.stick by kimira/cells/rdfxtp.py w
 KAPWR is a met2 strip 0.26 um high across the whole width of the cell, centred 2.21 um above its lower edge, so the KAPWR strips of abutted always-on cells join. In a flipped row the strip lies 0.51 um above the row's lower edge. Each of the three KAPWR diffusion regions climbs to it through a contact stack (licon, li1, mcon, a 0.32 by 0.26 um met1 pad and a via), and the in-cell router keeps other met1 and vias clear of those pads. The p contact row lies under the strip, so a pin with no gate (D and Q) sits on its n stub, where OpenROAD's detailed router can reach it. ``make pinaccess`` covers the flop as it does the adders.
 
 ``signoff run signoff/kimira.toml`` at commit 4b94109 passes drc, abutment, lvs, pex, lef and original for the flop, and its logic check finds the extracted flop in agreement with the Verilog model at tt and ss. The fault swap_save_clk_layout exchanges the CLK and SAVE labels in the layout only, and lvs must fail on it.
+
+Retention
+~~~~~~~~~
+
+The flop keeps its value through a power-down when you drive it in this order. SAVE is raised while CLK is low, VPWR is switched off and on again, and SAVE is released while CLK is low. While VPWR is off, Q is unpowered and reads low, and D may take any value. The table gives the sequence of the retention bench (benches/retention.sp), with the two flops of the bench side by side (the one storing 1, then the one storing 0).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Time
+     - CLK
+     - SAVE
+     - D
+     - VPWR
+     - Expected Q
+   * - store
+     - 2 ns
+     - rises
+     - 0
+     - 1, 0
+     - on
+     - 1, 0
+   * - save
+     - 6 ns
+     - 0
+     - rises
+     - 1, 0
+     - on
+     - 1, 0
+   * - power down
+     - 8 ns
+     - 0
+     - 1
+     - 1, 0
+     - falls to 0 V (below 0.1 V from 10.9 ns)
+     - low, unpowered
+   * - change D
+     - 10 ns
+     - 0
+     - 1
+     - 0, 1
+     - off
+     - low, unpowered
+   * - power up
+     - 40 ns
+     - 0
+     - 1
+     - 0, 1
+     - rises
+     - 1, 0
+   * - release
+     - 48 ns
+     - 0
+     - falls
+     - 0, 1
+     - on
+     - 1, 0 (read at 50 ns)
+   * - next edge
+     - 52 ns
+     - rises
+     - 0
+     - 0, 1
+     - on
+     - 0, 1
+
+At the end of sleep the slave's node sb must sit at KAPWR in the flop storing 1 and at 0 V in the flop storing 0, and sa the other way round. held is 1 only when this holds and Q comes back to both values. doc/results.rst gives the figures at tt and ss and the planted fault slave_on_vpwr, which puts the slave on VPWR and must read held = 0.
 
 Clock-pin load
 ~~~~~~~~~~~~~~

@@ -59,7 +59,7 @@ First review
      - With SLEEP high the island holds its charge for about a millisecond, so a bench judges retention on a live island.
      - high
      - Benches pull VVDD to 0 V through a bench-only switch and judge retention below 0.1 V. The fault slave_on_vpwr must fail.
-     - open: the flop is drawn, and the retention bench is not built yet
+     - fixed for the flop: the retention bench (benches/retention.sp) pulls VPWR to 0 V with a 1 ns time constant and judges only below 0.1 V, and ``signoff run`` passes flop_retention at tt and ss and catches slave_on_vpwr by it. The fault showed that Q alone cannot tell a slave on VPWR, whose nodes keep enough charge to wake up in their old state, so held also requires both slave nodes at their rails (doc/results.rst). tests/test_retention.py covers the 0.1 V point, each lost value and the fault's run. The capture bench waits for the island
    * - 10
      - The clock-pin bound is dfxtp_1's Liberty value, which a charge-over-swing bench does not reproduce.
      - medium
@@ -109,7 +109,7 @@ These cases were found by reading the plan, before any of their parts was built,
      - The retention rows pass when a flop keeps only one of its two values, or when it recaptures an unchanged D as SAVE falls.
      - high
      - Retention is judged on both values of every bit, with D (or the operands) changed during sleep, and Q is read after SAVE falls and before the next CLK edge.
-     - open: unbuilt:review:retention_both_values
+     - fixed for the flop: the retention bench stores both values in two flops, changes D during sleep and reads Q 2 ns after SAVE falls, before the next CLK edge, and tests/test_retention.py (test_each_lost_value_reads_not_held) reads held = 0 for each value lost on its own. The capture register's bench waits (kimira:spec:capreg_retention)
 
 Review of the per-stage sizing
 ------------------------------

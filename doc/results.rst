@@ -105,6 +105,45 @@ Second simulations
 
 ``make flopcheck`` steps the moving edge in 1 ps steps in a plain deck around two entries of the tt Liberty (CLK slew 0.5 ns, data slew 0.5 ns), with 1 ps timesteps, and the edge where the flop starts to work must agree with the table within 2 ps or 5%. At commit 21a4a9d the setup of D rising read 176.5 ps against 173.5 ps in the Liberty, and the setup of a falling SAVE to the rising CLK edge 183.4 ps against 182.4 ps. ``make clkcheck`` compares the Liberty's CLK capacitance with the clkpin bench at tt within 5%: both read 1.500 fF.
 
+Retention
+~~~~~~~~~
+
+The retention bench (benches/retention.sp) runs two extracted flops through the sequence of doc/cells.rst. One stores a 1 and the other a 0, and D of each is changed to the other value during sleep. KAPWR and the n-well stay at the supply. VPWR of both flops is a 10 pF island fed through 100 ohm from a source that steps to 0 V and back, which stands in for the header and a bench-only pull-down with a time constant of 1 ns. With SLEEP alone the island would leak away over about a millisecond, and retention would be judged on a live rail.
+
+kimira.retention reads the run. A value survives when Q sits within 10% of its rail before sleep and again after SAVE falls, and both slave nodes (sb, which holds the stored value, and sa) are within 10% of their rails at the end of sleep. held is 1 only when VPWR fell below 0.1 V and both values survived. Q is read 2 ns after SAVE falls and before the next CLK edge, so a recapture of D on the release of SAVE would show as a lost value. The bench also reports whether the next CLK edge captures the new D.
+
+.. list-table:: Retention bench, ``signoff sim signoff/kimira.toml retention`` at commit 0a4b3ce
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - held
+     - 1
+     - 1
+   * - lowest VPWR
+     - 1.1 uV
+     - 1.2 uV
+   * - time with VPWR below 0.1 V
+     - 29.16 ns
+     - 29.29 ns
+   * - sb of the flop storing 1, at the end of sleep
+     - 1.8000 V (rail 1.8 V)
+     - 1.6000 V (rail 1.6 V)
+   * - sb of the flop storing 0, at the end of sleep
+     - 0.2 uV
+     - 0.4 uV
+   * - Q after SAVE falls, storing 1 and 0
+     - 1.7999 V and 11 nV
+     - 1.5999 V and 18 nV
+   * - next CLK edge captures the new D
+     - yes
+     - yes
+
+The time at which VPWR falls through 0.1 V agrees with a hand calculation. The source steps at 8.05 ns (the middle of its 0.1 ns ramp), and the rail then needs 1 ns times ln(1.8 / 0.1), or 2.89 ns, at tt, which gives 10.94 ns against the bench's 10.944 ns. At ss ln(1.6 / 0.1) gives 10.82 ns against 10.826 ns.
+
+The planted fault slave_on_vpwr (tests/faults/slave_on_vpwr.patch) moves the sources of the slave's two pull-ups from KAPWR to VPWR in the device table, the schematic and the stick diagram. The same bench on that layout reads held = 0 at both corners, and ``signoff run`` counts the fault as caught by spec:flop_retention. Its figures show why the slave nodes are judged and not Q alone. With VPWR off, sb of the flop storing 1 drops through its pull-up only to about the pfet's threshold (0.728 V at tt and 0.682 V at ss at the end of sleep), and sa of the flop storing 0 to 0.820 and 0.775 V. That charge is enough for the latch to wake up in its old state, so Q came back right for both values. In a probe deck, made outside the project from the bench's run deck with every event from 40 ns on moved 200 us later and not committed, sb had fallen only to 0.467 V (tt) and 0.387 V (ss), and Q still came back right. A bench that compared Q alone would pass a slave on VPWR at any sleep that ngspice can run, while the silicon would keep such a value only by chance.
+
 Comparison
 ~~~~~~~~~~
 
