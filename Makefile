@@ -22,7 +22,7 @@ FANOUT := 3
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
-# Routed block of the adders, from OpenROAD-flow-scripts on the sky130hd platform
+# Routed block of the adders and the retention flops, from OpenROAD-flow-scripts on the sky130hd platform
 BLOCK := capreg_mfa
 BLOCK_WORK := build/block
 BLOCK_RESULTS := $(BLOCK_WORK)/results/sky130hd/$(BLOCK)/base

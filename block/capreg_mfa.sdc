@@ -15,3 +15,7 @@ set_input_delay [expr {$clock_period * $io_fraction}] -clock clk $data_inputs
 set_output_delay [expr {$clock_period * $io_fraction}] -clock clk [all_outputs]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $data_inputs
 set_load 0.0175 [all_outputs]
+
+# Launch SAVE from the falling edge, because the flops allow it to change only while CLK is low.
+# From the rising edge, its rise would fail the flops' hold at ss.
+set_input_delay [expr {$clock_period * $io_fraction}] -clock clk -clock_fall [get_ports SAVE]

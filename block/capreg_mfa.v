@@ -5,6 +5,7 @@ module capreg_mfa (
     input  wire [7:0] A,
     input  wire [7:0] B,
     input  wire       CI,
+    input  wire       SAVE,
     output wire [7:0] S,
     output wire       CO
 );
@@ -45,16 +46,16 @@ module capreg_mfa (
     kimira__mfa_1 add_6 (.A(a_q[6]), .B(b_q[6]), .CIN(carry[6]), .COUT(carry[7]), .SUM(sum[6]));
     kimira__mfa_2 add_7 (.A(a_q[7]), .B(b_q[7]), .CIN(carry[7]), .COUT(carry[8]), .SUM(sum[7]));
 
-    // Result registers
-    sky130_fd_sc_hd__dfxtp_1 s_reg_0 (.CLK(CLK), .D(sum[0]), .Q(S[0]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_1 (.CLK(CLK), .D(sum[1]), .Q(S[1]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_2 (.CLK(CLK), .D(sum[2]), .Q(S[2]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_3 (.CLK(CLK), .D(sum[3]), .Q(S[3]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_4 (.CLK(CLK), .D(sum[4]), .Q(S[4]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_5 (.CLK(CLK), .D(sum[5]), .Q(S[5]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_6 (.CLK(CLK), .D(sum[6]), .Q(S[6]));
-    sky130_fd_sc_hd__dfxtp_1 s_reg_7 (.CLK(CLK), .D(sum[7]), .Q(S[7]));
+    // Result registers, which keep their state on KAPWR while SAVE is high
+    kimira__rdfxtp_1 s_reg_0 (.CLK(CLK), .D(sum[0]), .SAVE(SAVE), .Q(S[0]));
+    kimira__rdfxtp_1 s_reg_1 (.CLK(CLK), .D(sum[1]), .SAVE(SAVE), .Q(S[1]));
+    kimira__rdfxtp_1 s_reg_2 (.CLK(CLK), .D(sum[2]), .SAVE(SAVE), .Q(S[2]));
+    kimira__rdfxtp_1 s_reg_3 (.CLK(CLK), .D(sum[3]), .SAVE(SAVE), .Q(S[3]));
+    kimira__rdfxtp_1 s_reg_4 (.CLK(CLK), .D(sum[4]), .SAVE(SAVE), .Q(S[4]));
+    kimira__rdfxtp_1 s_reg_5 (.CLK(CLK), .D(sum[5]), .SAVE(SAVE), .Q(S[5]));
+    kimira__rdfxtp_1 s_reg_6 (.CLK(CLK), .D(sum[6]), .SAVE(SAVE), .Q(S[6]));
+    kimira__rdfxtp_1 s_reg_7 (.CLK(CLK), .D(sum[7]), .SAVE(SAVE), .Q(S[7]));
 
-    sky130_fd_sc_hd__dfxtp_1 co_reg (.CLK(CLK), .D(carry[8]), .Q(CO));
+    kimira__rdfxtp_1 co_reg (.CLK(CLK), .D(carry[8]), .SAVE(SAVE), .Q(CO));
 
 endmodule

@@ -24,3 +24,12 @@ foreach edge {rise fall} {
   report_checks -path_delay max -from a_reg_0/CLK -through add_0/COUT -${edge}_through add_7/COUT -to co_reg/D \
     -fields {slew cap input_pins} -digits 4
 }
+
+# SAVE, launched from the falling edge
+report_checks -from [get_ports SAVE] -path_delay min_max -fields {slew cap} -digits 3
+
+# One retention flop's setup, to check against its Liberty by hand
+report_checks -path_delay max -to s_reg_7/D -fields {slew cap input_pins} -format full_clock_expanded -digits 4
+
+# SAVE's falling_edge arc to Q makes it a clock pin that no clock reaches
+check_setup -verbose -no_clock

@@ -240,8 +240,8 @@ The rules below bind these cells when they are drawn. Each stands in signoff/pen
 kimira__hdr_1, kimira__hdr_2, kimira__aobuf_1
    KAPWR is a met2 strip across the full width of each cell that has it, 0.26 um high and centred 2.21 um above the cell's lower edge, as in kimira__rdfxtp_1.
 
-Routed block
-   The floorplan draws a continuous met2 KAPWR strip along every island row at the cells' KAPWR height, with vias to the met4 straps, so that a flop or always-on buffer placed between two straps is still fed. Cells without KAPWR keep met2 free for the strip.
+Island rows of the routed block
+   The block already draws a continuous met2 KAPWR strip along every row at the cells' KAPWR height, with via stacks to the met4 straps (doc/block.rst), so that a flop placed between two straps is still fed. The always-on buffers and the headers must keep their KAPWR strips at that height, and cells without KAPWR keep met2 free for the strip.
 
 kimira__capreg_mfa
    The capture bench stores complementary patterns in two runs, so that every one of the nine bits holds both values through a power-down, and it changes the operands during sleep so that a false capture on the release of SAVE shows.

@@ -24,12 +24,12 @@ First review
      - pdngen joins the always-on straps only to switches that it inserted, so KAPWR and the island taps' VPB stay open.
      - high
      - The block's own PDN script draws the KAPWR straps and via stacks with the OpenDB API.
-     - open: no cell has a KAPWR pin yet. block/keep_adders.tcl already joins the adders' supply pins through the OpenDB API before floorplan, which the KAPWR script can extend
+     - closed for the flops' KAPWR pins: block/kapwr_strips.tcl, run after pdngen, draws a met2 strip along every row and a via stack to the VDD strap on met4, and ``signoff run`` (routed lvs and drc) passes on the block with the nine flops (doc/block.rst). KAPWR stays joined to VDD, so LVS cannot yet tell it from VPWR, and the taps' VPB pins wait for the island
    * - 3
      - The stock flow removes kimira__hdr_2 and kimira__aobuf_1 and puts kit buffers on the switched rail in SAVE, CLK and SLEEP.
      - high
      - set_dont_touch on those cells and nets, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, no clock tree on CLK. A dont_touch instance is skipped by global_connect (ODB-0383, only a warning), so its supply pins must be joined before it is marked.
-     - partly prepared: block/keep_adders.tcl joins the supply pins of every Kimira instance, then sets dont_touch on it and its signal nets before floorplan. Without the first step the adders' supplies stayed open and signoff's routed lvs failed. DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN = 0 and no clock tree wait for the SAVE, CLK and SLEEP nets
+     - partly: block/keep_cells.tcl joins the supply pins of every Kimira instance (KAPWR included), then sets dont_touch on it, on the adders' signal nets and on SAVE before floorplan. Without the first step the adders' supplies stayed open and signoff's routed lvs failed. SAVE reaches the nine flops with no buffer. CTS stops on a dont_touch flop (ODB-0370), so block/release_flops.tcl clears the mark for CTS and keep_cells.tcl sets it again afterwards. CLK still gets a clock tree, and DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN = 0 and no clock tree on CLK wait for the island
    * - 4
      - The platform's TAP_CELL_NAME puts tapvpwrvgnd_1 on the island and joins KAPWR to VPWR through the well.
      - high
@@ -104,7 +104,7 @@ These cases were found by reading the plan, before any of their parts was built,
      - A flop or always-on buffer placed between two KAPWR straps has no met4 above its KAPWR pin, and its met2 strip ends at the cell edge, so its slave latch and clock logic are unpowered.
      - high
      - The floorplan draws a met2 KAPWR strip along every island row at the cells' KAPWR height. The adders keep met2 free for it: they have none, and their pins are li1 reached from met1.
-     - prepared in the cell: kimira__rdfxtp_1 has KAPWR as a met2 strip across its width, centred 2.21 um above its lower edge (tests/test_cell_layout.py, test_strip_and_vias and test_always_on_row). The strip along the rows waits for the flops in the routed block (unbuilt:review:kapwr_row_strip)
+     - fixed for the flops: kimira__rdfxtp_1 has KAPWR as a met2 strip across its width, centred 2.21 um above its lower edge (tests/test_cell_layout.py, test_strip_and_vias and test_always_on_row), and block/kapwr_strips.tcl draws a met2 strip along every row of the routed block at that height in both row orientations, with via stacks to the met4 VDD strap. The flow's power check finds every VDD shape connected (PSM-0040, against PSM-0069 with the flops' KAPWR open without the strips), and ``signoff run`` (routed) passes. The always-on buffer and the island rows wait for their parts
    * - S3
      - The retention rows pass when a flop keeps only one of its two values, or when it recaptures an unchanged D as SAVE falls.
      - high

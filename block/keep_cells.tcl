@@ -12,14 +12,21 @@ proc supply_net {block name type} {
   }
   return $net
 }
-set supplies [dict create \
-  VPWR [supply_net $block VDD POWER] VPB [supply_net $block VDD POWER] \
-  VGND [supply_net $block VSS GROUND] VNB [supply_net $block VSS GROUND]]
+set vdd [supply_net $block VDD POWER]
+set vss [supply_net $block VSS GROUND]
+
+# KAPWR stays on the unswitched VDD until the block has its island
+set supplies [dict create VPWR $vdd VPB $vdd KAPWR $vdd VGND $vss VNB $vss]
+
+# Leave the flops' clock net to CTS and their output nets to the resizer
+set free_pins [dict create kimira__rdfxtp_1 {CLK Q}]
 
 # Join the supply pins first, because global_connect skips an instance that is marked dont_touch
 set kept 0
+set kept_nets [dict create]
 foreach inst [$block getInsts] {
-  if {![string match "kimira__*" [[$inst getMaster] getName]]} {
+  set master [[$inst getMaster] getName]
+  if {![string match "kimira__*" $master]} {
     continue
   }
   foreach iterm [$inst getITerms] {
@@ -30,12 +37,20 @@ foreach inst [$block getInsts] {
   }
 
   # Protect the instance and its signal nets from the resizer, which would otherwise swap
-  # kimira__mfa_1 for kimira__mfa_2 or buffer the carry chain
+  # kimira__mfa_1 for kimira__mfa_2, buffer the carry chain, or buffer and split SAVE
   set_dont_touch [get_cells [$inst getName]]
+  set free {}
+  if {[dict exists $free_pins $master]} {
+    set free [dict get $free_pins $master]
+  }
   foreach iterm [$inst getITerms] {
     set net [$iterm getNet]
-    if {$net ne "NULL" && [$net getSigType] eq "SIGNAL"} {
+    if {$net eq "NULL" || [$net getSigType] ne "SIGNAL"} {
+      continue
+    }
+    if {[lsearch -exact $free [[$iterm getMTerm] getName]] < 0} {
       set_dont_touch [get_nets [$net getName]]
+      dict set kept_nets [$net getName] 1
     }
   }
   incr kept
@@ -43,4 +58,7 @@ foreach inst [$block getInsts] {
 if {$kept == 0} {
   error "no Kimira instance in the block"
 }
-puts "Kept $kept Kimira instances and their signal nets"
+if {![dict exists $kept_nets SAVE]} {
+  error "SAVE is not kept"
+}
+puts "Kept $kept Kimira instances and [dict size $kept_nets] signal nets"

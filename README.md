@@ -21,9 +21,9 @@ The first run makes a virtual environment in .venv and installs the package, its
 |---|---|---|---|
 | kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
-| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, Liberty at tt and ss with its SAVE windows; retention bench and routing to follow |
+| kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, Liberty at tt and ss with its SAVE windows, retention proved at tt and ss, routed in capreg_mfa |
 
-The header switches, the always-on buffer, the flop's retention bench and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
+The header switches, the always-on buffer and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
 
 ## Repository
 
@@ -36,6 +36,7 @@ The header switches, the always-on buffer, the flop's retention bench and the tw
 | kimira/adderring.py | the figures of the adder_ring bench |
 | kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
 | kimira/clkpin.py, clkcheck.py | the figures of the clkpin bench, and its comparison with a hand sum |
+| kimira/retention.py | the figures of the retention bench |
 | kimira/char/ | the characterisers of the adders and the flop, the Liberty and Verilog writers, the cross-checks and the comparisons with the kit's adders and dfxtp_1 |
 | cells/ | stick diagrams, the adders' sizing table, the flop's device table, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
@@ -53,11 +54,11 @@ Built files go to build/, which is never committed.
 
 ## Routed block
 
-`make block` places and routes capreg_mfa, an 8-bit ripple-carry adder of the Kimira adders between sky130_fd_sc_hd__dfxtp_1 registers, with OpenROAD-flow-scripts on the sky130hd platform. It takes the cells' LEF, tt Liberty and GDS from build/, starts from an empty build/block, and keeps the flow's log in build/block/flow.log. It then times the routed block with OpenSTA at tt and ss (`make blocktiming`) and prints the worst slacks. `signoff run` checks the routed GDS with DRC and LVS. doc/block.rst gives the floorplan, the timing and the carry path. Before the block, `make pinaccess` checks that the detailed router can reach every signal pin of every cell.
+`make block` places and routes capreg_mfa, an 8-bit ripple-carry adder of the Kimira adders from sky130_fd_sc_hd__dfxtp_1 operand registers into nine kimira__rdfxtp_1 result registers, with a met2 KAPWR strip along every row, with OpenROAD-flow-scripts on the sky130hd platform. It takes the cells' LEF, tt Liberty and GDS from build/, starts from an empty build/block, and keeps the flow's log in build/block/flow.log. It then times the routed block with OpenSTA at tt and ss (`make blocktiming`) and prints the worst slacks. `signoff run` checks the routed GDS with DRC and LVS. doc/block.rst gives the floorplan, the timing and the carry path. Before the block, `make pinaccess` checks that the detailed router can reach every signal pin of every cell.
 
 ## Retention flip-flop
 
-kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on KAPWR, a met2 strip across the cell, and its master latch and Q inverter on VPWR. The clkpin bench of `signoff run` measures the charge that CLK draws on the extracted flop and on the extracted sky130_fd_sc_hd__dfxtp_1 at tt and ss. `make clkcheck` runs that bench at tt through `signoff sim` and compares it with a hand sum of the CLK gates and wiring in the extracted netlist, and with the CLK capacitance of the tt Liberty. The Liberty clocks the flop on `CLK&!SAVE` and gives SAVE two windows: a rising SAVE must come before the rising CLK edge that it blocks, and a falling SAVE must come after the falling CLK edge and before the next rising one, so SAVE must be launched from a falling CLK edge. doc/cells.rst gives the circuit and the layout, and doc/results.rst the characterisation and the comparison with dfxtp_1.
+kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on KAPWR, a met2 strip across the cell, and its master latch and Q inverter on VPWR. The clkpin bench of `signoff run` measures the charge that CLK draws on the extracted flop and on the extracted sky130_fd_sc_hd__dfxtp_1 at tt and ss. `make clkcheck` runs that bench at tt through `signoff sim` and compares it with a hand sum of the CLK gates and wiring in the extracted netlist, and with the CLK capacitance of the tt Liberty. The Liberty clocks the flop on `CLK&!SAVE` and gives SAVE two windows: a rising SAVE must come before the rising CLK edge that it blocks, and a falling SAVE must come after the falling CLK edge and before the next rising one, so SAVE must be launched from a falling CLK edge. The retention bench of `signoff run` stores both values in two extracted flops, pulls VPWR below 0.1 V while KAPWR stays on, changes D and reads Q after SAVE falls. held is 1 only when both values come back and both slave nodes sat at their rails at the end of sleep. The planted fault slave_on_vpwr must fail it. doc/cells.rst gives the circuit, the layout and the retention sequence, and doc/results.rst the characterisation and the comparison with dfxtp_1.
 
 ## Studies
 
