@@ -333,7 +333,7 @@ The hand sums and OpenSTA's agree within 0.16% on both edges, and no stage diffe
 Run time
 --------
 
-All figures on this page come from a working tree on top of commit adf94b2. The flow of ``make block`` took 115 and 118 s in two runs with JOBS=4 on cores 4 to 7 (``taskset -c 4-7``), and 118 and 136 s with JOBS=2 on cores 6 and 7 (``taskset -c 6,7``). Detailed routing took 35 to 37 s of it on 4 cores and 44 to 53 s on 2, and every run gave the same database after each step. These runs skipped ``make char``, because build/lib already held the current Liberty (``make -o char -o extract -o layout -o lef -o pinaccess block JOBS=4``). ``make blocktiming`` took about 1 s for both corners and ``make pinaccess JOBS=4`` 28 s. The last whole ``.ci/run`` measured, on a clean clone of commit 0c1532d pinned to 2 cores, took 1,601 s, before the block had its flops and strips.
+The figures on this page come from ``make block`` on the tree of commit 215b9d9. Its flow took 115 and 118 s in two runs with JOBS=4 on cores 4 to 7 (``taskset -c 4-7``), and 118 and 136 s with JOBS=2 on cores 6 and 7 (``taskset -c 6,7``). Detailed routing took 35 to 37 s of it on 4 cores and 44 to 53 s on 2, and every run gave the same database after each step. These runs skipped ``make char``, because build/lib already held the current Liberty (``make -o char -o extract -o layout -o lef -o pinaccess block JOBS=4``). ``make blocktiming`` took about 1 s for both corners. Two runs of ``.ci/run`` on clean clones of commit 215b9d9 went side by side on this machine. Pinned to 2 cores (``taskset -c 0,1``), the whole run took 1,492 s, of which 151 s for the block, 52 s for the pin access and 375 s for ``signoff run``. On the other 6 cores (``taskset -c 2-7``) it took 1,037 s, with 124 s for the block. Both gave the slacks above.
 
 Design review
 -------------
