@@ -91,7 +91,7 @@ flopcheck: char
 
 # The clkpin bench at tt against a hand sum of the CLK gates and wiring, and against the tt Liberty
 clkcheck: char
-	@$(call timed,$(PYTHON) -m kimira.clkcheck)
+	@$(call timed,$(PYTHON) -m kimira.benches.clkcheck)
 
 # Place and route the block from scratch; the flow's log stays in build/block/flow.log
 block: layout lef pinaccess char
@@ -114,11 +114,11 @@ unit: | $(PYTHON)
 
 # Second simulation of the sweep's period and energy per stage, on the extracted kit cells
 crosscheck: extract
-	@$(call timed,$(PYTHON) -m kimira.stagecheck --carry $(CARRY) --fanout $(FANOUT) --run-dir build/stagecheck)
+	@$(call timed,$(PYTHON) -m kimira.study.stagecheck --carry $(CARRY) --fanout $(FANOUT) --run-dir build/stagecheck)
 
 # Worst-case path currents of both stages against their reference inverters
 pathcheck: | $(PYTHON)
-	@$(call timed,$(PYTHON) -m kimira.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
+	@$(call timed,$(PYTHON) -m kimira.study.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
 
 test: unit pathcheck crosscheck charcheck flopcheck clkcheck pinaccess block signoff
 
@@ -134,8 +134,8 @@ models: char
 
 # The p/n study and the sweep, which set RATIO, CARRY and FANOUT
 studies: extract
-	$(PYTHON) -m kimira.pnratio --run-dir build/pn
-	$(PYTHON) -m kimira.ringsweep --jobs $$(nproc) --ratio $(RATIO) --run-dir build/sweep
+	$(PYTHON) -m kimira.study.pnratio --run-dir build/pn
+	$(PYTHON) -m kimira.study.ringsweep --jobs $$(nproc) --ratio $(RATIO) --run-dir build/sweep
 
 pictures: layout
 	mkdir -p doc/images

@@ -1,6 +1,6 @@
 Worst-case path currents of the adder stages against their reference inverters, tt, 1.80 V, 25 C
 
-* kimira.pathcheck fills in one circuit for every pull-down and pull-up path
+* kimira.study.pathcheck fills in one circuit for every pull-down and pull-up path
 * of each stage at its drawn finger widths, and each stage's reference
 * inverter, all fed from the two swept output sources.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt

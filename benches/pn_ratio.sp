@@ -2,7 +2,7 @@ P/n ratio study of the reference inverter, tt, 1.80 V, 25 C
 
 * Eleven copies of the reference inverter share one ideal input ramp, so
 * the input is never loaded. Copy k has the ratio rlo + k rstep, and
-* kimira.pnratio rewrites the rlo/rstep line for its second, finer round.
+* kimira.study.pnratio rewrites the rlo/rstep line for its second, finer round.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 25
 .param supply=1.8 wn=0.42 lgate=0.15 cload=10f

@@ -1,6 +1,6 @@
 Ring of 15 full adders closed by an enable NAND, tt, 1.80 V, 25 C
 
-* kimira.ringsweep fills in the adder's subcircuit name and the include
+* kimira.study.ringsweep fills in the adder's subcircuit name and the include
 * lines of its netlist and of the kit's extracted nand2_1 for each ring.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 @INCLUDES@

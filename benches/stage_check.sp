@@ -1,6 +1,6 @@
 Carry stage and enable NAND delays and charge, tt, 1.80 V, 25 C
 
-* kimira.stagecheck fills in the adder's subcircuit name and the include
+* kimira.study.stagecheck fills in the adder's subcircuit name and the include
 * lines of its netlist and of the kit's extracted nand2_1.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 @INCLUDES@

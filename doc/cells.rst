@@ -207,7 +207,7 @@ At the end of sleep the slave's node sb must sit at KAPWR in the flop storing 1 
 Clock-pin load
 ~~~~~~~~~~~~~~
 
-The clkpin bench (benches/clkpin.sp) drives the CLK pins of the extracted kimira__rdfxtp_1 and the extracted sky130_fd_sc_hd__dfxtp_1 from separate sources with 0.1 ns ramps, with D low, SAVE low and KAPWR at the supply. A first edge captures D, so the measured rising and falling edges find the same state. A charge meter on each source (a current-controlled current source into 1 F) gives the charge of each edge, and cap_ff is the mean of the rising and falling charge over the swing, as Liberty's capacitance is. A third source drives a 2 fF capacitor, and kimira.clkpin fails the run unless it reads within 1% on both edges and CLK sits within 1% of its rails at each reading.
+The clkpin bench (benches/clkpin.sp) drives the CLK pins of the extracted kimira__rdfxtp_1 and the extracted sky130_fd_sc_hd__dfxtp_1 from separate sources with 0.1 ns ramps, with D low, SAVE low and KAPWR at the supply. A first edge captures D, so the measured rising and falling edges find the same state. A charge meter on each source (a current-controlled current source into 1 F) gives the charge of each edge, and cap_ff is the mean of the rising and falling charge over the swing, as Liberty's capacitance is. A third source drives a 2 fF capacitor, and kimira.benches.clkpin fails the run unless it reads within 1% on both edges and CLK sits within 1% of its rails at each reading.
 
 .. list-table::
    :header-rows: 1

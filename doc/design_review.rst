@@ -74,7 +74,7 @@ First review
      - The x1 output stage was fixed at a fan-out of 4 with no study.
      - medium
      - The output inverter is swept on the 15-stage ring. Since the per-stage sizing it is swept with the carry strength, on netlists with estimated parasitics (row 19).
-     - fixed: kimira.ringsweep chose carry strength 1 and fan-out 3 (doc/sizing.rst), tests/test_ringsweep.py (the test_choice and test_tie cases)
+     - fixed: kimira.study.ringsweep chose carry strength 1 and fan-out 3 (doc/sizing.rst), tests/test_ringsweep.py (the test_choice and test_tie cases)
    * - 13
      - The capture register had eight flops in one place and nine in another.
      - low
@@ -134,7 +134,7 @@ The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extrac
      - References at strengths 0.75 and 0.5 are nfets of 0.315 and 0.21 um, which the kit has no model for, and r was measured at 0.42 um only.
      - high
      - Below strength 1 a reference keeps 0.42 um and takes a longer L (0.42/0.30 at strength 0.5). A simulation checks each stage's weakest pull-down and pull-up path against its reference inverter within 10%.
-     - open: kimira.pathcheck (``make pathcheck``) finds the p paths within 3% and both n paths outside 10% (1.19 for the carry stage, 0.77 for the sum stage). Both stand in signoff/pending as sizing:path rows.
+     - open: kimira.study.pathcheck (``make pathcheck``) finds the p paths within 3% and both n paths outside 10% (1.19 for the carry stage, 0.77 for the sum stage). Both stand in signoff/pending as sizing:path rows.
    * - 16
      - The objective cannot choose the sum strength, because every cut lowers both energy and delay down to the finger floor, where the paths stop matching.
      - medium
@@ -154,7 +154,7 @@ The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extrac
      - A sweep on schematic netlists chose a cell that is slower than fa_1 after extraction (8.83 ns against 8.71 ns at tt), because those netlists carry no diffusion or wiring capacitance while fa_1's extracted ring runs at 8.71 ns against 4.95 ns on its schematic.
      - high
      - The sweep runs on study netlists with diffusion geometry for every finger and wiring calibrated once against the extracted cell, against the extracted fa_1 in the same run. The estimate of the chosen point is then compared with its extraction.
-     - fixed: kimira.estimate, kimira.ringsweep (doc/sizing.rst), and the adder_ring_speed row of ``signoff run`` at tt and ss
+     - fixed: kimira.study.estimate, kimira.study.ringsweep (doc/sizing.rst), and the adder_ring_speed row of ``signoff run`` at tt and ss
 
 Review of the characteriser
 ---------------------------

@@ -110,7 +110,7 @@ Retention
 
 The retention bench (benches/retention.sp) runs two extracted flops through the sequence of doc/cells.rst. One stores a 1 and the other a 0, and D of each is changed to the other value during sleep. KAPWR and the n-well stay at the supply. VPWR of both flops is a 10 pF island fed through 100 ohm from a source that steps to 0 V and back, which stands in for the header and a bench-only pull-down with a time constant of 1 ns. With SLEEP alone the island would leak away over about a millisecond, and retention would be judged on a live rail.
 
-kimira.retention reads the run. A value survives when Q sits within 10% of its rail before sleep and again after SAVE falls, and both slave nodes (sb, which holds the stored value, and sa) are within 10% of their rails at the end of sleep. held is 1 only when VPWR fell below 0.1 V and both values survived. Q is read 2 ns after SAVE falls and before the next CLK edge, so a recapture of D on the release of SAVE would show as a lost value. The bench also reports whether the next CLK edge captures the new D.
+kimira.benches.retention reads the run. A value survives when Q sits within 10% of its rail before sleep and again after SAVE falls, and both slave nodes (sb, which holds the stored value, and sa) are within 10% of their rails at the end of sleep. held is 1 only when VPWR fell below 0.1 V and both values survived. Q is read 2 ns after SAVE falls and before the next CLK edge, so a recapture of D on the release of SAVE would show as a lost value. The bench also reports whether the next CLK edge captures the new D.
 
 .. list-table:: Retention bench, ``signoff sim signoff/kimira.toml retention`` at commit 0a4b3ce
    :header-rows: 1

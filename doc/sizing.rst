@@ -104,7 +104,7 @@ benches/pn_ratio.sp drives eleven copies of the reference inverter, each into 10
    * - ratio of currents at \|VDS\| = 0.9 V
      - 3.55
 
-The current ratio is the second simulation that checks r, and it agrees to 0.01. The agreement is partly a cancellation: over the switching half-swing the pfet loses more current than the nfet (the ratio is 3.55 at 0.9 V), while the wider pfet of the inverter carries a little more current per um than the 0.42 um device. The plan's 3.55 is the ratio at 0.9 V. These figures come from ``python -m kimira.pnratio --run-dir build/pn`` at commit f47dac3.
+The current ratio is the second simulation that checks r, and it agrees to 0.01. The agreement is partly a cancellation: over the switching half-swing the pfet loses more current than the nfet (the ratio is 3.55 at 0.9 V), while the wider pfet of the inverter carries a little more current per um than the 0.42 um device. The plan's 3.55 is the ratio at 0.9 V. These figures come from ``python -m kimira.study.pnratio --run-dir build/pn`` at commit f47dac3.
 
 Sizing rule per stage
 ---------------------
@@ -135,7 +135,7 @@ A width above the finger limit (nfet 0.65 um, pfet 1.0 um) is split into ceil(W 
 Path currents
 -------------
 
-kimira.pathcheck checks the rule by simulation. benches/path_check.sp builds every pull-down and pull-up path of both stages at the drawn finger widths from the committed sizing table, with the path's gates on and its far end on the rail, and the stage's reference inverter device beside them. It measures the mean drain current while the output moves from VDD to VDD/2 (n) or from 0 to VDD/2 (p), the current that sets a 50% delay, and compares the weakest path of each stage and side with the reference.
+kimira.study.pathcheck checks the rule by simulation. benches/path_check.sp builds every pull-down and pull-up path of both stages at the drawn finger widths from the committed sizing table, with the path's gates on and its far end on the rail, and the stage's reference inverter device beside them. It measures the mean drain current while the output moves from VDD to VDD/2 (n) or from 0 to VDD/2 (p), the current that sets a 50% delay, and compares the weakest path of each stage and side with the reference.
 
 .. list-table:: Weakest paths at tt, 1.80 V, 25 C, carry strength 1, sum strength 0.5
    :header-rows: 1
@@ -176,19 +176,19 @@ The p paths match their references within 3%, which also confirms r at the drawn
 Study netlists
 --------------
 
-A schematic netlist carries no diffusion or wiring capacitance, and a sweep on such netlists chose the first drawn cell, which then ran slower than fa_1 after extraction (design review row 19). The sweep therefore runs on study netlists that kimira.estimate writes from a sizing table:
+A schematic netlist carries no diffusion or wiring capacitance, and a sweep on such netlists chose the first drawn cell, which then ran slower than fa_1 after extraction (design review row 19). The sweep therefore runs on study netlists that kimira.study.estimate writes from a sizing table:
 
 - each finger terminal gets half of a shared diffusion region, 0.14 um wide (half the 0.43 um gate pitch less the 0.15 um poly), as ad = as = 0.14 W and pd = ps = W + 0.28;
 - each signal net gets a grounded wiring capacitor of its count of connections (gate fingers and diffusion terminals) times a capacitance per connection.
 
-The capacitance per connection of each net was fitted once, to the coupling capacitors that ``signoff extract`` gave the first drawn cell (both stages at strength 1, fan-out 5, 50 sites, commit 99a15b5). cells/kimira__mfa.wirecap.csv holds it, written by ``python -m kimira.estimate calibrate --extracted build/extracted/kimira__mfa_1.spice``. It ranges from 0.10 fF (sp2) to 0.32 fF (B) per connection.
+The capacitance per connection of each net was fitted once, to the coupling capacitors that ``signoff extract`` gave the first drawn cell (both stages at strength 1, fan-out 5, 50 sites, commit 99a15b5). cells/kimira__mfa.wirecap.csv holds it, written by ``python -m kimira.study.estimate calibrate --extracted build/extracted/kimira__mfa_1.spice``. It ranges from 0.10 fF (sp2) to 0.32 fF (B) per connection.
 
-The estimate of that first cell read its ring period 4.7% short of its extraction (8.418 ns against 8.829 ns) and its energy 5.8% low (181.2 fJ against 192.3 fJ), from ``python -m kimira.ringsweep --compare build/extracted/kimira__mfa_1.spice`` with the study code of commit 15209ef on the cell of commit 99a15b5.
+The estimate of that first cell read its ring period 4.7% short of its extraction (8.418 ns against 8.829 ns) and its energy 5.8% low (181.2 fJ against 192.3 fJ), from ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` with the study code of commit 15209ef on the cell of commit 99a15b5.
 
 Sweep
 -----
 
-kimira.ringsweep runs a ring of 15 adders with A = 1 and B = 0, closed by sky130_fd_sc_hd__nand2_1, at tt, 1.80 V, 25 C, for carry strengths 0.5, 0.75, 1, 1.25 and 1.5 and x1 fan-outs of 2 to 6 into one CIN. In the same run it takes the ring of sky130_fd_sc_hd__fa_1. The mirror adders are study netlists, and fa_1 and the NAND are their netlists from ``signoff extract``. benches/ring15.sp takes 20 ps steps and stops after a count of rising swings of the last COUT, and the period is measured over four cycles after two. The energy is the adders' own supply power times the period over 15, and the stage delay is the period over 32, counting the NAND as a sixteenth stage. The score is the energy per adder per cycle times the stage delay squared, because a ripple chain is judged by its carry delay. Scores within 5% of the lowest, the estimate's error in period, are a tie, and the fastest of them wins.
+kimira.study.ringsweep runs a ring of 15 adders with A = 1 and B = 0, closed by sky130_fd_sc_hd__nand2_1, at tt, 1.80 V, 25 C, for carry strengths 0.5, 0.75, 1, 1.25 and 1.5 and x1 fan-outs of 2 to 6 into one CIN. In the same run it takes the ring of sky130_fd_sc_hd__fa_1. The mirror adders are study netlists, and fa_1 and the NAND are their netlists from ``signoff extract``. benches/ring15.sp takes 20 ps steps and stops after a count of rising swings of the last COUT, and the period is measured over four cycles after two. The energy is the adders' own supply power times the period over 15, and the stage delay is the period over 32, counting the NAND as a sixteenth stage. The score is the energy per adder per cycle times the stage delay squared, because a ripple chain is judged by its carry delay. Scores within 5% of the lowest, the estimate's error in period, are a tie, and the fastest of them wins.
 
 .. list-table:: Rings at tt, 1.80 V, 25 C (mirror adders estimated, fa_1 extracted)
    :header-rows: 1
@@ -356,7 +356,7 @@ kimira.ringsweep runs a ring of 15 adders with A = 1 and B = 0, closed by sky130
      - 235.8
      - 8.421
 
-Carry strength 0.75 at fan-out 3 has the lowest score (6.022). Carry strength 1 at fan-out 3 scores 2.9% higher (6.194) and runs 5% faster (6.698 ns against 7.048 ns), so the tie makes it the chosen point. At fan-outs above 3 the weaker carry strengths reach the 0.42 um output floor, where neighbouring rows repeat. These figures come from ``python -m kimira.ringsweep --jobs 5 --ratio 3.34 --run-dir build/sweep`` at commit 8f842f7, which also wrote doc/sizing_sweep.csv (6 minutes 24 s on 5 workers, 29 CPU-minutes). It needs the extracted fa_1 and nand2_1 in build/extracted, which ``make extract`` writes, and it stays out of CI.
+Carry strength 0.75 at fan-out 3 has the lowest score (6.022). Carry strength 1 at fan-out 3 scores 2.9% higher (6.194) and runs 5% faster (6.698 ns against 7.048 ns), so the tie makes it the chosen point. At fan-outs above 3 the weaker carry strengths reach the 0.42 um output floor, where neighbouring rows repeat. These figures come from ``python -m kimira.study.ringsweep --jobs 5 --ratio 3.34 --run-dir build/sweep`` at commit 8f842f7, which also wrote doc/sizing_sweep.csv (6 minutes 24 s on 5 workers, 29 CPU-minutes). It needs the extracted fa_1 and nand2_1 in build/extracted, which ``make extract`` writes, and it stays out of CI.
 
 Widths
 ------
@@ -416,7 +416,7 @@ The devices of each gate net stand together, so each group of columns takes one 
 Second simulation
 -----------------
 
-The estimate of the chosen point was run against its own extraction with ``python -m kimira.ringsweep --compare build/extracted/kimira__mfa_1.spice`` at commit a66939f.
+The estimate of the chosen point was run against its own extraction with ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` at commit a66939f.
 
 .. list-table:: Chosen point at tt, 1.80 V, 25 C
    :header-rows: 1
@@ -436,7 +436,7 @@ The estimate of the chosen point was run against its own extraction with ``pytho
 
 The period is within 10%, and the energy misses 10% by 0.1 point. The drawn cell has more on son than the calibration predicts, because son runs across the sum strip to the SUM inverter (4.4 fF of wiring against 2.5 fF estimated), and its n diffusion of sn2 and sn3 runs on under two p-only columns (0.72 um\ :sup:`2` each against 0.18 um\ :sup:`2`). The miss stands in signoff/pending as sizing:estimate:energy.
 
-kimira.stagecheck checks the sweep's figures at the chosen point with another bench. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays. ``make crosscheck`` runs it on the same study netlist and extracted kit cells (15 s), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
+kimira.study.stagecheck checks the sweep's figures at the chosen point with another bench. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays. ``make crosscheck`` runs it on the same study netlist and extracted kit cells (15 s), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
 
 .. list-table::
    :header-rows: 1
@@ -470,7 +470,7 @@ kimira.stagecheck checks the sweep's figures at the chosen point with another be
 After extraction
 ----------------
 
-The adder_ring bench of the specification (benches/adder_ring.sp) runs both rings in one deck on the netlists from ``signoff extract``, fed from {vdd}, and kimira.adderring turns its measures into the figures. ``signoff run signoff/kimira.toml`` gave these at commit 184aa43.
+The adder_ring bench of the specification (benches/adder_ring.sp) runs both rings in one deck on the netlists from ``signoff extract``, fed from {vdd}, and kimira.benches.adderring turns its measures into the figures. ``signoff run signoff/kimira.toml`` gave these at commit 184aa43.
 
 .. list-table:: Rings of 15 adders and nand2_1, both adders extracted
    :header-rows: 1

@@ -2,7 +2,7 @@
 
 import pytest
 
-from kimira import ringsweep
+from kimira.study import ringsweep
 
 
 # Stand-ins for the extracted kit cells, so that deck tests need no build

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kimira import adderring
+from kimira.benches import adderring
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"

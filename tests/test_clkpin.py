@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kimira import clkcheck, clkpin
+from kimira.benches import clkcheck, clkpin
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"

@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from kimira import estimate, sizing
+from kimira import sizing
+from kimira.study import estimate
 
 CASES = Path(__file__).parent / "cases"
 
@@ -71,7 +72,7 @@ def test_netlist_geometry_and_wiring():
     calibration = {net: 0.1 for net in estimate.connections(rows, "kimira__mfa_1")}
     text = estimate.netlist(rows, "kimira__mfa_1", calibration, "table.csv")
     lines = text.splitlines()
-    assert lines[0] == "* Estimated parasitics by kimira.estimate from table.csv"
+    assert lines[0] == "* Estimated parasitics by kimira.study.estimate from table.csv"
     assert "XMNCA1_0 cn1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.7 ps=0.7" in lines
     counts = estimate.connections(rows, "kimira__mfa_1")
     assert f"Cwire_CIN CIN VGND {0.1 * counts['CIN']:.5g}f" in lines

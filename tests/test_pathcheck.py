@@ -4,7 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from kimira import pathcheck, sizing
+from kimira import sizing
+from kimira.study import pathcheck
 from kimira.sizing import NFET, PFET
 from kimira.spice import read_measures
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kimira import pnratio
+from kimira.study import pnratio
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from kimira import estimate, ringsweep
+from kimira.study import estimate, ringsweep
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
@@ -143,7 +143,7 @@ def test_prepared_deck_has_no_placeholder(tmp_path, extracted):
     text = ringsweep.prepare("mfa_c1_f3", tmp_path, netlist, ringsweep.MIRROR)
     assert "@" not in text.replace("$&", "")
     assert text.count(" kimira__mfa_1\n") == 15
-    assert netlist.read_text().startswith("* Estimated parasitics by kimira.estimate")
+    assert netlist.read_text().startswith("* Estimated parasitics by kimira.study.estimate")
     assert (tmp_path / "sky130_fd_sc_hd__nand2_1.spice").read_text() == \
         (extracted / "sky130_fd_sc_hd__nand2_1.spice").read_text()
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from kimira import ringsweep, stagecheck
+from kimira.study import ringsweep, stagecheck
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
@@ -149,7 +149,7 @@ def test_mirror_deck_uses_the_estimated_table(tmp_path, extracted):
     assert "@" not in text
     assert text.count(" kimira__mfa_1\n") == 7
     netlist = (folder / "kimira__mfa_1.spice").read_text()
-    assert netlist.startswith("* Estimated parasitics by kimira.estimate from kimira__mfa.sizing.csv")
+    assert netlist.startswith("* Estimated parasitics by kimira.study.estimate from kimira__mfa.sizing.csv")
     assert "Cwire_CIN CIN VGND" in netlist
 
 

@@ -126,7 +126,7 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kimira.pnratio")
+    parser = argparse.ArgumentParser(prog="python -m kimira.study.pnratio")
     parser.add_argument("--run-dir", default="build/pn")
     args = parser.parse_args(argv)
 

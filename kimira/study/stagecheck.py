@@ -9,7 +9,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimira import estimate, ringsweep
+from kimira.study import estimate, ringsweep
 from kimira.sizing import load_table
 from kimira.spice import ROOT, fill_deck, model_library, read_measures, require_numbers, run_ngspice
 
@@ -148,7 +148,7 @@ def report(predictions, results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kimira.stagecheck")
+    parser = argparse.ArgumentParser(prog="python -m kimira.study.stagecheck")
     parser.add_argument("--run-dir", default="build/stagecheck")
     parser.add_argument("--sweep", default="doc/sizing_sweep.csv")
     parser.add_argument("--carry", type=float, required=True, help="carry strength of the committed table")

@@ -162,7 +162,7 @@ def report(results):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kimira.pathcheck")
+    parser = argparse.ArgumentParser(prog="python -m kimira.study.pathcheck")
     parser.add_argument("--table", default="cells/kimira__mfa.sizing.csv")
     parser.add_argument("--cell", default="kimira__mfa_1")
     parser.add_argument("--ratio", type=float, required=True)

@@ -7,9 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
-from kimira.clkpin import figures
+from kimira.benches.clkpin import figures
 
-ROOT = Path(__file__).resolve().parents[1]
+ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/kimira.toml"
 RUN_LOG = Path("build/signoff/kimira.sim.clkpin/spec/clkpin/tt/run.log")
 VDD = 1.8
@@ -126,7 +126,7 @@ def run_bench():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m kimira.clkcheck")
+    parser = argparse.ArgumentParser(prog="python -m kimira.benches.clkcheck")
     parser.add_argument("--netlist", default="build/extracted/kimira__rdfxtp_1.spice")
     parser.add_argument("--lib", default="build/lib/kimira__tt_025C_1v80.lib")
     args = parser.parse_args(argv)

@@ -1,0 +1,1 @@
+"""Post scripts of the sign-off benches"""

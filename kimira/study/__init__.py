@@ -1,0 +1,1 @@
+"""Sizing studies of the mirror adder"""

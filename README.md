@@ -33,10 +33,10 @@ The header switches, the always-on buffer and the two structures are listed in s
 | kimira/layout/ | canvas, stick-diagram reader, the in-cell router and the cell generator that both families share |
 | kimira/cells/ | one entry per cell family, with its pins, inner nodes and supplies |
 | kimira/sizing.py, pnratio.py, estimate.py, ringsweep.py, pathcheck.py | the sizing rule per stage, the p/n study, the study netlists, the sweep of carry strength and fan-out, and the path-current check |
-| kimira/adderring.py | the figures of the adder_ring bench |
+| kimira/benches/adderring.py | the figures of the adder_ring bench |
 | kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
-| kimira/clkpin.py, clkcheck.py | the figures of the clkpin bench, and its comparison with a hand sum |
-| kimira/retention.py | the figures of the retention bench |
+| kimira/benches/clkpin.py, clkcheck.py | the figures of the clkpin bench, and its comparison with a hand sum |
+| kimira/benches/retention.py | the figures of the retention bench |
 | kimira/char/ | the characterisers of the adders and the flop, the Liberty and Verilog writers, the cross-checks and the comparisons with the kit's adders and dfxtp_1 |
 | cells/ | stick diagrams, the adders' sizing table, the flop's device table, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
@@ -64,7 +64,7 @@ kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on 
 
 The sizing table comes from two studies, which you can run again. The sweep needs the extracted kit cells, so run `make extract` first:
 
-    .venv/bin/python -m kimira.pnratio --run-dir build/pn
-    .venv/bin/python -m kimira.ringsweep --jobs 8 --ratio 3.34 --run-dir build/sweep
+    .venv/bin/python -m kimira.study.pnratio --run-dir build/pn
+    .venv/bin/python -m kimira.study.ringsweep --jobs 8 --ratio 3.34 --run-dir build/sweep
 
 The sweep takes about 30 CPU-minutes, so CI does not repeat it. `make test` runs the path-current check (`make pathcheck`) and the stage bench against the sweep (`make crosscheck`) instead. doc/sizing.rst gives the results and how the widths follow from them.
