@@ -17,6 +17,7 @@ JOBS ?= $(shell nproc)
 # Results of the p/n study and the sweep of carry strength and fan-out (doc/sizing.rst)
 RATIO := 3.34
 CARRY := 1
+SUM := 0.4
 FANOUT := 3
 
 GDS := $(CELLS:%=build/gds/%.gds)
@@ -46,7 +47,7 @@ $(VENV)/bin/python:
 # Sizing table and schematics, rebuilt beside the committed ones for comparison
 sizing: | $(PYTHON)
 	mkdir -p build/cells
-	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --carry $(CARRY) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
+	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --carry $(CARRY) --sum $(SUM) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
 	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 	$(PYTHON) -m kimira.schematic --table cells/kimira__rdfxtp_1.devices.csv --cell kimira__rdfxtp_1 --out build/cells/kimira__rdfxtp_1.spice
 

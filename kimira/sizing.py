@@ -12,13 +12,20 @@ NFET = "nfet_01v8"
 PFET = "pfet_01v8_hvt"
 REFERENCE_NFET_UM = 0.42
 LENGTH_UM = 0.15
-SUM_STRENGTH = 0.5
-FINGER_LIMIT_UM = {NFET: 0.65, PFET: 1.0}
+# A pfet of 0.975 um is the widest whose column still has a gate contact row
+# between it and an nfet of 0.65 um, so no gate needs a column of its own
+FINGER_LIMIT_UM = {NFET: 0.65, PFET: 0.975}
 MIN_FINGER_UM = 0.42
 GRID_NM = 5
 BULK = {NFET: "VNB", PFET: "VPB"}
 RAIL = {NFET: "VGND", PFET: "VPWR"}
 CELLS = ("kimira__mfa_1", "kimira__mfa_2")
+SITE_UM = 0.46
+CONTACTED_PITCH_UM = 0.43
+STRIP_END_UM = 0.475
+BREAK_UM = 0.52
+BUDGET = {"kimira__mfa_1": 36, "kimira__mfa_2": 42}
+STRIP_TOLERANCE = 0.03
 COLUMNS = ("cell", "device", "kind", "gate", "terminal_a", "terminal_b",
            "bulk", "stack", "width_um", "fingers", "finger_um")
 
@@ -85,42 +92,70 @@ def reference_inverter(strength, ratio):
     return {NFET: (width, length), PFET: (ratio * width, length)}
 
 
-def core_widths(ratio, carry, sum_strength=SUM_STRENGTH):
-    """Design widths of the core devices as {(suffix, kind): width_um}."""
-    strengths = {"carry": carry, "sum": sum_strength}
-    widths = {}
-    for suffix, _, _, _, stack in CORE:
-        strength = strengths[stage_of(suffix)]
-        widths[(suffix, NFET)] = stack * strength * REFERENCE_NFET_UM
-        widths[(suffix, PFET)] = stack * ratio * strength * REFERENCE_NFET_UM
-    return widths
+def core_fingers(widths, carry, sum_strength):
+    """Measured fingers of the core devices as {(suffix, kind): (fingers, finger_um)}.
 
-
-def check_rule(ratio, carry, sum_strength=SUM_STRENGTH):
-    """Fail unless every core finger keeps its design width.
-
-    A finger raised to the 0.42 um floor no longer has k times its stage's
-    reference W/L, so its path would be stronger than the stage's other paths.
+    widths is the table of kimira.study.widths, and each stage takes the rows of its
+    own strength, which must all be admitted.
     """
-    for name, strength in (("carry", carry), ("sum", sum_strength)):
-        if not math.isfinite(strength) or strength <= 0:
-            raise ValueError(f"{name} strength {strength!r} is not a positive number")
-    if not math.isfinite(ratio) or ratio <= 0:
-        raise ValueError(f"p/n ratio {ratio!r} is not a positive number")
-    for (suffix, kind), width in core_widths(ratio, carry, sum_strength).items():
-        fingers, _ = split_fingers(width, kind)
-        if width / fingers < MIN_FINGER_UM - EPSILON:
-            strength = carry if stage_of(suffix) == "carry" else sum_strength
-            raise ValueError(
-                f"{stage_of(suffix)} strength {strength:g}: {kind} {suffix} needs fingers of "
-                f"{width / fingers:.4f} um, below the {MIN_FINGER_UM} um floor, so its path "
-                "would not match the stage's reference inverter")
+    from kimira.study.widths import stage_rows
+
+    stages = {"carry": stage_rows(widths, "carry", carry), "sum": stage_rows(widths, "sum", sum_strength)}
+    found = {}
+    for suffix, _, _, _, stack in CORE:
+        for kind in (NFET, PFET):
+            row = stages[stage_of(suffix)][(kind, stack)]
+            found[(suffix, kind)] = (row["fingers"], row["finger_um"])
+    return found
 
 
-def cin_width(ratio, carry, sum_strength=SUM_STRENGTH):
+def cin_width(fingers):
     """Total nfet gate width on CIN of one adder, in um."""
-    widths = core_widths(ratio, carry, sum_strength)
-    return sum(widths[(suffix, NFET)] for suffix, gate, _, _, _ in CORE if gate == "CIN")
+    return sum(fingers[(suffix, NFET)][0] * fingers[(suffix, NFET)][1]
+               for suffix, gate, _, _, _ in CORE if gate == "CIN")
+
+
+def align_fingers(rows, tolerance=STRIP_TOLERANCE):
+    """Raise every finger within the tolerance below the widest of its kind to the widest.
+
+    Fingers of one width can share diffusion without a width step, which would cost
+    a column. The path check measures the raised fingers as drawn.
+    """
+    for kind in (NFET, PFET):
+        widest = max(row["finger_um"] for row in rows if row["kind"] == kind)
+        for row in rows:
+            if row["kind"] == kind and row["finger_um"] >= widest * (1 - tolerance) - EPSILON:
+                row["finger_um"] = widest
+                row["width_um"] = round(widest * row["fingers"], 4)
+    return rows
+
+
+def cell_rows(cell, ratio, fanout, drive, carry, sum_strength, widths):
+    """Rows of one cell: the measured core and output inverters of the given drive."""
+    if ratio <= 0 or fanout <= 0 or drive <= 0:
+        raise ValueError(f"ratio, fanout and drive must be positive: {ratio}, {fanout}, {drive}")
+    fingers = core_fingers(widths, carry, sum_strength)
+    rows = []
+
+    # Build the core networks, pull-downs first
+    for kind, letter, side in ((NFET, "N", 2), (PFET, "P", 3)):
+        for entry in CORE:
+            suffix, gate, stack = entry[0], entry[1], entry[4]
+            terminal_a, terminal_b = entry[side]
+            count, finger_um = fingers[(suffix, kind)]
+            rows.append({"cell": cell, "device": f"M{letter}{suffix}", "kind": kind, "gate": gate,
+                         "terminal_a": terminal_a, "terminal_b": terminal_b, "bulk": BULK[kind],
+                         "stack": stack, "width_um": round(count * finger_um, 4),
+                         "fingers": count, "finger_um": finger_um})
+
+    # Size the output inverters for the fan-out into CIN. The pfet follows the
+    # nfet after the floor, so that a raised nfet does not skew the inverter.
+    nfet_um = drive * cin_width(fingers) / fanout
+    pfet_um = ratio * max(nfet_um, MIN_FINGER_UM)
+    for kind, letter, width_um in ((NFET, "N", nfet_um), (PFET, "P", pfet_um)):
+        for suffix, gate, output in OUTPUTS:
+            rows.append(device_row(cell, f"M{letter}{suffix}", kind, gate, RAIL[kind], output, 1, width_um))
+    return align_fingers(rows)
 
 
 def device_row(cell, name, kind, gate, terminal_a, terminal_b, stack, width_um):
@@ -133,38 +168,33 @@ def device_row(cell, name, kind, gate, terminal_a, terminal_b, stack, width_um):
     }
 
 
-def cell_rows(cell, ratio, fanout, drive, carry, sum_strength=SUM_STRENGTH):
-    """Rows of one cell: the shared core and output inverters of the given drive."""
-    if ratio <= 0 or fanout <= 0 or drive <= 0:
-        raise ValueError(f"ratio, fanout and drive must be positive: {ratio}, {fanout}, {drive}")
-    check_rule(ratio, carry, sum_strength)
-
-    rows = []
-    widths = core_widths(ratio, carry, sum_strength)
-
-    # Build the core networks, pull-downs first
-    for kind, letter, side in ((NFET, "N", 2), (PFET, "P", 3)):
-        for entry in CORE:
-            suffix, gate, stack = entry[0], entry[1], entry[4]
-            terminal_a, terminal_b = entry[side]
-            rows.append(device_row(cell, f"M{letter}{suffix}", kind, gate,
-                                   terminal_a, terminal_b, stack, widths[(suffix, kind)]))
-
-    # Size the output inverters for the fan-out into CIN. The pfet follows the
-    # nfet after the floor, so that a raised nfet does not skew the inverter.
-    nfet_um = drive * cin_width(ratio, carry, sum_strength) / fanout
-    pfet_um = ratio * max(nfet_um, MIN_FINGER_UM)
-    for kind, letter, width_um in ((NFET, "N", nfet_um), (PFET, "P", pfet_um)):
-        for suffix, gate, output in OUTPUTS:
-            rows.append(device_row(cell, f"M{letter}{suffix}", kind, gate,
-                                   RAIL[kind], output, 1, width_um))
-    return rows
-
-
-def table_rows(ratio, fanout, carry):
+def table_rows(ratio, fanout, carry, sum_strength, widths):
     """Rows of both drive strengths."""
-    return (cell_rows("kimira__mfa_1", ratio, fanout, 1, carry)
-            + cell_rows("kimira__mfa_2", ratio, fanout, 2, carry))
+    return (cell_rows("kimira__mfa_1", ratio, fanout, 1, carry, sum_strength, widths)
+            + cell_rows("kimira__mfa_2", ratio, fanout, 2, carry, sum_strength, widths))
+
+
+def sites(rows, cell):
+    """Width of one cell in sites, counted from its p fingers before it is drawn.
+
+    The p side sets the width: a contacted pitch for each finger, a strip end on each
+    side, and a diffusion break wherever the finger width steps.
+    """
+    pfets = [row for row in rows if row["cell"] == cell and row["kind"] == PFET]
+    if not pfets:
+        raise ValueError(f"no pfet rows for cell {cell}")
+    count = sum(row["fingers"] for row in pfets)
+    steps = len({row["finger_um"] for row in pfets}) - 1
+    width = 2 * STRIP_END_UM + count * CONTACTED_PITCH_UM + steps * BREAK_UM
+    return math.ceil(width / SITE_UM - EPSILON)
+
+
+def check_budget(rows):
+    """Fail unless every cell fits its width budget."""
+    for cell, budget in BUDGET.items():
+        count = sites(rows, cell)
+        if count > budget:
+            raise ValueError(f"{cell} needs about {count} sites, over its budget of {budget}")
 
 
 def format_number(value):
@@ -216,25 +246,35 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.sizing")
     parser.add_argument("--ratio", type=float, required=True, help="p/n width ratio of the reference inverter")
     parser.add_argument("--carry", type=float, required=True, help="strength of the carry stage's reference inverter")
+    parser.add_argument("--sum", type=float, required=True, help="strength of the sum stage's reference inverter")
     parser.add_argument("--fanout", type=float, required=True, help="fan-out of the x1 output inverter into CIN")
+    parser.add_argument("--widths", default="cells/kimira__mfa.widths.csv", help="table of kimira.study.widths")
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
 
+    from kimira.study.widths import load_table as load_widths, lowest_sum_strength
     try:
-        rows = table_rows(args.ratio, args.fanout, args.carry)
-    except ValueError as error:
+        widths = load_widths(args.widths)
+        lowest = lowest_sum_strength(widths)
+        if abs(args.sum - lowest) > EPSILON:
+            raise ValueError(f"the sum strength must be {lowest:g}, the lowest that the widths table admits")
+        rows = table_rows(args.ratio, args.fanout, args.carry, args.sum, widths)
+        check_budget(rows)
+    except (OSError, ValueError) as error:
         print(f"kimira.sizing: error: {error}", file=sys.stderr)
         return 1
 
     # Leave the output path out, so that a rebuilt copy elsewhere reads the same
-    command = f"python -m kimira.sizing --ratio {args.ratio:g} --carry {args.carry:g} --fanout {args.fanout:g}"
+    command = (f"python -m kimira.sizing --ratio {args.ratio:g} --carry {args.carry:g} --sum {args.sum:g} "
+               f"--fanout {args.fanout:g} --widths {args.widths}")
     write_table(rows, args.out, command)
 
-    # Report the finger counts
+    # Report the finger counts and widths in sites
     for cell in CELLS:
         counts = {kind: sum(row["fingers"] for row in rows if row["cell"] == cell and row["kind"] == kind)
                   for kind in (NFET, PFET)}
-        print(f"{cell}: {counts[NFET]} nfet fingers, {counts[PFET]} pfet fingers")
+        print(f"{cell}: {counts[NFET]} nfet fingers, {counts[PFET]} pfet fingers, "
+              f"about {sites(rows, cell)} sites (budget {BUDGET[cell]})")
     print(f"wrote {args.out}")
     return 0
 
