@@ -33,7 +33,7 @@ STA_LIBS_ss := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib build/lib/kimira__ss
 FLOW = KIMIRA_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
-.PHONY: all venv crosscheck pathcheck sizing layout lef extract char charcheck clkcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
+.PHONY: all venv crosscheck pathcheck wiring sizing layout lef extract char charcheck clkcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
 
 all: signoff
 
@@ -119,9 +119,13 @@ crosscheck: extract
 
 # Worst-case path currents of both stages against their reference inverters
 pathcheck: | $(PYTHON)
-	@$(call timed,$(PYTHON) -m kimira.study.pathcheck --ratio $(RATIO) --carry $(CARRY) --run-dir build/pathcheck)
+	@$(call timed,$(PYTHON) -m kimira.study.pathcheck --ratio $(RATIO) --carry $(CARRY) --sum $(SUM) --run-dir build/pathcheck)
 
-test: unit pathcheck crosscheck charcheck flopcheck clkcheck pinaccess block signoff
+# Wiring of con and son in both adders against the plan's 3 fF, beside fa_1's total
+wiring: extract
+	@$(call timed,$(PYTHON) -m kimira.study.wiring)
+
+test: unit pathcheck wiring crosscheck charcheck flopcheck clkcheck pinaccess block signoff
 
 # Copy rebuilt views over the committed ones
 views: sizing lef

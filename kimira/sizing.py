@@ -122,7 +122,10 @@ def align_fingers(rows, tolerance=STRIP_TOLERANCE):
     a column. The path check measures the raised fingers as drawn.
     """
     for kind in (NFET, PFET):
-        widest = max(row["finger_um"] for row in rows if row["kind"] == kind)
+        found = [row["finger_um"] for row in rows if row["kind"] == kind]
+        if not found:
+            continue
+        widest = max(found)
         for row in rows:
             if row["kind"] == kind and row["finger_um"] >= widest * (1 - tolerance) - EPSILON:
                 row["finger_um"] = widest

@@ -9,7 +9,7 @@ from collections import Counter
 from pathlib import Path
 
 from kimira.schematic import MODEL_PREFIX, PORTS, format_um
-from kimira.sizing import LENGTH_UM, NFET, PFET, cell_rows, load_table
+from kimira.sizing import LENGTH_UM, NFET, PFET, load_table
 from kimira.table import read_rows
 from kimira.tech import load_rules
 
@@ -18,9 +18,7 @@ CALIBRATION = ROOT / "cells" / "kimira__mfa.wirecap.csv"
 RAILS = ("VGND", "VNB", "VPB", "VPWR")
 COLUMNS = ("net", "connections", "extracted_ff", "ff_per_connection")
 CAPACITOR = re.compile(r"^C\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
-
-# The drawn cell that the calibration reads: r = 3.34, fan-out 5, both stages at strength 1
-DRAWN = {"ratio": 3.34, "fanout": 5, "carry": 1.0, "sum_strength": 1.0}
+TABLE = ROOT / "cells" / "kimira__mfa.sizing.csv"
 
 
 def half_region_um():
@@ -145,16 +143,12 @@ def netlist(rows, cell, calibration, source):
     return "\n".join(lines) + "\n"
 
 
-def drawn_rows(cell="kimira__mfa_1"):
-    return cell_rows(cell, DRAWN["ratio"], DRAWN["fanout"], 1, DRAWN["carry"], DRAWN["sum_strength"])
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.study.estimate")
     commands = parser.add_subparsers(dest="command", required=True)
     calibrate_parser = commands.add_parser("calibrate", help="fit wiring per connection to an extracted cell")
     calibrate_parser.add_argument("--extracted", required=True)
-    calibrate_parser.add_argument("--table", help="sizing table of the extracted cell (default: the drawn sizes)")
+    calibrate_parser.add_argument("--table", default=str(TABLE), help="sizing table of the extracted cell")
     calibrate_parser.add_argument("--cell", default="kimira__mfa_1")
     calibrate_parser.add_argument("--out", default=str(CALIBRATION))
     netlist_parser = commands.add_parser("netlist", help="write a cell with estimated parasitics")
@@ -166,12 +160,11 @@ def main(argv=None):
 
     try:
         if args.command == "calibrate":
-            rows = load_table(args.table) if args.table else drawn_rows(args.cell)
+            rows = load_table(args.table)
             entries = calibrate(args.extracted, rows, args.cell)
-            sizes = (f"--table {args.table}" if args.table else
-                     "(drawn sizes: r = {ratio:g}, carry {carry:g}, sum {sum_strength:g}, fan-out {fanout:g})"
-                     .format(**DRAWN))
-            write_calibration(entries, args.out, f"python -m kimira.study.estimate calibrate {sizes}")
+            table = Path(args.table).resolve()
+            shown = table.relative_to(ROOT) if table.is_relative_to(ROOT) else table
+            write_calibration(entries, args.out, f"python -m kimira.study.estimate calibrate --table {shown}")
             for entry in entries:
                 print(f"{entry['net']:6} {entry['connections']:3} connections  {entry['extracted_ff']:6.2f} fF  "
                       f"{entry['ff_per_connection']:.4f} fF each")

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from kimira.schematic import MODEL_PREFIX, format_um
-from kimira.sizing import CORE, LENGTH_UM, NFET, PFET, SUM_STRENGTH, load_table, reference_inverter, stage_of
+from kimira.sizing import CORE, LENGTH_UM, NFET, PFET, load_table, reference_inverter, stage_of
 from kimira.spice import ROOT, fill_deck, model_library, read_measures, run_ngspice
 
 TEMPLATE = ROOT / "benches" / "path_check.sp"
@@ -49,13 +49,14 @@ def circuits(rows, cell, ratio, strengths):
         rail, gate = ("0", "vdd") if kind == NFET else ("vdd", "0")
         for stage, strength in strengths.items():
 
-            # Draw the stage's reference inverter device
-            width, length = reference_inverter(strength, ratio)[kind]
-            name = f"{letter}{stage}_ref"
-            names[(stage, kind, "reference")] = name
-            lines.append(f"V{name} {out} {name}_d 0")
-            lines.append(f"X{name} {name}_d {gate} {rail} {rail} {MODEL_PREFIX}{kind} "
-                         f"w={format_um(width)} l={format_um(length)}")
+            # Draw the stage's reference nfet, the one target of its n and p paths
+            if kind == NFET:
+                width, length = reference_inverter(strength, ratio)[NFET]
+                name = f"{letter}{stage}_ref"
+                names[(stage, NFET, "reference")] = name
+                lines.append(f"V{name} {out} {name}_d 0")
+                lines.append(f"X{name} {name}_d {gate} {rail} {rail} {MODEL_PREFIX}{NFET} "
+                             f"w={format_um(width)} l={format_um(length)}")
 
             # Chain each path's devices from the rail, every finger as drawn
             for index, path in enumerate(paths(stage)):
@@ -88,11 +89,16 @@ def deck(rows, cell, ratio, strengths):
 
 
 def judge(currents, names, limit=LIMIT):
-    """Return one result per stage and side: the weakest path against the reference."""
+    """Return one result per stage and side: the weakest path against the stage's nfet reference.
+
+    Pull-ups are held to the nfet's current too, because a pfet reference at the long
+    length of a weak stage carries much less than its nfet and would let the stage
+    rise slower than it falls.
+    """
     results = []
     for stage in dict.fromkeys(key[0] for key in names):
         for kind in SIDES:
-            reference = abs(currents[names[(stage, kind, "reference")]])
+            reference = abs(currents[names[(stage, NFET, "reference")]])
             if reference <= 0:
                 raise ValueError(f"{stage} {kind}: the reference inverter carries no current")
             path_currents = {path: abs(currents[name]) for (s, k, path), name in names.items()
@@ -142,10 +148,10 @@ def verdict(results, rows):
     return open_items, problems
 
 
-def run(table, cell, ratio, carry, run_dir):
+def run(table, cell, ratio, carry, sum_strength, run_dir):
     model_library()
     rows = load_table(table)
-    strengths = {"carry": carry, "sum": SUM_STRENGTH}
+    strengths = {"carry": carry, "sum": sum_strength}
     text, names = deck(rows, cell, ratio, strengths)
     output = run_ngspice(text, run_dir, "paths")
     currents = read_measures(output, list(names.values()), "path check")
@@ -167,6 +173,7 @@ def main(argv=None):
     parser.add_argument("--cell", default="kimira__mfa_1")
     parser.add_argument("--ratio", type=float, required=True)
     parser.add_argument("--carry", type=float, required=True)
+    parser.add_argument("--sum", type=float, required=True)
     parser.add_argument("--run-dir", default="build/pathcheck")
     parser.add_argument("--pending", default=str(PENDING))
     args = parser.parse_args(argv)
@@ -174,7 +181,7 @@ def main(argv=None):
     print(f"path check of {args.cell} from {args.table}", flush=True)
     try:
         rows = listed(args.pending)
-        results = run(args.table, args.cell, args.ratio, args.carry, Path(args.run_dir))
+        results = run(args.table, args.cell, args.ratio, args.carry, args.sum, Path(args.run_dir))
     except (OSError, RuntimeError, ValueError) as error:
         print(f"path check failed: {error}", file=sys.stderr)
         return 1

@@ -11,9 +11,10 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimira.study import estimate, pnratio
+from kimira.study import estimate, pathcheck, pnratio
+from kimira.study import widths as stack_widths
 from kimira.spice import ROOT, fill_deck, model_library, read_measures, require_numbers, run_ngspice
-from kimira.sizing import cell_rows, load_table, write_table
+from kimira.sizing import BUDGET, cell_rows, load_table, sites, write_table
 from kimira.table import read_rows
 
 TEMPLATE = ROOT / "benches" / "ring15.sp"
@@ -29,8 +30,10 @@ SUPPLY = 1.8
 SWING_MARGIN = 0.1
 MEASURES = ("tstart", "tstop", "iadders", "vhigh", "vlow")
 PRINT_LOCK = threading.Lock()
-COLUMNS = ("ring", "adder", "carry", "fanout", "period_ns", "freq_mhz", "adder_power_uw",
+COLUMNS = ("ring", "adder", "carry", "fanout", "sites", "status", "period_ns", "freq_mhz", "adder_power_uw",
            "energy_fj", "stage_delay_ps", "edd_fj_ns2")
+FIGURES = ("period_ns", "freq_mhz", "adder_power_uw", "energy_fj", "stage_delay_ps", "edd_fj_ns2")
+SIMULATED = "simulated"
 
 # Points whose scores lie closer than the estimate's error are a tie, and the
 # faster one wins. The estimate of the first drawn cell read its period 4.7%
@@ -81,16 +84,39 @@ def prepare(name, folder, adder_netlist, adder):
     return fill_deck(TEMPLATE, {"INCLUDES": includes(folder, adder_netlist), "ADDER": adder})
 
 
-def estimated_netlist(folder, ratio, carry, fanout, calibration):
+def estimated_netlist(folder, rows, calibration):
     """Write the mirror cell of one grid point with estimated parasitics."""
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    table = folder / "kimira__mfa.sizing.csv"
-    write_table(cell_rows(MIRROR, ratio, fanout, 1, carry), table,
-                f"python -m kimira.study.ringsweep (r = {ratio:g}, carry {carry:g}, fan-out {fanout:g})")
     path = folder / f"{MIRROR}.spice"
-    path.write_text(estimate.netlist(load_table(table), MIRROR, calibration, table.name))
+    path.write_text(estimate.netlist(rows, MIRROR, calibration, "kimira__mfa.sizing.csv"))
     return path
+
+
+def admit(carry, fanout, ratio, sum_strength, widths, folder):
+    """Size one grid point and judge it before any ring runs: (rows, sites, status).
+
+    A point is refused when its carry strength has no finger count within the rule,
+    when it needs more sites than its budget, or when any worst-case path misses
+    its reference by more than the path check's limit.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        rows = cell_rows(MIRROR, ratio, fanout, 1, carry, sum_strength, widths)
+    except ValueError as error:
+        return None, "", f"refused: {error}"
+    count = sites(rows, MIRROR)
+    if count > BUDGET[MIRROR]:
+        return rows, count, f"refused: {count} sites, over the budget of {BUDGET[MIRROR]}"
+    table = folder / "kimira__mfa.sizing.csv"
+    write_table(rows, table, f"python -m kimira.study.ringsweep (r = {ratio:g}, carry {carry:g}, "
+                             f"sum {sum_strength:g}, fan-out {fanout:g})")
+    results = pathcheck.run(table, MIRROR, ratio, carry, sum_strength, folder / "paths")
+    misses = [f"{entry['stage']} {'n' if entry['kind'] == pathcheck.NFET else 'p'} {entry['ratio']:.3f}"
+              for entry in results if not entry["passed"]]
+    if misses:
+        return rows, count, f"refused: paths {', '.join(misses)} beyond {pathcheck.LIMIT:.0%}"
+    return rows, count, SIMULATED
 
 
 def figures(name, values):
@@ -133,17 +159,22 @@ def run_ring(name, folder, adder_netlist, adder):
     return row
 
 
-def run_point(carry, fanout, ratio, run_dir, calibration):
+def run_point(carry, fanout, ratio, sum_strength, widths, run_dir, calibration):
     name = ring_name(carry, fanout)
     folder = Path(run_dir) / name
-    netlist = estimated_netlist(folder, ratio, carry, fanout, calibration)
-    row = {"ring": name, "adder": MIRROR, "carry": carry, "fanout": fanout}
+    rows, count, status = admit(carry, fanout, ratio, sum_strength, widths, folder)
+    row = {"ring": name, "adder": MIRROR, "carry": carry, "fanout": fanout, "sites": count, "status": status}
+    if status != SIMULATED:
+        say(f"ring {name}: {status}")
+        row.update({key: "" for key in FIGURES})
+        return row
+    netlist = estimated_netlist(folder, rows, calibration)
     row.update(run_ring(name, folder, netlist, MIRROR))
     return row
 
 
 def run_twin(run_dir):
-    row = {"ring": "fa_1", "adder": TWIN, "carry": "", "fanout": ""}
+    row = {"ring": "fa_1", "adder": TWIN, "carry": "", "fanout": "", "sites": "", "status": SIMULATED}
     row.update(run_ring("fa_1", Path(run_dir) / "fa_1", extracted_netlist(TWIN), TWIN))
     return row
 
@@ -162,7 +193,7 @@ def collect(futures, label="ring"):
     return results
 
 
-def sweep(ratio, run_dir, jobs, calibration):
+def sweep(ratio, sum_strength, widths, run_dir, jobs, calibration):
     """Run the twin and every grid point in a pool and return the rows, twin first."""
     model_library()
     for cell in (NAND, TWIN):
@@ -173,7 +204,8 @@ def sweep(ratio, run_dir, jobs, calibration):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {"fa_1": pool.submit(run_twin, run_dir)}
         for carry, fanout in points:
-            futures[ring_name(carry, fanout)] = pool.submit(run_point, carry, fanout, ratio, run_dir, calibration)
+            futures[ring_name(carry, fanout)] = pool.submit(run_point, carry, fanout, ratio, sum_strength, widths,
+                                                            run_dir, calibration)
     results = collect(futures)
     return [results["fa_1"]] + [results[ring_name(carry, fanout)] for carry, fanout in points]
 
@@ -195,9 +227,9 @@ def choose(rows, tie=TIE):
     Rows whose score is within the tie fraction of the lowest are equal, and the
     one with the shortest period wins among them.
     """
-    candidates = [row for row in rows if row.get("adder") == MIRROR]
+    candidates = [row for row in rows if row.get("adder") == MIRROR and row.get("status") == SIMULATED]
     if not candidates:
-        raise ValueError(f"no {MIRROR} rings to choose from")
+        raise ValueError(f"no simulated {MIRROR} rings to choose from")
     scored = []
     for row in candidates:
         score, period = number(row, "edd_fj_ns2"), number(row, "period_ns")
@@ -217,7 +249,7 @@ def load_sweep(path):
 def format_row(row):
     formats = {"period_ns": ".4f", "freq_mhz": ".2f", "adder_power_uw": ".2f", "energy_fj": ".2f",
                "stage_delay_ps": ".2f", "edd_fj_ns2": ".4f"}
-    return [format(row[column], formats[column]) if column in formats else
+    return [format(row[column], formats[column]) if column in formats and row[column] != "" else
             (f"{row[column]:g}" if isinstance(row[column], float) else row[column]) for column in COLUMNS]
 
 
@@ -238,6 +270,9 @@ def table(rows):
     lines = ["ring            carry fanout  period_ns  freq_mhz  power_uw  energy_fj  delay_ps  edd_fj_ns2"]
     for row in rows:
         carry = f"{row['carry']:g}" if isinstance(row["carry"], float) else str(row["carry"])
+        if row.get("status") != SIMULATED:
+            lines.append(f"{row['ring']:15} {carry:>5} {str(row['fanout']):>6}  {row['status']}")
+            continue
         lines.append(f"{row['ring']:15} {carry:>5} {str(row['fanout']):>6}  {row['period_ns']:9.3f}  "
                      f"{row['freq_mhz']:8.1f}  {row['adder_power_uw']:8.1f}  {row['energy_fj']:9.1f}  "
                      f"{row['stage_delay_ps']:8.1f}  {row['edd_fj_ns2']:10.3f}")
@@ -274,6 +309,7 @@ def main(argv=None):
     parser.add_argument("--compare", metavar="EXTRACTED",
                         help="instead of the sweep, run the estimate of --table against this extracted netlist")
     parser.add_argument("--table", default="cells/kimira__mfa.sizing.csv")
+    parser.add_argument("--widths", default=str(stack_widths.TABLE), help="table of kimira.study.widths")
     args = parser.parse_args(argv)
     if args.jobs < 1:
         parser.error("--jobs must be at least 1")
@@ -296,7 +332,10 @@ def main(argv=None):
         ratio = round(result["ratio"], 2)
         print(f"p/n study: r = {ratio:.2f}", flush=True)
 
-    rows = sweep(ratio, args.run_dir, args.jobs, calibration)
+    widths = stack_widths.load_table(args.widths)
+    sum_strength = stack_widths.lowest_sum_strength(widths)
+    print(f"sum strength {sum_strength:g}, the lowest that the widths table admits", flush=True)
+    rows = sweep(ratio, sum_strength, widths, args.run_dir, args.jobs, calibration)
     chosen = choose(rows)
     print(table(rows))
     print(f"chosen: carry strength {chosen['carry']:g}, fan-out {chosen['fanout']:g}")
