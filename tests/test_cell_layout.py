@@ -153,7 +153,7 @@ def test_pin_without_a_stub_fails(tmp_path):
 # The committed cells
 def test_adders_have_no_met2():
     assert not mfa.STYLE.always_on
-    assert mfa.STYLE.contactless == frozenset()
+    assert mfa.STYLE.contactless == frozenset({"cn1", "sn2"})
 
 
 def test_flop_table_and_diagram_agree(template):

@@ -78,9 +78,9 @@ def test_missing_plain_measure_fails():
 
 def test_hand_capacitance_of_cin():
     rows = sizing.load_table(TABLE)
-    # CIN drives 0.84 + 0.42 + 0.63 um of nfet and 2.82 + 1.41 + 2.115 um of pfet, all 0.15 um long
-    nfet = 1.89e-6 * (0.15e-6 * 3.9 * 8.854e-12 / 4.148e-9 + 2 * 2.449068e-10)
-    pfet = 6.345e-6 * (0.15e-6 * 3.9 * 8.854e-12 / 4.23e-9 + 2 * 5.93202e-11)
+    # CIN drives 0.65 + 0.46 + 0.63 um of nfet and 2.925 + 1.95 + 2.925 um of pfet, all 0.15 um long
+    nfet = 1.74e-6 * (0.15e-6 * 3.9 * 8.854e-12 / 4.148e-9 + 2 * 2.449068e-10)
+    pfet = 7.8e-6 * (0.15e-6 * 3.9 * 8.854e-12 / 4.23e-9 + 2 * 5.93202e-11)
     assert check.hand_capacitance(rows, "kimira__mfa_1", "CIN") == pytest.approx((nfet + pfet) * 1e12, rel=1e-3)
 
 

@@ -34,21 +34,27 @@ def test_extraction_without_capacitors_fails(tmp_path):
 
 
 # Calibration against the nets of the sizing rows
+def drawn_rows():
+    return sizing.load_table(estimate.TABLE)
+
+
 def test_connections_of_the_drawn_cell():
-    counts = estimate.connections(estimate.drawn_rows(), "kimira__mfa_1")
-    assert counts["A"] == 22 and counts["CIN"] == 17 and counts["COUT"] == 3
+    # A has 4 nfet and 11 pfet fingers, CIN 3 and 8
+    counts = estimate.connections(drawn_rows(), "kimira__mfa_1")
+    assert counts["A"] == 15 and counts["CIN"] == 11 and counts["COUT"] == 3
     assert "VPWR" not in counts
 
 
 def test_calibration_with_a_foreign_net_fails():
     with pytest.raises(ValueError, match="nets Y are not in the sizing rows"):
-        estimate.calibrate(CASES / "estimate_small.spice", estimate.drawn_rows(), "kimira__mfa_1")
+        estimate.calibrate(CASES / "estimate_small.spice", drawn_rows(), "kimira__mfa_1")
 
 
 def test_committed_calibration_reads():
     table = estimate.load_calibration()
-    assert set(table) == set(estimate.connections(estimate.drawn_rows(), "kimira__mfa_1"))
-    assert table["CIN"] == pytest.approx(4.9252 / 17, rel=1e-3)
+    assert set(table) == set(estimate.connections(drawn_rows(), "kimira__mfa_1"))
+    cin = next(line for line in estimate.CALIBRATION.read_text().splitlines() if line.startswith("CIN,"))
+    assert table["CIN"] == pytest.approx(float(cin.split(",")[2]) / 11, rel=1e-3)
 
 
 def test_garbled_calibration_fails():
@@ -68,18 +74,19 @@ def test_half_region_from_the_rules():
 
 
 def test_netlist_geometry_and_wiring():
-    rows = sizing.cell_rows("kimira__mfa_1", 3.34, 3, 1, 1.0)
+    rows = drawn_rows()
     calibration = {net: 0.1 for net in estimate.connections(rows, "kimira__mfa_1")}
     text = estimate.netlist(rows, "kimira__mfa_1", calibration, "table.csv")
     lines = text.splitlines()
     assert lines[0] == "* Estimated parasitics by kimira.study.estimate from table.csv"
-    assert "XMNCA1_0 cn1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0588 as=0.0588 pd=0.7 ps=0.7" in lines
+    # Half of a 0.28 um region: 0.14 x 0.65 um, and a perimeter of 0.65 + 2 x 0.14 um
+    assert "XMNCA1_0 cn1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.091 as=0.091 pd=0.93 ps=0.93" in lines
     counts = estimate.connections(rows, "kimira__mfa_1")
     assert f"Cwire_CIN CIN VGND {0.1 * counts['CIN']:.5g}f" in lines
-    assert sum(line.startswith("X") for line in lines) == 57
+    assert sum(line.startswith("X") for line in lines) == 50
 
 
 def test_net_missing_from_calibration_fails():
-    rows = sizing.cell_rows("kimira__mfa_1", 3.34, 3, 1, 1.0)
+    rows = drawn_rows()
     with pytest.raises(ValueError, match="the wiring calibration has no nets"):
         estimate.netlist(rows, "kimira__mfa_1", {"A": 0.1}, "table.csv")

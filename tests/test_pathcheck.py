@@ -7,15 +7,23 @@ import pytest
 from kimira import sizing
 from kimira.study import pathcheck
 from kimira.sizing import NFET, PFET
+from kimira.study import widths as stack_widths
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 
 
+STRENGTHS = {"carry": 1.0, "sum": 0.4}
+
+
+def drawn_rows():
+    widths = stack_widths.load_table(stack_widths.TABLE)
+    return sizing.cell_rows("kimira__mfa_1", 3.34, 3, 1, 1.0, 0.4, widths)
+
+
 def names():
-    rows = sizing.cell_rows("kimira__mfa_1", 3.34, 3, 1, 1.0)
-    return pathcheck.deck(rows, "kimira__mfa_1", 3.34, {"carry": 1.0, "sum": 0.5})[1]
+    return pathcheck.deck(drawn_rows(), "kimira__mfa_1", 3.34, STRENGTHS)[1]
 
 
 def currents(path):
@@ -38,31 +46,40 @@ def test_paths():
 
 
 def test_deck_draws_each_finger():
-    rows = sizing.cell_rows("kimira__mfa_1", 3.34, 3, 1, 1.0)
-    text, _ = pathcheck.deck(rows, "kimira__mfa_1", 3.34, {"carry": 1.0, "sum": 0.5})
+    text, _ = pathcheck.deck(drawn_rows(), "kimira__mfa_1", 3.34, STRENGTHS)
     assert "@" not in text
-    assert text.count("Xpcarry_0_CA1_") == 3 and text.count("Xncarry_0_CA1_") == 2
-    assert "Xnsum_ref nsum_ref_d vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.3" in text
-    assert "Xpsum_ref psum_ref_d 0 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.403 l=0.3" in text
+    assert text.count("Xpcarry_0_CA1_") == 3 and text.count("Xncarry_0_CA1_") == 1
+    assert "Xnsum_ref nsum_ref_d vdd 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.375" in text
+    assert "psum_ref" not in text and "pcarry_ref" not in text
 
 
 # The fixture against a hand calculation and against the p/n study's own deck
 def test_fixture_ratios_by_hand():
     results = {(entry["stage"], entry["kind"]): entry for entry in pathcheck.judge(currents(FIXTURES / "path_ok.txt"),
                                                                                    names())}
-    assert results[("carry", NFET)]["ratio"] == pytest.approx(2.081604 / 1.755072, rel=1e-6)
-    assert results[("sum", NFET)]["path"] == ("SA1", "SCO")
-    assert results[("sum", NFET)]["ratio"] == pytest.approx(1.040802 / 1.360160, rel=1e-6)
-    assert results[("sum", PFET)]["path"] == ("SA2", "SB2", "SC2")
+    assert results[("carry", NFET)]["ratio"] == pytest.approx(1.682896 / 1.755072, rel=1e-6)
+    assert results[("carry", PFET)]["ratio"] == pytest.approx(1.746079 / 1.755072, rel=1e-6)
+    assert results[("sum", NFET)]["path"] == ("SA2", "SB2", "SC2")
+    assert results[("sum", PFET)]["ratio"] == pytest.approx(1.141747 / 1.145239, rel=1e-6)
+    assert all(entry["passed"] for entry in results.values())
 
 
 def test_reference_current_lies_between_the_pn_study_currents():
     # The p/n study measured the same 0.42/0.15 nfet at |VDS| = 0.9 V and 1.8 V in another deck
-    pn = read_measures((FIXTURES / "pn_round_ok.txt").read_text(), ["idsat_n", "idmid_n", "idsat_p", "idmid_p"], "pn")
-    values = currents(FIXTURES / "path_ok.txt")
-    assert pn["idmid_n"] < values["ncarry_ref"] < pn["idsat_n"]
-    reference_pfet = abs(values["pcarry_ref"]) / 3.34
-    assert pn["idmid_p"] < reference_pfet < pn["idsat_p"]
+    pn = read_measures((FIXTURES / "pn_round_ok.txt").read_text(), ["idsat_n", "idmid_n"], "pn")
+    assert pn["idmid_n"] < currents(FIXTURES / "path_ok.txt")["ncarry_ref"] < pn["idsat_n"]
+
+
+# A pull-up that matches a pfet reference still misses the nfet's current (review row M5)
+def test_pull_up_matching_its_pfet_reference_fails():
+    # This run had pull-ups sized to a 1.403/0.30 pfet reference (85.3 uA), and the sum
+    # stage's nfet reference of 0.42/0.30 carries 136.0 uA
+    values = currents(FIXTURES / "path_pfet_reference.txt")
+    assert abs(read_measures((FIXTURES / "path_pfet_reference.txt").read_text(), ["psum_ref"], "old")["psum_ref"]) == \
+        pytest.approx(85.2847e-6)
+    entry = next(entry for entry in pathcheck.judge(values, names()) if (entry["stage"], entry["kind"]) == ("sum", PFET))
+    assert entry["ratio"] == pytest.approx(0.8269742 / 1.360160, rel=1e-6)
+    assert not entry["passed"]
 
 
 # The weakest path is the worst, in either order
@@ -86,8 +103,8 @@ def test_limit(ratio, passed):
 
 def test_dead_reference_fails():
     values = {name: 100e-6 for name in names().values()}
-    values["pcarry_ref"] = 0.0
-    with pytest.raises(ValueError, match="carry pfet_01v8_hvt: the reference inverter carries no current"):
+    values["ncarry_ref"] = 0.0
+    with pytest.raises(ValueError, match="carry nfet_01v8: the reference inverter carries no current"):
         pathcheck.judge(values, names())
 
 
@@ -105,16 +122,22 @@ def test_garbled_measure_fails():
 # Open rows of the pending list
 def test_listed_misses_are_open():
     rows = pathcheck.listed(CASES / "pending_paths.txt")
-    assert set(rows) == {"carry_n", "sum_n"}
-    results = pathcheck.judge(currents(FIXTURES / "path_ok.txt"), names())
-    assert pathcheck.verdict(results, rows) == (["carry_n", "sum_n"], [])
+    assert set(rows) == {"carry_n", "sum_n", "sum_p"}
+    results = pathcheck.judge(currents(FIXTURES / "path_pfet_reference.txt"), names())
+    assert pathcheck.verdict(results, rows) == (["carry_n", "sum_n", "sum_p"], [])
 
 
 def test_unlisted_miss_fails():
-    rows = {"carry_n": "too strong"}
-    open_items, problems = pathcheck.verdict(pathcheck.judge(currents(FIXTURES / "path_ok.txt"), names()), rows)
-    assert open_items == ["carry_n"]
+    rows = {"carry_n": "too strong", "sum_p": "too weak"}
+    results = pathcheck.judge(currents(FIXTURES / "path_pfet_reference.txt"), names())
+    open_items, problems = pathcheck.verdict(results, rows)
+    assert open_items == ["carry_n", "sum_p"]
     assert len(problems) == 1 and "sum nfet_01v8 path SA1-SCO carries 0.765 times" in problems[0]
+
+
+def test_drawn_cell_has_no_open_row():
+    results = pathcheck.judge(currents(FIXTURES / "path_ok.txt"), names())
+    assert pathcheck.verdict(results, {}) == ([], [])
 
 
 def test_stale_row_fails():

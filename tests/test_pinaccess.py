@@ -16,7 +16,7 @@ OLD_MFA_2 = CASES / "kimira__mfa_2_square_pins.lef"
 def test_read_macro():
     name, width, signals = read_macro(ROOT / "lef" / "kimira__mfa_1.lef")
     assert name == "kimira__mfa_1"
-    assert width == 40 * SITE_NM
+    assert width == 35 * SITE_NM
     assert signals == ["A", "B", "CIN", "COUT", "SUM"]
 
 

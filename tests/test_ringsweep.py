@@ -5,7 +5,9 @@ from pathlib import Path
 
 import pytest
 
+from kimira import sizing
 from kimira.study import estimate, ringsweep
+from kimira.study import widths as stack_widths
 from kimira.spice import read_measures
 
 CASES = Path(__file__).parent / "cases"
@@ -132,14 +134,44 @@ def test_sweep_short_row_fails():
 
 def test_choice_without_mirror_rows_fails():
     rows = [row for row in ringsweep.load_sweep(CASES / "sweep_grid.csv") if row["ring"] == "fa_1"]
-    with pytest.raises(ValueError, match="no kimira__mfa_1 rings"):
+    with pytest.raises(ValueError, match="no simulated kimira__mfa_1 rings"):
         ringsweep.choose(rows)
+
+
+def test_refused_points_are_never_chosen():
+    rows = ringsweep.load_sweep(CASES / "sweep_grid.csv")
+    best = ringsweep.choose(rows)
+    for row in rows:
+        if row is not best and row["adder"] == ringsweep.MIRROR:
+            row["status"] = "refused: 37 sites, over the budget of 36"
+    assert ringsweep.choose(rows) is best
+    best["status"] = "refused: 37 sites, over the budget of 36"
+    with pytest.raises(ValueError, match="no simulated"):
+        ringsweep.choose(rows)
+
+
+# Points judged before any ring runs (review rows M2 and M3)
+@pytest.fixture(scope="module")
+def widths():
+    return stack_widths.load_table(stack_widths.TABLE)
+
+
+def test_point_over_budget_is_refused_before_the_path_check(tmp_path, widths):
+    rows, count, status = ringsweep.admit(1.25, 3, 3.34, 0.4, widths, tmp_path)
+    assert count == 45 and status == "refused: 45 sites, over the budget of 36"
+    assert not (tmp_path / "paths").exists()
+
+
+def test_unmeasured_strength_is_refused(tmp_path, widths):
+    rows, count, status = ringsweep.admit(0.8, 3, 3.34, 0.4, widths, tmp_path)
+    assert rows is None and status.startswith("refused: the widths table has no carry")
 
 
 # Deck preparation without ngspice
 def test_prepared_deck_has_no_placeholder(tmp_path, extracted):
     calibration = estimate.load_calibration()
-    netlist = ringsweep.estimated_netlist(tmp_path, 3.34, 1.0, 3, calibration)
+    rows = sizing.load_table(estimate.TABLE)
+    netlist = ringsweep.estimated_netlist(tmp_path, rows, calibration)
     text = ringsweep.prepare("mfa_c1_f3", tmp_path, netlist, ringsweep.MIRROR)
     assert "@" not in text.replace("$&", "")
     assert text.count(" kimira__mfa_1\n") == 15
