@@ -137,9 +137,10 @@ models: char
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# The p/n study and the sweep, which set RATIO, CARRY and FANOUT
+# The p/n study, the stack widths and the sweep, which set RATIO, CARRY, SUM and FANOUT
 studies: extract
 	$(PYTHON) -m kimira.study.pnratio --run-dir build/pn
+	$(PYTHON) -m kimira.study.widths --run-dir build/widths
 	$(PYTHON) -m kimira.study.ringsweep --jobs $$(nproc) --ratio $(RATIO) --run-dir build/sweep
 
 pictures: layout

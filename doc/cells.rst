@@ -6,7 +6,7 @@ Every cell sits in a 2.72 um row of sky130_fd_sc_hd with 0.46 um sites. VPWR and
 kimira__mfa_1
 -------------
 
-The 28-transistor mirror full adder with an x1 output stage, 40 sites (18.40 um) wide, against 16 sites for sky130_fd_sc_hd__fa_1. Its carry stage is sized at strength 1 and its sum stage at strength 0.5, and doc/sizing.rst derives its networks, Euler paths and widths.
+The 28-transistor mirror full adder with an x1 output stage, 35 sites (16.10 um, 43.79 um\ :sup:`2`) wide, against 16 sites for sky130_fd_sc_hd__fa_1 and a budget of 36. Its carry stage is sized at strength 1 and its sum stage at strength 0.4, every worst-case path carries its stage's reference current within 10%, and doc/sizing.rst derives its networks, Euler paths and widths.
 
 .. image:: images/kimira__mfa_1.png
    :width: 100%
@@ -30,17 +30,17 @@ The 28-transistor mirror full adder with an x1 output stage, 40 sites (18.40 um)
      - supply
      -
 
-The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact. The p side is two strips with one diffusion break: the COUT inverter with the carry stage, and the sum stage with the SUM inverter. Where two groups crowd each other, the generator back-tracks and may put a contact in the gap of the break. Where the finger width changes along a strip, the diffusion steps inside a region that has no gate beside the step. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not. The pin shape is then the whole li1 shape under the label, as in the kit's cells. With only the 0.17 um square under the label as the pin, the rest of that li1 became an obstruction that touched the pin, and OpenROAD's detailed router found no access point on CIN of kimira__mfa_2. ``make pinaccess`` runs the router's pin access on both cells in all four orientations and at each of the 17 offsets between the 0.46 um sites and the 0.34 um met1 tracks, and fails if any signal pin has no access point.
+The layout is placed from cells/kimira__mfa.stick, and ``make pictures`` draws the image above from the built GDS. Every pfet finger is 0.975 um, so the p side is one strip with no break, from son at the left edge through the sum stage, the SUM inverter, the carry stage and the COUT inverter to cp2 at the right edge. n diffusion lies only under columns with an nfet, in pieces at least two columns apart. cn1 and sn2 are the only inner nodes without a contact, each one region shared by two single-finger nfets. Devices are grouped by gate net, so each group of poly columns takes one strap and one contact, and where two groups crowd each other the generator back-tracks. The nets are then wired in li1 and met1 by the router in kimira/layout/router.py, which keeps every two nets' li1 two grid steps apart and never stacks two mcons on neighbouring met1 rows. The cell has no met2. Before routing, one li1 node of each signal pin is chosen and met1 is kept off it, so that a router's mcon landing fits there, and the generator fails if it does not. The pin shape is then the whole li1 shape under the label, as in the kit's cells. With only the 0.17 um square under the label as the pin, the rest of that li1 became an obstruction that touched the pin, and OpenROAD's detailed router found no access point on CIN of kimira__mfa_2. ``make pinaccess`` runs the router's pin access on both cells in all four orientations and at each of the 17 offsets between the 0.46 um sites and the 0.34 um met1 tracks, and fails if any signal pin has no access point.
 
 kimira__mfa_2
 -------------
 
-The same core as kimira__mfa_1 with both output inverters doubled, as the kit's fa_2 doubles fa_1's. Each inverter has 2 nfet fingers of 0.63 um and 5 pfet fingers of 0.845 um. The cell is 47 sites (21.62 um) wide, against 18 sites for sky130_fd_sc_hd__fa_2, and within its budget of 56 sites. Its pins and functions are those of kimira__mfa_1.
+The same core as kimira__mfa_1 with both output inverters doubled, as the kit's fa_2 doubles fa_1's. Each inverter has 2 nfet fingers of 0.58 um and 4 pfet fingers of 0.975 um. The cell is 39 sites (17.94 um, 48.80 um\ :sup:`2`) wide, against 18 sites for sky130_fd_sc_hd__fa_2, and within its budget of 42 sites. Its pins and functions are those of kimira__mfa_1.
 
 .. image:: images/kimira__mfa_2.png
    :width: 100%
 
-The stick diagram has a section of its own in cells/kimira__mfa.stick. The wider inverters move the routing of A, B, CIN, con and son between the two stages into one channel, where the router found no solution in 150 passes, so the x2 cell has one empty column more in the diffusion break. The SUM inverter's pfets are wider than the sum stage's, so the diffusion steps in a region between them, as it does before the carry stage.
+The stick diagram has a section of its own in cells/kimira__mfa.stick, with the columns of kimira__mfa_1 and each inverter's two extra pfet fingers beside its first two. The two nfet fingers of each inverter share their VGND source.
 
 kimira__rdfxtp_1
 ----------------

@@ -128,18 +128,18 @@ The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extrac
    * - 14
      - At carry strength 0.75 each carry nfet is one finger, so cn1 becomes diffusion shared by MNCA1 and MNCB1, and a fault that removes cn1's routing changes nothing.
      - high
-     - The fault is written against the cell as drawn. At the chosen carry strength of 1 each carry nfet has two fingers, cn1 is two diffusion regions joined only by routing, and the patch removes that routing. No finger is kept to serve the fault.
-     - fixed: tests/faults/cut_carry_node.patch, the faults check of ``signoff run`` (lvs must fail)
+     - The fault is written against the cell as drawn. At the chosen carry strength of 1 each carry nfet (MNCA1, MNCB1) is one finger of 0.65 um, and cn1 is one diffusion region that the two share with no contact. The patch draws a gap of one poly width in the middle of cn1's n diffusion in the drawing step of kimira/layout/cell.py, so the two devices no longer share a node. DRC also flags the gap (difftap.3), as the patch's header says. No finger is kept to serve the fault.
+     - fixed: tests/faults/cut_carry_node.patch and the faults check of ``signoff run`` (lvs must fail). With the patch applied in a copy of the project, ``signoff run --only lvs`` fails on kimira__mfa_1 and kimira__mfa_2 and passes on kimira__rdfxtp_1
    * - 15
      - References at strengths 0.75 and 0.5 are nfets of 0.315 and 0.21 um, which the kit has no model for, and r was measured at 0.42 um only.
      - high
-     - Below strength 1 a reference keeps 0.42 um and takes a longer L (0.42/0.30 at strength 0.5). A simulation checks each stage's weakest pull-down and pull-up path against its reference inverter within 10%.
-     - open: kimira.study.pathcheck (``make pathcheck``) finds the p paths within 3% and both n paths outside 10% (1.19 for the carry stage, 0.77 for the sum stage). Both stand in signoff/pending as sizing:path rows.
+     - Below strength 1 a reference keeps 0.42 um and takes a longer L (0.42/0.30 at strength 0.5). A simulation checks each stage's worst-case pull-down and pull-up paths against the current of the stage's nfet reference within 10% (rows M2 and M5).
+     - fixed: kimira.study.pathcheck (``make pathcheck``) at tt on the drawn fingers finds every worst-case path within 10% of its stage's nfet reference current. The carry stage's n path carries 168.3 uA against 175.5 uA (0.959) and its p path 174.6 uA (0.995). The sum stage's n path carries 114.0 uA against 114.5 uA (0.996) and its p path 114.2 uA (0.997). The sizing:path rows have left signoff/pending
    * - 16
      - The objective cannot choose the sum strength, because every cut lowers both energy and delay down to the finger floor, where the paths stop matching.
      - medium
-     - The sum strength is fixed by the rule at 0.5. The sweep covers carry strength and fan-out only, and scores closer than the estimate's 5% error are a tie that the faster point wins.
-     - fixed: tests/test_sizing.py (test_strength_below_floor_is_refused at 0.45), tests/test_ringsweep.py (test_tie_goes_to_the_faster, test_tie_just_inside_and_outside)
+     - The sum strength is fixed by the rule at 0.4, the lowest strength on a 0.05 grid at which every sum stack reaches the reference current within 10% with no finger held at the 0.42 um floor. At 0.35 the two-high nfet would need less than 0.42 um, and held at the floor it is 2% strong. A strength of 0.3 is refused. The sweep covers carry strength and fan-out only, and scores closer than the estimate's 5% error are a tie that the faster point wins.
+     - fixed: tests/test_widths.py (test_sum_strength_at_the_floor_is_not_the_lowest, test_scan_that_does_not_reach_the_floor_fails), and the tie tests of tests/test_ringsweep.py, which are unchanged (test_tie_goes_to_the_faster, test_tie_just_inside_and_outside)
    * - 17
      - The adder ring had no line in the CI budget, and its deck stopped at 120 ns with fixed 1.8 V supplies, before the fa_1 ring's eleventh rise at ss.
      - medium
@@ -154,7 +154,48 @@ The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extrac
      - A sweep on schematic netlists chose a cell that is slower than fa_1 after extraction (8.83 ns against 8.71 ns at tt), because those netlists carry no diffusion or wiring capacitance while fa_1's extracted ring runs at 8.71 ns against 4.95 ns on its schematic.
      - high
      - The sweep runs on study netlists with diffusion geometry for every finger and wiring calibrated once against the extracted cell, against the extracted fa_1 in the same run. The estimate of the chosen point is then compared with its extraction.
-     - fixed: kimira.study.estimate, kimira.study.ringsweep (doc/sizing.rst), and the adder_ring_speed row of ``signoff run`` at tt and ss
+     - fixed: kimira.study.estimate, kimira.study.ringsweep (doc/sizing.rst), and the adder_ring_speed row of ``signoff run`` at tt and ss. The estimate of the redrawn cell gives a period 1.4% shorter and an energy 2.4% lower than its extraction, and sizing:estimate:energy has left signoff/pending
+
+Review of the measured stack factors and the compacted adder
+-------------------------------------------------------------
+
+This review read the statement of work, the plan and the landed project after two of the adder's paths had missed their references by more than 10% and its wiring had come to 2.4 times fa_1's, and it ran two ngspice probes at tt with the path check's metric.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Most inner nodes cannot be drawn without a contact. A node that more finger edges touch than its one region holds becomes a series chain that the schematic lacks, and LVS merges parallel devices only.
+     - high
+     - A node is left without a contact only when exactly two single-finger devices share it in one region.
+     - fixed: in the redrawn adders only cn1 and sn2 have no contact (kimira/cells/mfa.py), and the other inner nodes are contacted and wired. The lvs check of ``signoff run`` passes with 50 devices in kimira__mfa_1 and 56 in kimira__mfa_2. The generator refuses the other cases in tests/test_cell_layout.py (test_node_of_a_two_finger_device_needs_a_contact, test_node_that_drives_a_gate_needs_a_contact, test_node_in_two_regions_needs_a_contact)
+   * - M2
+     - Widths measured on one device do not survive the finger split, since two fingers carry 9 to 15% less than one device of the same total width. One factor per stage cannot serve the sweep either.
+     - high
+     - kimira.study.widths finds the finger width of each stack for each strength that the study visits. Within each finger count it bisects a fixed number of times (two rounds for the ends and seven halvings on the 5 nm grid), and it chooses the count by path current. Counts whose currents lie within 2% of the best are a tie that the fewest fingers win. Without the tie the search took five pfet fingers of 0.595 um over three of 0.975 um for 0.3%. A strength that no count brings within 10% is refused.
+     - fixed: tests/test_widths.py (test_search_never_asks_below_the_model_floor, test_two_fingers_are_judged_by_current, test_strength_out_of_reach_is_refused, and test_tie_goes_to_fewer_fingers in both orders), and the path check at each sweep point
+   * - M3
+     - The site budgets hold only up to a carry strength near 1.05.
+     - medium
+     - The sweep counts each point in sites from its sizing table, at 0.43 um a finger, 0.475 um at each strip end and 0.52 um for each width step, and refuses the points over budget.
+     - fixed: with pull-ups matched to the nfet's current (row M5) the sum stage needs 17 pfet fingers, where the plan estimated 14. Only carry strength 1 at fan-out 3 fits the 36 sites of kimira__mfa_1's budget, and the other 24 points are refused before they are simulated. kimira__mfa_1 is drawn in 35 sites, and kimira__mfa_2 in 39 against its budget of 42. tests/test_sizing.py (test_chosen_point_fits_its_budget, test_carry_above_one_is_over_budget, test_width_step_counts_as_a_break), tests/test_ringsweep.py (test_point_over_budget_is_refused_before_the_path_check) and the lef check of ``signoff run`` cover it
+   * - M5
+     - References below strength 1 are not balanced. The pfet reference at a long L carries 0.59 to 0.87 of its nfet's current, and a sum stage whose pull-ups match their own reference rises about 1.7 times slower than it falls.
+     - medium
+     - Each path of a stage, pull-down and pull-up alike, is matched to the current of the stage's nfet reference. The path check draws no pfet reference.
+     - fixed: tests/test_pathcheck.py (test_pull_up_matching_its_pfet_reference_fails, in which the earlier cell's sum pull-ups carry 0.97 of their 1.403/0.30 pfet reference but 0.608 of the 0.42/0.30 nfet's current, and fail) and ``make pathcheck``
+
+Row M4 of the plan's third review, the cost of the flop's characterisation, stands with its measurements in the section Review of the measured-width plan.
+
+Two more findings were made while the adders were drawn. The plan's limit of 1.0 um on a pfet finger leaves no row for a gate contact in a column that also holds a 0.65 um nfet, because at 0.98 um the contact misses licon.9 with psd.5a by 5 nm. Pfet fingers are therefore limited to 0.975 um. Two gate contacts cannot sit on neighbouring columns either, since a pad is 0.27 um wide on a pitch of 0.43 um and poly.2 asks for 0.21 um between them, and a gate group of one column needs wider groups beside it. The column order was chosen from Euler trails of both stages with a short scripted search, which is not committed.
+
+Pfet fingers within 3% of the widest are drawn at the widest, so that the p side is one strip with no width step. The sum stage's two-high pfets and the output pfets move from 0.96 and 0.97 um to 0.975 um. The path check measures them as drawn, and the sum stage's two-high p stack stays within 2% of its reference current.
 
 Review of the characteriser
 ---------------------------
@@ -246,7 +287,7 @@ After kimira__rdfxtp_1 was first drawn (commit 2d6596f, 21 sites, one NOR pull-u
 Review of the measured-width plan
 ---------------------------------
 
-The plan's third review worked through the measured widths, the compacted adders and the flop's characterisation cost. Row M4 is the one that this characterisation answers, and rows M1 to M3 and M5 come with the adders' measured widths.
+The plan's third review worked through the measured widths, the compacted adders and the flop's characterisation cost. Row M4 is the one that this characterisation answers. Rows M1 to M3 and M5 stand in the section Review of the measured stack factors and the compacted adder.
 
 .. list-table::
    :header-rows: 1

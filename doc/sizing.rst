@@ -109,69 +109,104 @@ The current ratio is the second simulation that checks r, and it agrees to 0.01.
 Sizing rule per stage
 ---------------------
 
-The report names the path from Cin to Cout as the one worth widening (its paragraph on the reference inverter), and only the carry stage lies on the ripple path. Each stage therefore has a reference inverter of its own, of strength s: an nfet of W/L = s x 0.42/0.15 and a pfet r times as wide. A device in a stack of k gets k times its stage's reference W/L at L = 0.15 um, so each worst-case path of a stage has the drive of that stage's reference. The kit has no model bin below 0.42 um, so a reference below strength 1 keeps W = 0.42 um and takes a longer L instead, snapped up to the 5 nm grid.
+The report names the path from Cin to Cout as the one worth widening (its paragraph on the reference inverter), and only the carry stage lies on the ripple path. Each stage therefore has a reference inverter of its own, of strength s, with an nfet of W/L = s x 0.42/0.15. The kit has no model bin below 0.42 um, so a reference below strength 1 keeps W = 0.42 um and takes a longer L instead, snapped up to the 5 nm grid (0.42/0.375 at s = 0.4).
 
-.. list-table:: Reference inverters at r = 3.34
+The stage's target current I_ref(s) is that nfet's mean drain current while its drain moves from VDD to VDD/2 with the gate on, the current that sets a 50% delay. Every worst-case pull-down path and every worst-case pull-up path of the stage must carry I_ref(s) within 10%. The pull-ups are held to the nfet's current and not to a pfet reference, because r was measured at L = 0.15 um, and a pfet reference at the longer L of a weak stage carries only 0.59 to 0.87 of its nfet's current. A sum stage whose pull-ups matched such a reference would rise about 1.7 times slower than it falls.
+
+Two short nfets in series lose less to velocity saturation than one device of twice the length, and the upper device of a stack loses gate drive to the inner node and gains threshold from the body effect. So k times the reference W/L, the report's rule, misses the target by up to 23% in SKY130. Every stack is therefore sized by simulation, for every strength that the study visits.
+
+Stack widths
+------------
+
+kimira.study.widths builds one path of each stack height in benches/stack_width.sp, at every finger count from one to six, with the path's gates on and its far end on the rail, and the stage's reference nfet beside them. Each finger count gets a bisection of fixed count over the finger width that the models and the row allow: two rounds measure the ends and seven rounds halve the bracket down to one 5 nm grid step, and the grid width whose current lies closest to I_ref(s) is kept. The finger limits are 0.65 um for nfets and 0.975 um for pfets, and no finger is ever asked for below 0.42 um. Each stage strength is one ngspice session, which loads the models once and then takes every round through ``alterparam``, and a pool of workers runs the sessions.
+
+The finger count is chosen by current, not by width, because two fingers of W/2 carry 9 to 15% less than one device of W. Counts whose currents lie within 2% of the best are a tie, and the fewest fingers win, because every finger adds a column to the cell. Without the tie the search drew the carry pull-ups at strength 1 as five fingers of 0.595 um (1.003 of the target) instead of three of 0.975 um (0.995). A strength at which some stack cannot reach I_ref(s) within 10% at any finger count is refused.
+
+.. list-table:: Stack widths at tt, 1.80 V, 25 C (cells/kimira__mfa.widths.csv)
    :header-rows: 1
 
-   * - Strength
-     - nfet W/L (um)
-     - pfet W/L (um)
-   * - 1.25
-     - 0.525/0.15
-     - 1.754/0.15
-   * - 1
-     - 0.42/0.15
-     - 1.403/0.15
-   * - 0.75
-     - 0.42/0.20
-     - 1.403/0.20
-   * - 0.5
-     - 0.42/0.30
-     - 1.403/0.30
+   * - Stage
+     - Strength
+     - I_ref (uA)
+     - nfet stack
+     - pfet stack
+   * - carry
+     - 0.5
+     - 136.0
+     - 2-high: 1 x 0.55 um (0.994)
+     - 2-high: 3 x 0.755 um (0.998)
+   * - carry
+     - 0.75
+     - 159.0
+     - 2-high: 1 x 0.62 um (0.996)
+     - 2-high: 3 x 0.885 um (0.999)
+   * - carry
+     - 1
+     - 175.5
+     - 2-high: 1 x 0.65 um (0.959)
+     - 2-high: 3 x 0.975 um (0.995)
+   * - carry
+     - 1.25
+     - 219.2
+     - 2-high: 2 x 0.44 um (0.997)
+     - 2-high: 4 x 0.915 um (0.999)
+   * - carry
+     - 1.5
+     - 270.3
+     - 2-high: 2 x 0.55 um (1.000)
+     - 2-high: 5 x 0.905 um (1.002)
+   * - sum
+     - 0.4
+     - 114.5
+     - 2-high: 1 x 0.46 um (0.998), 3-high: 1 x 0.63 um (0.996)
+     - 2-high: 2 x 0.96 um (1.001), 3-high: 3 x 0.975 um (0.997)
 
-A width above the finger limit (nfet 0.65 um, pfet 1.0 um) is split into ceil(W / limit) equal fingers. A core finger below 0.42 um would have to be raised to the model floor, which makes its path stronger than the stage's other paths, so kimira.sizing refuses any strength that needs it. The sum stage sits at s = 0.5, the lowest strength at which the rule still holds: its 2-stack nfets are then exactly 0.42 um and its 3-stack nfets 0.63 um. At 0.45 the 2-stack nfets would need 0.378 um, and above 0.516 the 3-stack nfets split into two fingers below 0.42 um, so the rule admits the sum stage only between 0.5 and 0.516. The sum stage is off the ripple path, so a stronger sum stage only loads CIN. The carry strength and the output inverters are chosen by the sweep below. An output nfet below 0.42 um is raised to it, and its pfet follows at r times the raised width.
+The figure in parentheses is the stack's current over I_ref(s). At carry strength 1 the two-high nfet would need about 0.672 um, which cannot be drawn: one finger stops at 0.65 um, and two fingers of that total would fall below the model floor. One finger of 0.65 um is 4.1% weak, inside the rule. The two-high nfet needs 0.552, 0.622 and 0.672 um at strengths 0.5, 0.75 and 1, so no single factor per stage serves the sweep.
+
+The sum stage is off the ripple path, so a smaller sum stage only unloads CIN, and the sweep could not choose its strength by speed or energy. Its strength is the lowest on a grid of 0.05 at which every sum stack reaches I_ref(s) within 10% with no finger held at the 0.42 um floor. The study scans 0.3 to 0.6. At 0.3 the two-high nfet, held at 0.42 um, carries 1.17 times the target and the strength is refused. At 0.35 it carries 1.021 times the target, inside the 10% but only because the floor holds it, so the rule stops there. The sum stage therefore sits at strength 0.4. kimira.sizing checks that the sum strength it is given is that lowest strength of the committed table, and that the scan reaches a strength below it.
+
+``python -m kimira.study.widths`` wrote the table at commit 517dcaa in 41 s on 8 cores (carry strengths 0.5 to 1.5, sum strengths 0.3 to 0.6). It stays out of CI, and ``make pathcheck`` checks its result on the drawn fingers instead.
 
 Path currents
 -------------
 
-kimira.study.pathcheck checks the rule by simulation. benches/path_check.sp builds every pull-down and pull-up path of both stages at the drawn finger widths from the committed sizing table, with the path's gates on and its far end on the rail, and the stage's reference inverter device beside them. It measures the mean drain current while the output moves from VDD to VDD/2 (n) or from 0 to VDD/2 (p), the current that sets a 50% delay, and compares the weakest path of each stage and side with the reference.
+kimira.study.pathcheck checks the rule apart from the search. benches/path_check.sp builds every pull-down and pull-up path of both stages at the drawn finger widths of the committed sizing table, with the path's gates on and its far end on the rail, and each stage's reference nfet beside them. It measures the same mean current and compares the weakest path of each stage and side with I_ref(s).
 
-.. list-table:: Weakest paths at tt, 1.80 V, 25 C, carry strength 1, sum strength 0.5
+.. list-table:: Weakest paths of kimira__mfa_1 at tt, 1.80 V, 25 C, carry strength 1, sum strength 0.4
    :header-rows: 1
 
    * - Stage
      - Side
      - Weakest path
      - Path (uA)
-     - Reference (uA)
+     - I_ref (uA)
      - Ratio
    * - carry
      - n
-     - A1, B1 (2 x 0.84 um)
-     - 208.2
+     - A1, B1 (1 x 0.65 um each)
+     - 168.3
      - 175.5 (0.42/0.15)
-     - 1.186
+     - 0.959
    * - carry
      - p
-     - A1, B1 (2 x 2.82 um)
-     - 168.5
-     - 174.1 (1.403/0.15)
-     - 0.968
+     - A1, B1 (3 x 0.975 um each)
+     - 174.6
+     - 175.5
+     - 0.995
    * - sum
      - n
-     - A3, CO (2 x 0.42 um)
-     - 104.1
-     - 136.0 (0.42/0.30)
-     - 0.765
+     - A2, B2, C2 (1 x 0.63 um each)
+     - 114.0
+     - 114.5 (0.42/0.375)
+     - 0.996
    * - sum
      - p
-     - A4, B4, C4 (3 x 2.12 um)
-     - 82.7
-     - 85.3 (1.403/0.30)
-     - 0.970
+     - A2, B2, C2 (3 x 0.975 um each)
+     - 114.2
+     - 114.5
+     - 0.997
 
-The p paths match their references within 3%, which also confirms r at the drawn finger widths. The n paths do not hold the 10% limit. Two short nfets in series lose less to velocity saturation than one device does, so the carry stack is 19% stronger than its 0.42/0.15 reference. A stack is also weaker than one long device, because its upper nfet loses gate drive to the inner node and its threshold rises with the body effect, so the sum stack carries 23% less than the 0.42/0.30 reference. The k times W rule of the report is therefore only a first-order rule for SKY130's nfets. Both misses stand in signoff/pending as sizing:path:carry_n and sizing:path:sum_n, and ``make pathcheck`` (about 7 s, part of ``make test``) fails if a miss is not listed there or a listed one passes. The mean current of the 0.42/0.15 reference nfet (175.5 uA) lies between the 164.6 uA and 185.4 uA that the p/n study's own deck measures at |VDS| = 0.9 V and 1.8 V, which checks the bench against a second simulation.
+Every path lies within 10%, so the rule of the statement of work holds on every worst-case path. These figures come from ``make pathcheck`` (about 8 s, part of ``make test``) at commit 9b400d9. It fails if a path misses the limit and is not listed in signoff/pending, or if a listed path passes. The mean current of the 0.42/0.15 reference nfet (175.5 uA) lies between the 164.6 uA and 185.4 uA that the p/n study's own deck measures at VDS = 0.9 V and 1.8 V, which checks the bench against a second simulation.
 
 Study netlists
 --------------
@@ -181,242 +216,133 @@ A schematic netlist carries no diffusion or wiring capacitance, and a sweep on s
 - each finger terminal gets half of a shared diffusion region, 0.14 um wide (half the 0.43 um gate pitch less the 0.15 um poly), as ad = as = 0.14 W and pd = ps = W + 0.28;
 - each signal net gets a grounded wiring capacitor of its count of connections (gate fingers and diffusion terminals) times a capacitance per connection.
 
-The capacitance per connection of each net was fitted once, to the coupling capacitors that ``signoff extract`` gave the first drawn cell (both stages at strength 1, fan-out 5, 50 sites, commit 99a15b5). cells/kimira__mfa.wirecap.csv holds it, written by ``python -m kimira.study.estimate calibrate --extracted build/extracted/kimira__mfa_1.spice``. It ranges from 0.10 fF (sp2) to 0.32 fF (B) per connection.
-
-The estimate of that first cell read its ring period 4.7% short of its extraction (8.418 ns against 8.829 ns) and its energy 5.8% low (181.2 fJ against 192.3 fJ), from ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` with the study code of commit 15209ef on the cell of commit 99a15b5.
+The capacitance per connection of each net is fitted to the coupling capacitors that ``signoff extract`` gives the drawn cell, so the fit follows the layout style. cells/kimira__mfa.wirecap.csv holds the fit to the cell drawn at the chosen point, written by ``python -m kimira.study.estimate calibrate --extracted build/extracted/kimira__mfa_1.spice`` at commit 9b400d9. It ranges from 0.12 fF (sp3) to 0.34 fF (B) per connection.
 
 Sweep
 -----
 
 kimira.study.ringsweep runs a ring of 15 adders with A = 1 and B = 0, closed by sky130_fd_sc_hd__nand2_1, at tt, 1.80 V, 25 C, for carry strengths 0.5, 0.75, 1, 1.25 and 1.5 and x1 fan-outs of 2 to 6 into one CIN. In the same run it takes the ring of sky130_fd_sc_hd__fa_1. The mirror adders are study netlists, and fa_1 and the NAND are their netlists from ``signoff extract``. benches/ring15.sp takes 20 ps steps and stops after a count of rising swings of the last COUT, and the period is measured over four cycles after two. The energy is the adders' own supply power times the period over 15, and the stage delay is the period over 32, counting the NAND as a sixteenth stage. The score is the energy per adder per cycle times the stage delay squared, because a ripple chain is judged by its carry delay. Scores within 5% of the lowest, the estimate's error in period, are a tie, and the fastest of them wins.
 
-.. list-table:: Rings at tt, 1.80 V, 25 C (mirror adders estimated, fa_1 extracted)
+Every point is judged before its ring runs. Its sizing table is built from the stack widths, and the point is refused when its carry strength is refused, when it needs more sites than the budget of kimira__mfa_1 (36), or when the path check fails on it. The site count takes 0.43 um for each pfet finger, 0.475 um at each end of the strip and 0.52 um for each step of the pfet finger width, which the p side needs wherever two finger widths meet.
+
+.. list-table:: Points of the sweep at tt, 1.80 V, 25 C
    :header-rows: 1
 
    * - Carry strength
      - Fan-out
-     - Period (ns)
-     - Energy per adder per cycle (fJ)
-     - Stage delay (ps)
-     - Score (fJ ns\ :sup:`2`)
+     - Sites
+     - Result
+   * - 0.5
+     - 2, 3 to 6
+     - 40, 38
+     - refused, over budget
+   * - 0.75
+     - 2, 3, 4 to 6
+     - 39, 37, 38
+     - refused, over budget
+   * - 1
+     - 2, 4 to 6
+     - 38, 37
+     - refused, over budget
+   * - 1
+     - 3
+     - 36
+     - simulated: 7.028 ns, 140.4 fJ, score 6.772 fJ ns\ :sup:`2`
+   * - 1.25
+     - 2 to 6
+     - 43 to 47
+     - refused, over budget
+   * - 1.5
+     - 2 to 6
+     - 48 to 52
+     - refused, over budget
    * - fa_1
-     - 
-     - 8.710
-     - 68.9
-     - 272.2
-     - 5.102
-   * - 0.5
-     - 2
-     - 7.868
-     - 129.3
-     - 245.9
-     - 7.818
-   * - 0.5
-     - 3
-     - 7.985
-     - 109.8
-     - 249.5
-     - 6.834
-   * - 0.5
-     - 4
-     - 8.230
-     - 106.3
-     - 257.2
-     - 7.032
-   * - 0.5
-     - 5
-     - 8.230
-     - 106.3
-     - 257.2
-     - 7.032
-   * - 0.5
-     - 6
-     - 8.230
-     - 106.3
-     - 257.2
-     - 7.032
-   * - 0.75
-     - 2
-     - 6.848
-     - 143.7
-     - 214.0
-     - 6.580
-   * - 0.75
-     - 3
-     - 7.048
-     - 124.1
-     - 220.2
-     - 6.022
-   * - 0.75
-     - 4
-     - 7.572
-     - 117.2
-     - 236.6
-     - 6.564
-   * - 0.75
-     - 5
-     - 7.572
-     - 117.2
-     - 236.6
-     - 6.564
-   * - 0.75
-     - 6
-     - 7.572
-     - 117.2
-     - 236.6
-     - 6.564
-   * - 1
-     - 2
-     - 6.454
-     - 162.5
-     - 201.7
-     - 6.612
-   * - 1
-     - 3
-     - 6.698
-     - 141.4
-     - 209.3
-     - 6.194
-   * - 1
-     - 4
-     - 7.150
-     - 130.4
-     - 223.4
-     - 6.511
-   * - 1
-     - 5
-     - 7.441
-     - 127.8
-     - 232.5
-     - 6.912
-   * - 1
-     - 6
-     - 7.441
-     - 127.8
-     - 232.5
-     - 6.912
-   * - 1.25
-     - 2
-     - 6.163
-     - 179.4
-     - 192.6
-     - 6.655
-   * - 1.25
-     - 3
-     - 6.373
-     - 161.3
-     - 199.1
-     - 6.398
-   * - 1.25
-     - 4
-     - 6.931
-     - 144.8
-     - 216.6
-     - 6.795
-   * - 1.25
-     - 5
-     - 7.492
-     - 139.6
-     - 234.1
-     - 7.651
-   * - 1.25
-     - 6
-     - 7.492
-     - 139.6
-     - 234.1
-     - 7.651
-   * - 1.5
-     - 2
-     - 5.863
-     - 196.4
-     - 183.2
-     - 6.595
-   * - 1.5
-     - 3
-     - 6.198
-     - 175.7
-     - 193.7
-     - 6.593
-   * - 1.5
-     - 4
-     - 6.680
-     - 159.3
-     - 208.8
-     - 6.943
-   * - 1.5
-     - 5
-     - 7.243
-     - 153.6
-     - 226.3
-     - 7.870
-   * - 1.5
-     - 6
-     - 7.546
-     - 151.4
-     - 235.8
-     - 8.421
+     -
+     - 16
+     - simulated: 8.710 ns, 68.9 fJ, score 5.102 fJ ns\ :sup:`2`
 
-Carry strength 0.75 at fan-out 3 has the lowest score (6.022). Carry strength 1 at fan-out 3 scores 2.9% higher (6.194) and runs 5% faster (6.698 ns against 7.048 ns), so the tie makes it the chosen point. At fan-outs above 3 the weaker carry strengths reach the 0.42 um output floor, where neighbouring rows repeat. These figures come from ``python -m kimira.study.ringsweep --jobs 5 --ratio 3.34 --run-dir build/sweep`` at commit 8f842f7, which also wrote doc/sizing_sweep.csv (6 minutes 24 s on 5 workers, 29 CPU-minutes). It needs the extracted fa_1 and nand2_1 in build/extracted, which ``make extract`` writes, and it stays out of CI.
+Only carry strength 1 at fan-out 3 fits the budget, so it is the chosen point. Below strength 1 the carry pull-ups are narrower than the sum stage's, and the p strip needs a width step. At other fan-outs the output pfets leave the common width (three fingers at fan-out 2, fingers of 0.73 um or less above fan-out 3). Above strength 1 the carry stage needs four or five pfet fingers a device. The sum stage alone takes 17 pfet fingers, because its pull-ups carry the nfet reference's current, where the plan's count assumed 14. These figures come from ``python -m kimira.study.ringsweep --jobs 6 --ratio 3.34 --run-dir build/sweep`` at commit 9b400d9, which also wrote doc/sizing_sweep.csv in about 2 minutes, the 24 refused points taking no ring. It needs the extracted fa_1 and nand2_1 in build/extracted, which ``make extract`` writes, and it stays out of CI.
 
 Widths
 ------
 
-.. list-table:: kimira__mfa_1 at r = 3.34, carry strength 1, sum strength 0.5 and fan-out 3
+.. list-table:: kimira__mfa_1 at r = 3.34, carry strength 1, sum strength 0.4 and fan-out 3
    :header-rows: 1
 
    * - Devices
      - Kind
-     - Width (um)
      - Fingers
    * - MNCA1, MNCB1, MNCA2, MNCB2, MNCC
      - nfet_01v8
-     - 0.84
-     - 2 x 0.42
+     - 1 x 0.65 um
    * - MPCA1, MPCB1, MPCA2, MPCB2, MPCC
      - pfet_01v8_hvt
-     - 2.806
-     - 3 x 0.94
+     - 3 x 0.975 um
    * - MNSA1, MNSB1, MNSC1, MNSCO
      - nfet_01v8
-     - 0.42
-     - 1 x 0.42
+     - 1 x 0.46 um
    * - MPSA1, MPSB1, MPSC1, MPSCO
      - pfet_01v8_hvt
-     - 1.403
-     - 2 x 0.705
+     - 2 x 0.975 um (searched 0.96 um)
    * - MNSA2, MNSB2, MNSC2
      - nfet_01v8
-     - 0.63
-     - 1 x 0.63
+     - 1 x 0.63 um
    * - MPSA2, MPSB2, MPSC2
      - pfet_01v8_hvt
-     - 2.104
-     - 3 x 0.705
+     - 3 x 0.975 um
    * - MNCO, MNSO (output inverters)
      - nfet_01v8
-     - 0.63
-     - 1 x 0.63
+     - 1 x 0.58 um
    * - MPCO, MPSO (output inverters)
      - pfet_01v8_hvt
-     - 2.104
-     - 3 x 0.705
+     - 2 x 0.975 um (r x 0.58 um is 2 x 0.97 um)
 
-That is 19 nfet and 38 pfet fingers. CIN carries 1.89 um of nfet gate, against 2.94 um in the first cell. kimira__mfa_2 has the same core with the output inverters doubled. cells/kimira__mfa.sizing.csv holds both cells, written by ``python -m kimira.sizing --ratio 3.34 --carry 1 --fanout 3``. kimira.schematic writes the schematics from it, one line a finger, and CI rebuilds all three files and compares them with the committed copies.
+That is 14 nfet and 36 pfet fingers. CIN carries 1.74 um of nfet gate, against 1.89 um before and 2.94 um in the first cell. The output inverters follow the fan-out rule: the nfet is CIN's nfet width over the fan-out, split into fingers of at most 0.65 um and raised to at least 0.42 um, and the pfet is r times that nfet. kimira.sizing then draws every finger of one kind within 3% of the widest at the widest width, so that the p side is one strip with no width step, and the path check measures the raised fingers as drawn. kimira__mfa_2 has the same core with the output inverters doubled, 2 x 0.58 um and 4 x 0.975 um. cells/kimira__mfa.sizing.csv holds both cells, written by ``python -m kimira.sizing --ratio 3.34 --carry 1 --sum 0.4 --fanout 3``. kimira.schematic writes the schematics from it, one line a finger, and CI rebuilds all three files and compares them with the committed copies.
+
+The pfet finger limit is 0.975 um and not the plan's 1.0 um. A column that holds both an nfet of 0.65 um and a pfet takes its gate contact in the row at 1.19 um, and a pfet of 0.98 um brings the p diffusion within 0.23 um of that contact, 5 nm short of licon.9 with psd.5a.
 
 Fingers and the stick diagram
 -----------------------------
 
-Each device is drawn as its fingers side by side, every finger an edge of its own. An odd count of parallel fingers keeps a path's parity and an even count leaves the strip on the node where it entered. On the p side the carry stage (three fingers a device) runs from the rail to cp2, the sum stage from son to the rail, and each output inverter (three fingers) from the rail to its output. Four strips that each end at a different net can join only in pairs at the rail, so the cell has one diffusion break. The strips are the COUT inverter and the carry stage, then the sum stage and the SUM inverter. The carry stage takes rail, B2, cp2, A2, rail, A1, cp1, B1, con, C, cp2, with C next to the carry node. The sum stage starts at son with one CO finger, takes the two fingers of each of C3, B3 and A3 between sp1 and the rail, returns to son through the second CO finger, and then climbs the three-high stack through C4, B4 and A4 to the rail, with C4 next to son. A column with no gate steps the p diffusion from the inverter's 0.705 um to the carry stage's 0.94 um. An n device sits under p fingers of the same gate, so one poly column carries both, and where the n width changes the n strip breaks or steps under a column with no n device.
+Each device is drawn as its fingers side by side, every finger an edge of its own, and every pfet finger is 0.975 um wide, so the p side of the cell is one diffusion strip with no break and no width step. The carry stage has three pfet fingers a device, so VPWR and cp2 have an odd count of edges and the carry stage runs from VPWR to cp2. The sum stage runs from son to VPWR for the same reason. The output inverters have two pfet fingers each and join the strip at any VPWR region. The strip therefore starts on son at the left edge and ends on cp2 at the right edge, and every junction in it is on VPWR.
+
+The n side follows three rules. n diffusion is drawn only under columns that hold an nfet finger, so the strip breaks under columns with pfets alone and no inner node gets diffusion that no device uses. Two n pieces lie at least two columns apart, which keeps difftap.3 between them. The fingers of one n piece are of one width, because two fingers of different widths would need a column for a width step. An nfet sits under a pfet finger of the same gate, so one poly column carries both.
+
+An inner node is left without a contact only when exactly two single-finger devices share it in one region (design review row M1). That holds for cn1, between A1 and B1 of the carry stage, and for sn2, between A2 and B2 of the sum stage's three-high stack. Every other inner node is contacted and wired, because LVS merges parallel devices only. The carry stage's single-finger n path A1, B1, CIN then A2 and B2 apart keeps the CIN device next to the carry node, and all three p regions of con lie within four columns of it.
+
+The devices of each gate net that stand together take one poly strap and one contact. Two contact pads never fit on neighbouring columns (a pad is 0.27 um wide on a 0.43 um pitch, and poly.2 asks for 0.21 um), so a gate group of one column needs a group of two or more, or a gap, beside it. The order of the columns was chosen from randomised Euler trails of both stages, with the output inverters placed at every VPWR region, keeping the orders that meet these rules and that give con, then son, the shortest reach. That search was a probe script and is not committed. The stick diagram, which the generator reads, is the committed result.
 
 .. include:: ../cells/kimira__mfa.stick
    :literal:
 
-The devices of each gate net stand together, so each group of columns takes one poly strap and one contact. A contact pad on a neighbouring column of another group breaks poly.2, so the generator (kimira.layout.cell) back-tracks when an early contact leaves a later group no room. In the sum strip the first CO contact moves into the gap of the diffusion break. The cell is 41 gate columns on a 0.43 um pitch, 40 sites (18.40 um) wide, and the router needs 42 passes.
+kimira__mfa_1 is 36 gate columns on a 0.43 um pitch, 35 sites (16.10 um) wide, and the router needs 144 passes. kimira__mfa_2 is 40 columns, 39 sites (17.94 um), routed in 69 passes.
+
+.. list-table:: Wiring of the switched nets from ``signoff extract`` (``make wiring``, commit 9b400d9)
+   :header-rows: 1
+
+   * - Net
+     - kimira__mfa_1 (fF)
+     - kimira__mfa_2 (fF)
+     - first drawn kimira__mfa_1 (fF)
+   * - con
+     - 2.52
+     - 2.86
+     - 5.6
+   * - son
+     - 2.80
+     - 3.82
+     - 4.4
+   * - whole cell
+     - 25.95
+     - 28.30
+     - 29.7
+
+sky130_fd_sc_hd__fa_1 has 12.44 fF in all. con and son of kimira__mfa_1 are within the 3 fF of the plan. son of kimira__mfa_2 carries 3.82 fF, because its SUM inverter has four pfet fingers between the son regions at the left edge and the Cout' devices, and it stands in signoff/pending as sizing:wiring:kimira__mfa_2/son. ``make wiring`` (kimira.study.wiring) reads these figures from build/extracted in every CI run and fails on a net over 3 fF that is not listed there.
 
 Second simulation
 -----------------
 
-The estimate of the chosen point was run against its own extraction with ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` at commit a66939f.
+The estimate of the chosen point was run against its own extraction with ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` at commit 9b400d9.
 
 .. list-table:: Chosen point at tt, 1.80 V, 25 C
    :header-rows: 1
@@ -426,17 +352,17 @@ The estimate of the chosen point was run against its own extraction with ``pytho
      - Extracted
      - Ratio
    * - period
-     - 6.698 ns
-     - 7.070 ns
-     - 0.947
+     - 7.028 ns
+     - 7.129 ns
+     - 0.986
    * - energy per adder per cycle
-     - 141.4 fJ
-     - 157.3 fJ
-     - 0.899
+     - 140.4 fJ
+     - 143.9 fJ
+     - 0.976
 
-The period is within 10%, and the energy misses 10% by 0.1 point. The drawn cell has more on son than the calibration predicts, because son runs across the sum strip to the SUM inverter (4.4 fF of wiring against 2.5 fF estimated), and its n diffusion of sn2 and sn3 runs on under two p-only columns (0.72 um\ :sup:`2` each against 0.18 um\ :sup:`2`). The miss stands in signoff/pending as sizing:estimate:energy.
+Both figures are within 10%. The calibration was fitted to this cell, so the comparison checks the diffusion half of the estimate and the form of the wiring model, and not the fit itself.
 
-kimira.study.stagecheck checks the sweep's figures at the chosen point with another bench. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays. ``make crosscheck`` runs it on the same study netlist and extracted kit cells (15 s), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
+kimira.study.stagecheck checks the sweep's figures at the chosen point with another bench. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays. ``make crosscheck`` runs it on the same study netlist and extracted kit cells (28 s at commit 9b400d9, whose figures are below), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
 
 .. list-table::
    :header-rows: 1
@@ -448,14 +374,14 @@ kimira.study.stagecheck checks the sweep's figures at the chosen point with anot
      - Ratio
    * - kimira__mfa_1, carry strength 1, fan-out 3
      - period
-     - 6.723 ns
-     - 6.698 ns
-     - 1.004
+     - 7.067 ns
+     - 7.028 ns
+     - 1.006
    * - kimira__mfa_1, carry strength 1, fan-out 3
      - energy per adder per cycle
-     - 141.7 fJ
-     - 141.4 fJ
-     - 1.002
+     - 140.3 fJ
+     - 140.4 fJ
+     - 1.000
    * - sky130_fd_sc_hd__fa_1
      - period
      - 8.741 ns

@@ -143,6 +143,44 @@ def test_pin_without_a_gate_sits_on_the_n_stub(tmp_path):
     assert places["Z"] == 510
 
 
+# The block's KAPWR strip lies over the p contact row, so gate-less pins take the n stub in every cell
+def test_pin_of_a_plain_cell_sits_on_the_n_stub(tmp_path):
+    out = tmp_path / "plain.gds"
+    devices = nor_devices()
+    devices["MPA"]["terminal_a"] = "VPWR"
+    stick = tmp_path / "plain.stick"
+    stick.write_text(STICK.read_text().replace("p  KAPWR MPA", "p  VPWR MPA"))
+    style = Style(pins=("A", "B", "Z"), contactless=frozenset({"x"}))
+    build("nor_tail", out, stick, table(tmp_path / "table.csv", devices), style, log=lambda _: None)
+    layout = db.Layout()
+    layout.read(str(out))
+    index = layout.layer(*load_layers().layer("li1", "label"))
+    places = {shape.text_string: shape.text_trans.disp.y for shape in layout.top_cell().shapes(index).each()}
+    assert places["Z"] == 510
+
+
+# A pin net's met1 is part of the pin, with a label on it
+def test_met1_of_a_pin_net_is_pin(tmp_path):
+    out = tmp_path / "kimira__mfa_1.gds"
+    build("kimira__mfa_1", out, mfa.STICK, mfa.TABLE, mfa.STYLE, log=lambda _: None)
+    layout = db.Layout()
+    layout.read(str(out))
+    layers = load_layers()
+    cell = layout.top_cell()
+    met1 = db.Region(cell.shapes(layout.layer(*layers.layer("met1", "drawing"))))
+    pins = db.Region(cell.shapes(layout.layer(*layers.layer("met1", "pin"))))
+    labels = {shape.text_string: shape.text_trans.disp for shape in
+              cell.shapes(layout.layer(*layers.layer("met1", "label"))).each()}
+    assert "SUM" in labels
+    point = labels["SUM"]
+    probe = db.Region(db.Box(point.x - 1, point.y - 1, point.x + 1, point.y + 1))
+    sum_met1 = met1.interacting(probe)
+    assert sum_met1.count() == 1
+    assert (pins.interacting(probe) ^ sum_met1).is_empty()
+    # The pin stays clear of the rails
+    assert all(box.top < 2720 - 240 and box.bottom > 240 for box in (polygon.bbox() for polygon in pins.interacting(probe).each()))
+
+
 def test_pin_without_a_stub_fails(tmp_path):
     style = Style(pins=("A", "x"), contactless=frozenset({"x"}), always_on=True)
     with pytest.raises(StickError, match="pin x has no gate and no n contact stub"):

@@ -428,18 +428,16 @@ def route(plan, style, log):
         if group.net in style.pins and group.net not in pins:
             group.rows = group.rows[-1:]
             pins[group.net] = (group.pad, group.rows[0])
-    # A pin with no gate takes a diffusion stub's row nearest the middle. In an always-on cell the
-    # p row lies under the KAPWR strip, and a D pin drawn there gave OpenROAD's detailed router
-    # no access point, so the n stub serves
-    pin_side = "n" if style.always_on else "p"
+    # A pin with no gate takes its n stub's upper row. The p contact row lies under the met2 KAPWR
+    # strip that a routed block draws along every row, and SUM of the adders drawn there left the
+    # block's detailed router no way out but over the VPWR rail
     for name in style.pins:
         if name not in pins:
-            candidates = [member for member in stubs.get(name, []) if member[0] == pin_side]
+            candidates = [member for member in stubs.get(name, []) if member[0] == "n"]
             if not candidates:
-                raise StickError(f"pin {name} has no gate and no {pin_side} contact stub to carry it")
+                raise StickError(f"pin {name} has no gate and no n contact stub to carry it")
             side, index, nodes = candidates[0]
-            rows = [j for _, j in nodes]
-            pins[name] = (index, max(rows) if pin_side == "n" else min(rows))
+            pins[name] = (index, max(j for _, j in nodes))
     landing_x = t.mcon / 2 + t.met1_mcon_end
     landing_y = t.mcon / 2 + t.met1_mcon
     columns_near = [di for di in range(-3, 4) if abs(di) * t.step_x < 2 * landing_x + t.met1_space - 1e-9]
@@ -596,6 +594,7 @@ def draw(plan, nets, stubs, pins, cell_name, style):
     _fill_holes(canvas, "li1")
     _fill_holes(canvas, "met1")
     _widen_pins(canvas, t, pins)
+    _met1_pins(canvas, t, pins, met_nodes)
 
     # Fail unless a router's via can land on every pin
     met1 = canvas.region("met1")
@@ -629,6 +628,27 @@ def _widen_pins(canvas, t, pins):
     merged = db.Region(shapes).merged()
     shapes.clear()
     shapes.insert(merged)
+
+
+def _met1_pins(canvas, t, pins, met_nodes):
+    """Make the met1 of each signal pin's own net part of the pin.
+
+    Drawn as an obstruction, a pin net's met1 hid the li1 under it from the block's
+    detailed router, and SUM of kimira__mfa_1 kept only a stub that it could not reach.
+    """
+    met1 = canvas.region("met1")
+    shapes = canvas.cell.shapes(canvas.layer("met1", "pin"))
+    for name in pins:
+        nodes = sorted(node for node, owner in met_nodes.items() if owner == name)
+        if not nodes:
+            continue
+        i, j = nodes[0]
+        x, y = round(t.x(i) * 1000), round(t.y(j) * 1000)
+        shape = met1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
+        if shape.count() != 1:
+            raise RouteError(f"met1 of pin {name} lies on {shape.count()} shapes")
+        shapes.insert(shape)
+        canvas.label("met1", name, t.x(i), t.y(j))
 
 
 def _fill_holes(canvas, layer):

@@ -19,8 +19,8 @@ The first run makes a virtual environment in .venv and installs the package, its
 
 | cell | function | width | state |
 |---|---|---|---|
-| kimira__mfa_1 | mirror full adder, x1 | 40 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
-| kimira__mfa_2 | mirror full adder, x2 | 47 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
+| kimira__mfa_1 | mirror full adder, x1 | 35 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
+| kimira__mfa_2 | mirror full adder, x2 | 39 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, Liberty at tt and ss with its SAVE windows, retention proved at tt and ss, routed in capreg_mfa |
 
 The header switches, the always-on buffer and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
@@ -32,11 +32,10 @@ The header switches, the always-on buffer and the two structures are listed in s
 | kimira/tech/ | the design-rule and layer tables and their loader |
 | kimira/layout/ | canvas, stick-diagram reader, the in-cell router and the cell generator that both families share |
 | kimira/cells/ | one entry per cell family, with its pins, inner nodes and supplies |
-| kimira/sizing.py, pnratio.py, estimate.py, ringsweep.py, pathcheck.py | the sizing rule per stage, the p/n study, the study netlists, the sweep of carry strength and fan-out, and the path-current check |
-| kimira/benches/adderring.py | the figures of the adder_ring bench |
+| kimira/sizing.py | the sizing rule per stage and the site count of each sizing table |
+| kimira/study/ | the p/n study (pnratio.py), the stack width study (widths.py), the study netlists (estimate.py), the sweep of carry strength and fan-out (ringsweep.py), the stage bench against the sweep (stagecheck.py), the path-current check (pathcheck.py) and the wiring of con and son (wiring.py) |
+| kimira/benches/ | the figures of the adder_ring bench (adderring.py), of the clkpin bench and its comparison with a hand sum (clkpin.py, clkcheck.py), and of the retention bench (retention.py) |
 | kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
-| kimira/benches/clkpin.py, clkcheck.py | the figures of the clkpin bench, and its comparison with a hand sum |
-| kimira/benches/retention.py | the figures of the retention bench |
 | kimira/char/ | the characterisers of the adders and the flop, the Liberty and Verilog writers, the cross-checks and the comparisons with the kit's adders and dfxtp_1 |
 | cells/ | stick diagrams, the adders' sizing table, the flop's device table, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
@@ -62,9 +61,10 @@ kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on 
 
 ## Studies
 
-The sizing table comes from two studies, which you can run again. The sweep needs the extracted kit cells, so run `make extract` first:
+The sizing table comes from three studies, the p/n study, the stack width study and the sweep, which you can run again. The width study finds the finger widths of every stack at each strength that it visits and writes cells/kimira__mfa.widths.csv. It takes about 50 s on 8 cores. The sweep needs the extracted kit cells, so run `make extract` first:
 
     .venv/bin/python -m kimira.study.pnratio --run-dir build/pn
+    .venv/bin/python -m kimira.study.widths
     .venv/bin/python -m kimira.study.ringsweep --jobs 8 --ratio 3.34 --run-dir build/sweep
 
-The sweep takes about 30 CPU-minutes, so CI does not repeat it. `make test` runs the path-current check (`make pathcheck`) and the stage bench against the sweep (`make crosscheck`) instead. doc/sizing.rst gives the results and how the widths follow from them.
+The sweep takes about 30 CPU-minutes, so CI does not repeat it. Instead `make test` runs the path-current check (`make pathcheck`), the wiring of con and son in each adder (`make wiring`) and the stage bench against the sweep (`make crosscheck`). `make wiring` reads the netlists in build/extracted and fails on a net with more than 3 fF of wiring unless signoff/pending lists it. doc/sizing.rst gives the results and how the widths follow from them.
