@@ -308,16 +308,18 @@ Each device is drawn as its fingers side by side, every finger an edge of its ow
 
 The n side follows three rules. n diffusion is drawn only under columns that hold an nfet finger, so the strip breaks under columns with pfets alone and no inner node gets diffusion that no device uses. Two n pieces lie at least two columns apart, which keeps difftap.3 between them. The fingers of one n piece are of one width, because two fingers of different widths would need a column for a width step. An nfet sits under a pfet finger of the same gate, so one poly column carries both.
 
-An inner node is left without a contact only when exactly two single-finger devices share it in one region (design review row M1). That holds for cn1, between A1 and B1 of the carry stage, and for sn2, between A2 and B2 of the sum stage's three-high stack. Every other inner node is contacted and wired, because LVS merges parallel devices only. The carry stage's single-finger n path A1, B1, CIN then A2 and B2 apart keeps the CIN device next to the carry node, and all three p regions of con lie within four columns of it.
+An inner node is left without a contact only when exactly two single-finger devices share it in one region (design review row M1). That holds for cn1, between A1 and B1 of the carry stage, and for sn2, between A2 and B2 of the sum stage's three-high stack. Every other inner node is contacted and wired, because LVS merges parallel devices only. The CIN devices of the carry stage sit next to the carry node, and the three p regions of con lie within four columns of each other.
 
-The devices of each gate net that stand together take one poly strap and one contact. Two contact pads never fit on neighbouring columns (a pad is 0.27 um wide on a 0.43 um pitch, and poly.2 asks for 0.21 um), so a gate group of one column needs a group of two or more, or a gap, beside it. The order of the columns was chosen from randomised Euler trails of both stages, with the output inverters placed at every VPWR region, keeping the orders that meet these rules and that give con, then son, the shortest reach. That search was a probe script and is not committed. The stick diagram, which the generator reads, is the committed result.
+The devices of each gate net that stand together take one poly strap and one contact. Two contact pads never fit on neighbouring columns (a pad is 0.27 um wide on a 0.43 um pitch, and poly.2 asks for 0.21 um), so a gate group of one column needs a group of two or more, or a gap, beside it. The order of the columns was chosen from randomised Euler trails of both stages, with the output inverters placed at every VPWR region, keeping the orders that meet these rules, ranked by the reach of con, then son. The best ranked order routed in the cell, but SUM then had its pin under the routed block's KAPWR strip (see below), and with the pin moved the cell no longer routed. The 40 best orders were drawn with the generator, six routed both cells, and of those the committed order gives the least wiring on con and son. That search was a probe script and is not committed. The stick diagram, which the generator reads, is the committed result.
+
+A pin with no gate (COUT and SUM) takes its n contact stub, and the met1 of every pin net is part of the pin in the LEF. The routed block draws a met2 KAPWR strip along every row at 2.21 um, right over the p contact row. With SUM's pin drawn on its p stub and its own met1 given as an obstruction, the block's detailed router kept 21 shorts on the SUM nets through ten iterations, running them over the VPWR rail. The flop had already moved its D pin to the n stub for the same strip.
 
 .. include:: ../cells/kimira__mfa.stick
    :literal:
 
-kimira__mfa_1 is 36 gate columns on a 0.43 um pitch, 35 sites (16.10 um) wide, and the router needs 144 passes. kimira__mfa_2 is 40 columns, 39 sites (17.94 um), routed in 69 passes.
+kimira__mfa_1 is 36 gate columns on a 0.43 um pitch, 35 sites (16.10 um) wide, and the router needs 49 passes. kimira__mfa_2 is 40 columns, 39 sites (17.94 um), routed in 82 passes.
 
-.. list-table:: Wiring of the switched nets from ``signoff extract`` (``make wiring``, commit 9b400d9)
+.. list-table:: Wiring of the switched nets from ``signoff extract`` (``make wiring``)
    :header-rows: 1
 
    * - Net
@@ -325,19 +327,19 @@ kimira__mfa_1 is 36 gate columns on a 0.43 um pitch, 35 sites (16.10 um) wide, a
      - kimira__mfa_2 (fF)
      - first drawn kimira__mfa_1 (fF)
    * - con
-     - 2.52
-     - 2.86
+     - 2.69
+     - 3.03
      - 5.6
    * - son
-     - 2.80
-     - 3.82
+     - 3.01
+     - 3.40
      - 4.4
    * - whole cell
-     - 25.95
-     - 28.30
+     - 26.46
+     - 29.32
      - 29.7
 
-sky130_fd_sc_hd__fa_1 has 12.44 fF in all. con and son of kimira__mfa_1 are within the 3 fF of the plan. son of kimira__mfa_2 carries 3.82 fF, because its SUM inverter has four pfet fingers between the son regions at the left edge and the Cout' devices, and it stands in signoff/pending as sizing:wiring:kimira__mfa_2/son. ``make wiring`` (kimira.study.wiring) reads these figures from build/extracted in every CI run and fails on a net over 3 fF that is not listed there.
+sky130_fd_sc_hd__fa_1 has 12.44 fF in all. con of kimira__mfa_1 is within the 3 fF of the plan, and son misses it by 0.01 fF. The order that gave 2.52 and 2.80 fF is the one whose SUM the routed block could not reach. In kimira__mfa_2 the doubled inverters add two pfet columns each between the stages' nodes. The three misses stand in signoff/pending as sizing:wiring rows with their values. ``make wiring`` (kimira.study.wiring) reads these figures from build/extracted in every CI run and fails on a net over 3 fF that is not listed there.
 
 Second simulation
 -----------------
