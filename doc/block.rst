@@ -65,6 +65,8 @@ Clock tree synthesis must move each flop's CLK pin from the root net onto a buff
 
 OpenROAD's detailed router first found no access point on CIN of kimira__mfa_2, because each pin was only the 0.17 um li1 square under its label and the rest of the same li1 was an obstruction that touched it. Each pin is now the whole li1 shape under its label, as in the kit's cells. ``make pinaccess`` runs the router's pin access on all three cells in every orientation and track offset before the block (doc/cells.rst).
 
+With the compacted adders the detailed router kept 21 shorts on the SUM nets. SUM's pin sat on the p contact row, under the met2 KAPWR strip of its row, so the router could neither rise to met2 there nor leave on met1 past the cell's own wiring. A pin with no gate now takes its n contact stub, and the met1 of a pin's own net is part of the pin, so the router can land on any of it. The design review, in its section on the measured stack factors and the compacted adder, gives the case.
+
 Floorplan
 ---------
 

@@ -216,7 +216,7 @@ A schematic netlist carries no diffusion or wiring capacitance, and a sweep on s
 - each finger terminal gets half of a shared diffusion region, 0.14 um wide (half the 0.43 um gate pitch less the 0.15 um poly), as ad = as = 0.14 W and pd = ps = W + 0.28;
 - each signal net gets a grounded wiring capacitor of its count of connections (gate fingers and diffusion terminals) times a capacitance per connection.
 
-The capacitance per connection of each net is fitted to the coupling capacitors that ``signoff extract`` gives the drawn cell, so the fit follows the layout style. cells/kimira__mfa.wirecap.csv holds the fit to the cell drawn at the chosen point, written by ``python -m kimira.study.estimate calibrate --extracted build/extracted/kimira__mfa_1.spice`` at commit 9b400d9. It ranges from 0.12 fF (sp3) to 0.34 fF (B) per connection.
+The capacitance per connection of each net is fitted to the coupling capacitors that ``signoff extract`` gives the drawn cell, so the fit follows the layout style. cells/kimira__mfa.wirecap.csv holds the fit to the cell drawn at the chosen point, written by ``python -m kimira.study.estimate calibrate --extracted build/extracted/kimira__mfa_1.spice`` at commit f482308. It ranges from 0.01 fF (cn1, which has no wiring) to 0.63 fF (SUM, which crosses half the cell in met1) per connection.
 
 Sweep
 -----
@@ -247,7 +247,7 @@ Every point is judged before its ring runs. Its sizing table is built from the s
    * - 1
      - 3
      - 36
-     - simulated: 7.028 ns, 140.4 fJ, score 6.772 fJ ns\ :sup:`2`
+     - simulated: 7.121 ns, 147.0 fJ, score 7.282 fJ ns\ :sup:`2`
    * - 1.25
      - 2 to 6
      - 43 to 47
@@ -261,7 +261,7 @@ Every point is judged before its ring runs. Its sizing table is built from the s
      - 16
      - simulated: 8.710 ns, 68.9 fJ, score 5.102 fJ ns\ :sup:`2`
 
-Only carry strength 1 at fan-out 3 fits the budget, so it is the chosen point. Below strength 1 the carry pull-ups are narrower than the sum stage's, and the p strip needs a width step. At other fan-outs the output pfets leave the common width (three fingers at fan-out 2, fingers of 0.73 um or less above fan-out 3). Above strength 1 the carry stage needs four or five pfet fingers a device. The sum stage alone takes 17 pfet fingers, because its pull-ups carry the nfet reference's current, where the plan's count assumed 14. These figures come from ``python -m kimira.study.ringsweep --jobs 6 --ratio 3.34 --run-dir build/sweep`` at commit 9b400d9, which also wrote doc/sizing_sweep.csv in about 2 minutes, the 24 refused points taking no ring. It needs the extracted fa_1 and nand2_1 in build/extracted, which ``make extract`` writes, and it stays out of CI.
+Only carry strength 1 at fan-out 3 fits the budget, so it is the chosen point. Below strength 1 the carry pull-ups are narrower than the sum stage's, and the p strip needs a width step. At other fan-outs the output pfets leave the common width (three fingers at fan-out 2, fingers of 0.73 um or less above fan-out 3). Above strength 1 the carry stage needs four or five pfet fingers a device. The sum stage alone takes 17 pfet fingers, because its pull-ups carry the nfet reference's current, where the plan's count assumed 14. These figures come from ``python -m kimira.study.ringsweep --jobs 8 --ratio 3.34 --run-dir build/sweep`` at commit f482308, which also wrote doc/sizing_sweep.csv in about 2 minutes, the 24 refused points taking no ring. It needs the extracted fa_1 and nand2_1 in build/extracted, which ``make extract`` writes, and it stays out of CI.
 
 Widths
 ------
@@ -344,7 +344,7 @@ sky130_fd_sc_hd__fa_1 has 12.44 fF in all. con of kimira__mfa_1 is within the 3 
 Second simulation
 -----------------
 
-The estimate of the chosen point was run against its own extraction with ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` at commit 9b400d9.
+The estimate of the chosen point was run against its own extraction with ``python -m kimira.study.ringsweep --compare build/extracted/kimira__mfa_1.spice`` at commit f482308.
 
 .. list-table:: Chosen point at tt, 1.80 V, 25 C
    :header-rows: 1
@@ -354,17 +354,17 @@ The estimate of the chosen point was run against its own extraction with ``pytho
      - Extracted
      - Ratio
    * - period
-     - 7.028 ns
-     - 7.129 ns
-     - 0.986
+     - 7.121 ns
+     - 7.228 ns
+     - 0.985
    * - energy per adder per cycle
-     - 140.4 fJ
-     - 143.9 fJ
-     - 0.976
+     - 147.0 fJ
+     - 152.3 fJ
+     - 0.965
 
 Both figures are within 10%. The calibration was fitted to this cell, so the comparison checks the diffusion half of the estimate and the form of the wiring model, and not the fit itself.
 
-kimira.study.stagecheck checks the sweep's figures at the chosen point with another bench. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays. ``make crosscheck`` runs it on the same study netlist and extracted kit cells (28 s at commit 9b400d9, whose figures are below), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
+kimira.study.stagecheck checks the sweep's figures at the chosen point with another bench. benches/stage_check.sp drives a short chain of adders with A = 1 and B = 0, each loaded by one CIN as in the ring, and measures the middle adder's CIN to COUT delays and its supply charge over a full cycle, and the NAND's delays under the same load. Because the NAND is the only inverting stage, a rising edge crosses all 15 adders and comes back falling, so the period is 2 (15 t_adder + t_nand) with the means of the rising and falling delays. ``make crosscheck`` runs it on the same study netlist and extracted kit cells (21 s at commit f482308, whose figures are below), and ``make test`` fails if either figure of either ring differs from the committed sweep by more than 10%.
 
 .. list-table::
    :header-rows: 1
@@ -376,13 +376,13 @@ kimira.study.stagecheck checks the sweep's figures at the chosen point with anot
      - Ratio
    * - kimira__mfa_1, carry strength 1, fan-out 3
      - period
-     - 7.067 ns
-     - 7.028 ns
+     - 7.162 ns
+     - 7.121 ns
      - 1.006
    * - kimira__mfa_1, carry strength 1, fan-out 3
      - energy per adder per cycle
-     - 140.3 fJ
-     - 140.4 fJ
+     - 147.0 fJ
+     - 147.0 fJ
      - 1.000
    * - sky130_fd_sc_hd__fa_1
      - period
@@ -398,7 +398,7 @@ kimira.study.stagecheck checks the sweep's figures at the chosen point with anot
 After extraction
 ----------------
 
-The adder_ring bench of the specification (benches/adder_ring.sp) runs both rings in one deck on the netlists from ``signoff extract``, fed from {vdd}, and kimira.benches.adderring turns its measures into the figures. ``signoff run signoff/kimira.toml`` gave these at commit 184aa43.
+The adder_ring bench of the specification (benches/adder_ring.sp) runs both rings in one deck on the netlists from ``signoff extract``, fed from {vdd}, and kimira.benches.adderring turns its measures into the figures. ``signoff run signoff/kimira.toml`` gave these at commit 6d898ad.
 
 .. list-table:: Rings of 15 adders and nand2_1, both adders extracted
    :header-rows: 1
@@ -411,18 +411,18 @@ The adder_ring bench of the specification (benches/adder_ring.sp) runs both ring
      - fa_1 energy
      - Energy ratio (stretch, at most 2)
    * - tt, 1.80 V, 25 C
-     - 7.070 ns
+     - 7.228 ns
      - 8.709 ns
-     - 0.812
-     - 157.3 fJ
-     - 68.8 fJ
-     - 2.29
+     - 0.830
+     - 152.3 fJ
+     - 68.9 fJ
+     - 2.21
    * - ss, 1.60 V, 100 C
-     - 11.61 ns
+     - 11.49 ns
      - 14.94 ns
-     - 0.777
-     - 125.6 fJ
+     - 0.769
+     - 121.8 fJ
      - 54.5 fJ
-     - 2.31
+     - 2.24
 
-The mirror ring now beats the fa_1 ring by 19% at tt and 22% at ss, against 1% slower and 4% faster for the first cell, and it takes 15% less energy than the first cell. It still takes 2.3 times fa_1's energy per adder per cycle, so the stretch row is missed (stretch:spec:adder_ring_energy in signoff/pending). kimira__mfa_1 is 40 sites (50.05 um\ :sup:`2`) against fa_1's 16 sites (20.02 um\ :sup:`2`). The study's ring deck on the same extracted netlists gave 7.070 ns and 157.3 fJ for the mirror ring and 8.710 ns and 68.9 fJ for fa_1, which checks the bench's figures with a second deck.
+The mirror ring beats the fa_1 ring by 17% at tt and 23% at ss. The cell drawn before this sizing ran at 0.812 and 0.777 of fa_1 and took 2.29 and 2.31 times its energy. Its carry pull-down was 19% stronger than the rule allows, which made it faster at tt, while the measured widths and the compacted layout take 3% less energy per adder. The energy ratio still misses the stretch bound of 2 (stretch:spec:adder_ring_energy in signoff/pending). kimira__mfa_1 is 35 sites (43.79 um\ :sup:`2`) against fa_1's 16 sites (20.02 um\ :sup:`2`) and the earlier cell's 40. The study's ring deck on the same extracted netlists gave 7.228 ns and 152.3 fJ for the mirror ring and 8.710 ns and 68.9 fJ for fa_1 (the comparison above), which checks the bench's figures with a second deck.

@@ -5,6 +5,7 @@ import sys
 import time
 from pathlib import Path
 
+from kimira import pending
 from kimira.schematic import MODEL_PREFIX, format_um
 from kimira.sizing import CORE, LENGTH_UM, NFET, PFET, load_table, reference_inverter, stage_of
 from kimira.spice import ROOT, fill_deck, model_library, read_measures, run_ngspice
@@ -118,34 +119,16 @@ def item(entry):
 
 
 def listed(path=PENDING):
-    """Return this check's open rows of the pending list as {item: reason}."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"pending list {path} does not exist")
-    rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].startswith(PREFIX):
-            rows[words[0][len(PREFIX):]] = words[1].strip() if len(words) > 1 else ""
-    return rows
+    """Return this figure's open rows of the pending list as {item: reason}."""
+    return pending.listed(PREFIX, path)
 
 
 def verdict(results, rows):
     """Split the results into open misses and problems that must fail the check."""
-    known = {item(entry) for entry in results}
-    problems = [f"signoff/pending lists {PREFIX}{name}, which is no item of this check"
-                for name in sorted(set(rows) - known)]
-    open_items = []
-    for entry in results:
-        name = item(entry)
-        if entry["passed"] and name in rows:
-            problems.append(f"{PREFIX}{name} passes now, so its row must leave signoff/pending")
-        elif not entry["passed"] and name in rows:
-            open_items.append(name)
-        elif not entry["passed"]:
-            problems.append(f"{entry['stage']} {entry['kind']} path {'-'.join(entry['path'])} carries "
-                            f"{entry['ratio']:.3f} times its reference inverter's current, beyond {LIMIT:.0%}")
-    return open_items, problems
+    outcomes = [(item(entry), entry["passed"], f"{entry['stage']} {entry['kind']} path {'-'.join(entry['path'])} "
+                 f"carries {entry['ratio']:.3f} times its reference inverter's current, beyond {LIMIT:.0%}")
+                for entry in results]
+    return pending.verdict(outcomes, rows, PREFIX, "item of this check")
 
 
 def run(table, cell, ratio, carry, sum_strength, run_dir):

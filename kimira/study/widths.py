@@ -11,7 +11,8 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from kimira.schematic import MODEL_PREFIX, format_um
-from kimira.sizing import FINGER_LIMIT_UM, GRID_NM, LENGTH_UM, MIN_FINGER_UM, NFET, PFET, reference_inverter
+from kimira.sizing import (FINGER_LIMIT_UM, GRID_NM, LENGTH_UM, MIN_FINGER_UM, NFET, PFET, parse_number,
+                           reference_inverter)
 from kimira.spice import ROOT, Session, fill_deck, model_library, read_measures
 from kimira.table import read_rows
 
@@ -294,16 +295,6 @@ def write_table(choices, path, command):
                              "yes" if choice.floor else "no", "yes" if choice.admitted else "no"])
 
 
-def _number(text, where, kind=float):
-    try:
-        value = kind(text)
-    except ValueError:
-        raise ValueError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise ValueError(f"{where}: {text!r} is not a positive number")
-    return value
-
-
 def _flag(text, where):
     if text not in ("yes", "no"):
         raise ValueError(f"{where}: {text!r} is neither yes nor no")
@@ -320,13 +311,13 @@ def load_table(path=TABLE):
         if record["kind"] not in (NFET, PFET):
             raise ValueError(f"{where}: unknown kind {record['kind']!r}")
         row = {"stage": record["stage"], "kind": record["kind"],
-               "strength": _number(record["strength"], f"{where} strength"),
-               "stack": _number(record["stack"], f"{where} stack", int),
-               "fingers": _number(record["fingers"], f"{where} fingers", int),
-               "finger_um": _number(record["finger_um"], f"{where} finger_um"),
-               "current_ua": _number(record["current_ua"], f"{where} current_ua"),
-               "reference_ua": _number(record["reference_ua"], f"{where} reference_ua"),
-               "ratio": _number(record["ratio"], f"{where} ratio"),
+               "strength": parse_number(record["strength"], float, f"{where} strength"),
+               "stack": parse_number(record["stack"], int, f"{where} stack"),
+               "fingers": parse_number(record["fingers"], int, f"{where} fingers"),
+               "finger_um": parse_number(record["finger_um"], float, f"{where} finger_um"),
+               "current_ua": parse_number(record["current_ua"], float, f"{where} current_ua"),
+               "reference_ua": parse_number(record["reference_ua"], float, f"{where} reference_ua"),
+               "ratio": parse_number(record["ratio"], float, f"{where} ratio"),
                "floor": _flag(record["floor"], f"{where} floor"),
                "admitted": _flag(record["admitted"], f"{where} admitted")}
         if row["finger_um"] < MIN_FINGER_UM - 1e-9 or row["finger_um"] > FINGER_LIMIT_UM[row["kind"]] + 1e-9:

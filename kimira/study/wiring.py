@@ -7,6 +7,7 @@ import sys
 from collections import Counter
 from pathlib import Path
 
+from kimira import pending
 from kimira.spice import ROOT
 
 EXTRACTED = ROOT / "build" / "extracted"
@@ -114,33 +115,14 @@ def item(entry):
 
 def listed(path=PENDING):
     """Return this figure's open rows of the pending list as {item: reason}."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"pending list {path} does not exist")
-    rows = {}
-    for line in path.read_text().splitlines():
-        words = line.split(None, 1)
-        if words and words[0].startswith(PREFIX):
-            rows[words[0][len(PREFIX):]] = words[1].strip() if len(words) > 1 else ""
-    return rows
+    return pending.listed(PREFIX, path)
 
 
 def verdict(results, rows, limit_ff=LIMIT_FF):
     """Split the results into open misses and problems that must fail the figure."""
-    known = {item(entry) for entry in results}
-    problems = [f"signoff/pending lists {PREFIX}{name}, which is no switched net of this figure"
-                for name in sorted(set(rows) - known)]
-    open_items = []
-    for entry in results:
-        name = item(entry)
-        if entry["passed"] and name in rows:
-            problems.append(f"{PREFIX}{name} passes now, so its row must leave signoff/pending")
-        elif not entry["passed"] and name in rows:
-            open_items.append(name)
-        elif not entry["passed"]:
-            problems.append(f"{entry['cell']} {entry['net']} carries {entry['wiring_ff']:.3f} fF of wiring, "
-                            f"beyond {limit_ff:g} fF")
-    return open_items, problems
+    outcomes = [(item(entry), entry["passed"], f"{entry['cell']} {entry['net']} carries {entry['wiring_ff']:.3f} fF "
+                 f"of wiring, beyond {limit_ff:g} fF") for entry in results]
+    return pending.verdict(outcomes, rows, PREFIX, "switched net of this figure")
 
 
 def report(results, totals, rows, limit_ff=LIMIT_FF):
