@@ -177,6 +177,8 @@ Timing
      - b_reg_0 through all eight adders to SUM of bit 7 at s_reg_7, arriving at 5.051 ns
      - ci_reg through CIN to SUM of bit 0 to s_reg_0
 
+The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit 36c8176), the worst slacks are 1.589 ns of setup and 0.275 ns of hold at tt, and 0.379 ns and 0.561 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores.
+
 .. list-table:: Worst slacks by start point
    :header-rows: 1
 

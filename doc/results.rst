@@ -38,15 +38,17 @@ Cross-checks
 Comparison
 ~~~~~~~~~~
 
-The mirror adders are faster than the kit's on most arcs and loads, and the kit's adders are smaller and cheaper in every other respect. Against the kit's Liberty at tt, kimira__mfa_1 takes 0.61 times fa_1's CIN to COUT fall delay and 0.74 and 0.81 times its A to SUM rise and fall delays, averaged over the 49 points. At ss the ratios are lower still. A ring of 15 extracted adders (the adder_ring bench, doc/sizing.rst) runs at 0.81 times the period of the fa_1 ring at tt and 0.78 at ss.
+The mirror adders are faster than the kit's on most arcs and loads, and the kit's adders are smaller and cheaper in every other respect. Against the kit's Liberty at tt, kimira__mfa_1 takes 0.56 times fa_1's CIN to COUT fall delay and 0.70 and 0.76 times its A to SUM rise and fall delays, averaged over the 49 points. At ss the ratios are lower still. A ring of 15 extracted adders (the adder_ring bench, described with the sizing) runs at 0.83 times the period of the fa_1 ring at tt and 0.77 at ss.
 
 The kit's adders are better in these respects:
 
-- Area: fa_1 is 2.5 times and fa_2 2.6 times smaller.
-- Input capacitance: 2.2 to 2.9 times lower on every pin, so the mirror adder loads its drivers more.
-- Energy: in the same characterisation the mirror adders take 2.0 to 2.4 times the kit adders' internal energy per edge, and the adder ring takes 2.29 times fa_1's energy per adder per cycle at tt.
-- Leakage: 2.1 to 2.5 times lower in the same characterisation.
-- The CIN to COUT rise at light loads: at 0.5 fF and a 0.122 ns input slew kimira__mfa_1 takes 0.180 ns against fa_1's 0.152 ns, and the ratio reaches 1.34 at tt. kimira__mfa_2 reaches 1.15 against fa_2.
+- Area: fa_1 is 2.2 times and fa_2 2.2 times smaller.
+- Input capacitance: 2.4 to 3.0 times lower on every pin, so the mirror adder loads its drivers more.
+- Energy: in the same characterisation the mirror adders take 1.9 to 2.3 times the kit adders' internal energy per edge, and the adder ring takes 2.21 times fa_1's energy per adder per cycle at tt.
+- Leakage: 1.9 to 2.3 times lower in the same characterisation.
+- The CIN to COUT rise at light loads: at 0.5 fF and a 0.122 ns input slew kimira__mfa_1 takes 0.184 ns against fa_1's 0.152 ns, and the ratio reaches 1.39 at tt. kimira__mfa_2 reaches 1.21 against fa_2.
+
+These tables come from ``python -m kimira.char.compare`` on the Liberty of the final adders (``make char`` at commit 6d898ad) and on the kit's adders characterised at commit 36c8176.
 
 The kit's Liberty gives fa_1 an internal energy of 2.7 fJ per rising and falling edge at the point below, and a leakage of 9.7 nW at ss. The kit's own extracted fa_1, characterised like the mirror adders with the same models, gives 54 fJ at tt and 17 pW at ss. So the energy and leakage of the two designs are compared in the same characterisation only, in the last table of each corner. The delay ratios against the kit's adders characterised this way differ from those against the kit's Liberty by up to 0.07 at tt and 0.13 at ss.
 
