@@ -67,4 +67,4 @@ The sizing table comes from three studies, the p/n study, the stack width study 
     .venv/bin/python -m kimira.study.widths
     .venv/bin/python -m kimira.study.ringsweep --jobs 8 --ratio 3.34 --run-dir build/sweep
 
-The sweep takes about 30 CPU-minutes, so CI does not repeat it. Instead `make test` runs the path-current check (`make pathcheck`), the wiring of con and son in each adder (`make wiring`) and the stage bench against the sweep (`make crosscheck`). `make wiring` reads the netlists in build/extracted and fails on a net with more than 3 fF of wiring unless signoff/pending lists it. doc/sizing.rst gives the results and how the widths follow from them.
+The sweep took about 2 minutes on 8 cores, because it refuses 24 of its 25 points before any ring runs. CI does not repeat the studies. Instead `make test` runs the path-current check (`make pathcheck`), the wiring of con and son in each adder (`make wiring`) and the stage bench against the sweep (`make crosscheck`). `make wiring` reads the netlists in build/extracted and fails on a net with more than 3 fF of wiring unless signoff/pending lists it. doc/sizing.rst gives the results and how the widths follow from them.
