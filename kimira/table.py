@@ -4,6 +4,17 @@ import csv
 from pathlib import Path
 
 
+def write_rows(path, header, columns, rows):
+    """Write a table whose first line names its generator, then the columns and the rows."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# {header}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(columns)
+        writer.writerows(rows)
+
+
 def read_rows(path, columns, what, blank=()):
     """Return (row number, record) pairs of a table, skipping '#' lines.
 

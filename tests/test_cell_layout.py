@@ -132,25 +132,16 @@ def test_always_on_must_match_the_diagram(tmp_path, always_on, message):
               log=lambda _: None)
 
 
-def test_pin_without_a_gate_sits_on_the_n_stub(tmp_path):
-    out = tmp_path / "nor_tail.gds"
-    style = Style(pins=("A", "B", "Z"), contactless=frozenset({"x"}), always_on=True)
-    build("nor_tail", out, STICK, table(tmp_path / "table.csv", nor_devices()), style, log=lambda _: None)
-    layout = db.Layout()
-    layout.read(str(out))
-    index = layout.layer(*load_layers().layer("li1", "label"))
-    places = {shape.text_string: shape.text_trans.disp.y for shape in layout.top_cell().shapes(index).each()}
-    assert places["Z"] == 510
-
-
 # The block's KAPWR strip lies over the p contact row, so gate-less pins take the n stub in every cell
-def test_pin_of_a_plain_cell_sits_on_the_n_stub(tmp_path):
-    out = tmp_path / "plain.gds"
-    devices = nor_devices()
-    devices["MPA"]["terminal_a"] = "VPWR"
-    stick = tmp_path / "plain.stick"
-    stick.write_text(STICK.read_text().replace("p  KAPWR MPA", "p  VPWR MPA"))
-    style = Style(pins=("A", "B", "Z"), contactless=frozenset({"x"}))
+@pytest.mark.parametrize("always_on", [True, False])
+def test_pin_without_a_gate_sits_on_the_n_stub(tmp_path, always_on):
+    devices, stick = nor_devices(), STICK
+    if not always_on:
+        devices["MPA"]["terminal_a"] = "VPWR"
+        stick = tmp_path / "plain.stick"
+        stick.write_text(STICK.read_text().replace("p  KAPWR MPA", "p  VPWR MPA"))
+    out = tmp_path / "nor_tail.gds"
+    style = Style(pins=("A", "B", "Z"), contactless=frozenset({"x"}), always_on=always_on)
     build("nor_tail", out, stick, table(tmp_path / "table.csv", devices), style, log=lambda _: None)
     layout = db.Layout()
     layout.read(str(out))
