@@ -306,7 +306,7 @@ Fingers and the stick diagram
 
 Each device is drawn as its fingers side by side, every finger an edge of its own, and every pfet finger is 0.975 um wide, so the p side of the cell is one diffusion strip with no break and no width step. The carry stage has three pfet fingers a device, so VPWR and cp2 have an odd count of edges and the carry stage runs from VPWR to cp2. The sum stage runs from son to VPWR for the same reason. The output inverters have two pfet fingers each and join the strip at any VPWR region. The strip therefore starts on son at the left edge and ends on cp2 at the right edge, and every junction in it is on VPWR.
 
-The n side follows three rules. n diffusion is drawn only under columns that hold an nfet finger, so the strip breaks under columns with pfets alone and no inner node gets diffusion that no device uses. Two n pieces lie at least two columns apart, which keeps difftap.3 between them. The fingers of one n piece are of one width, because two fingers of different widths would need a column for a width step. An nfet sits under a pfet finger of the same gate, so one poly column carries both.
+The n side follows three rules. n diffusion is drawn only under columns that hold an nfet finger, so the strip breaks under columns with pfets alone and no inner node gets diffusion that no device uses. Two n pieces lie at least two columns apart, which keeps difftap.3 between them. The fingers of one n piece are of one width, because two fingers of different widths would need a column for a width step. An nfet sits under a pfet finger of the same gate, so one poly column carries both. A unit test checks the first rule on both committed adders, and that every column of theirs holds a pfet finger.
 
 An inner node is left without a contact only when exactly two single-finger devices share it in one region (design review row M1). That holds for cn1, between A1 and B1 of the carry stage, and for sn2, between A2 and B2 of the sum stage's three-high stack. Every other inner node is contacted and wired, because LVS merges parallel devices only. The CIN devices of the carry stage sit next to the carry node, and the three p regions of con lie within four columns of each other.
 

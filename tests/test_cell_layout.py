@@ -192,3 +192,26 @@ def test_flop_table_and_diagram_agree(template):
     supplies = {device["terminal_a"] for device in devices.values() if device["kind"].startswith("pfet")}
     assert supplies >= {"KAPWR", "VPWR"}
     assert plan.count == 47
+
+
+# Diffusion of each side lies only under columns that hold a finger of that side
+@pytest.mark.parametrize("cell", ["kimira__mfa_1", "kimira__mfa_2"])
+def test_adders_have_no_diffusion_under_the_other_sides_columns(template, cell):
+    devices = {row["device"]: row for row in load_table(mfa.TABLE) if row["cell"] == cell}
+    plan = Plan(template, read_stick(mfa.STICK, cell), devices, mfa.STYLE.contactless)
+    empty = [(slot.index, side) for slot in plan.slots if slot.kind == "gate"
+             for side in ("n", "p") if not slot.device[side] and plan.has_diffusion(side, slot.index)]
+    assert empty == []
+    # Every column holds a pfet, so the p side is one strip
+    assert all(slot.device["p"] for slot in plan.slots if slot.kind == "gate")
+
+
+def test_diffusion_under_an_empty_column_is_seen(template, tmp_path):
+    # The n line runs VGND under the pfet-only column, as the first drawn adder did
+    devices = {row["device"]: row for row in load_table(mfa.TABLE) if row["cell"] == "kimira__mfa_1"}
+    text = mfa.STICK.read_text()
+    stick = tmp_path / "merged.stick"
+    stick.write_text(text.replace("n  VGND .     .   .     VGND MNCA2", "n  VGND .     VGND .     VGND MNCA2", 1))
+    plan = Plan(template, read_stick(stick, "kimira__mfa_1"), devices, mfa.STYLE.contactless)
+    assert any(not slot.device["n"] and plan.has_diffusion("n", slot.index)
+               for slot in plan.slots if slot.kind == "gate")
