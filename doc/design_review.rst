@@ -84,7 +84,7 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan, before any of their parts was built, so no simulation could show them. Each rule below is written into the part's description in doc/cells.rst, and each case stands in signoff/pending under unbuilt:review.
+These cases were found by reading the plan, before any of their parts was built, so no simulation could show them. Each rule below is written into the part's description in doc/cells.rst. Each case is marked fixed for the parts that are built, and the parts still to come stand in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -103,7 +103,7 @@ These cases were found by reading the plan, before any of their parts was built,
    * - S2
      - A flop or always-on buffer placed between two KAPWR straps has no met4 above its KAPWR pin, and its met2 strip ends at the cell edge, so its slave latch and clock logic are unpowered.
      - high
-     - The floorplan draws a met2 KAPWR strip along every island row at the cells' KAPWR height. The adders keep met2 free for it: they have none, and their pins are li1 reached from met1.
+     - The floorplan draws a met2 KAPWR strip along every island row at the cells' KAPWR height. The adders keep met2 free for it: they have none, and their pins are li1 and met1.
      - fixed for the flops: kimira__rdfxtp_1 has KAPWR as a met2 strip across its width, centred 2.21 um above its lower edge (tests/test_cell_layout.py, test_strip_and_vias and test_always_on_row), and block/kapwr_strips.tcl draws a met2 strip along every row of the routed block at that height in both row orientations, with via stacks to the met4 VDD strap. The flow's power check finds every VDD shape connected (PSM-0040, against PSM-0069 with the flops' KAPWR open without the strips), and ``signoff run`` (routed) passes. The always-on buffer and the island rows wait for their parts
    * - S3
      - The retention rows pass when a flop keeps only one of its two values, or when it recaptures an unchanged D as SAVE falls.
