@@ -18,6 +18,9 @@ ROW_HEIGHT = 2720
 NANOMETRE = 0.001
 
 ROUTING_LAYERS = ("li1", "met1", "met2")
+# The cells' own contacts, so that a router keeps its cuts clear of them: a router's mcon
+# beside a cell's merged into one too long for ct.1_b in the routed block
+CUT_LAYERS = ("mcon", "via")
 PIN_LAYERS = ("li1", "met1", "met2", "nwell", "pwell")
 
 # Supply pins by use and abutment
@@ -201,7 +204,7 @@ def _pin_lines(pin, directions):
 
 def _obstruction_lines(layout, cell, layers, pins):
     lines = []
-    for layer_name in ROUTING_LAYERS:
+    for layer_name in ROUTING_LAYERS + CUT_LAYERS:
         drawn = db.Region(cell.begin_shapes_rec(_layer_index(layout, layers, layer_name, "drawing")))
         for pin in pins.values():
             if layer_name in pin.ports:

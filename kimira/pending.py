@@ -1,5 +1,6 @@
 """Project rows of the pending list"""
 
+import sys
 from pathlib import Path
 
 
@@ -34,3 +35,12 @@ def verdict(outcomes, rows, prefix, kind):
         elif not passed:
             problems.append(miss)
     return open_items, problems
+
+
+def report(open_items, problems, rows, prefix, label):
+    """Print the open rows and every problem; return whether the figure passes."""
+    for name in open_items:
+        print(f"open {prefix}{name}: {rows[name]}")
+    for problem in problems:
+        print(f"{label} failed: {problem}", file=sys.stderr)
+    return not problems

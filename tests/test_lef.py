@@ -195,6 +195,17 @@ def test_kapwr_on_met2(tmp_path):
     assert "      LAYER met2 ;\n        RECT 0.500 0.400 0.700 0.900 ;\n  END\n" in text
 
 
+# The cell's own contacts are obstructions, so that a router keeps its cuts clear of them
+def test_contacts_are_obstructions(tmp_path):
+    drawing = frame()
+    drawing.box("mcon", "drawing", 115, 1315, 285, 1485)
+    drawing.box("via", "drawing", 125, 1100, 275, 1250)
+    _, text = lef_of(tmp_path, drawing)
+    obstructions = text[text.index("  OBS"):]
+    assert "      LAYER mcon ;\n        RECT 0.115 1.315 0.285 1.485 ;\n" in obstructions
+    assert "      LAYER via ;\n        RECT 0.125 1.100 0.275 1.250 ;\n" in obstructions
+
+
 def test_other_heights_outside_rows(tmp_path):
     _, text = lef_of(tmp_path, frame(height=5440), row=False)
     assert "  SIZE 1.380 BY 5.440 ;\n" in text

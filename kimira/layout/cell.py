@@ -631,7 +631,7 @@ def _widen_pins(canvas, t, pins):
 
 
 def _met1_pins(canvas, t, pins, met_nodes):
-    """Make the met1 of each signal pin's own net part of the pin.
+    """Make every piece of each signal pin's own met1 part of the pin, with a label on each.
 
     Drawn as an obstruction, a pin net's met1 hid the li1 under it from the block's
     detailed router, and SUM of kimira__mfa_1 kept only a stub that it could not reach.
@@ -639,16 +639,16 @@ def _met1_pins(canvas, t, pins, met_nodes):
     met1 = canvas.region("met1")
     shapes = canvas.cell.shapes(canvas.layer("met1", "pin"))
     for name in pins:
-        nodes = sorted(node for node, owner in met_nodes.items() if owner == name)
-        if not nodes:
-            continue
-        i, j = nodes[0]
-        x, y = round(t.x(i) * 1000), round(t.y(j) * 1000)
-        shape = met1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-        if shape.count() != 1:
-            raise RouteError(f"met1 of pin {name} lies on {shape.count()} shapes")
-        shapes.insert(shape)
-        canvas.label("met1", name, t.x(i), t.y(j))
+        pieces = {}
+        for i, j in sorted(node for node, owner in met_nodes.items() if owner == name):
+            x, y = round(t.x(i) * 1000), round(t.y(j) * 1000)
+            found = list(met1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).each())
+            if len(found) != 1:
+                raise RouteError(f"met1 of pin {name} at ({t.x(i):.3f}, {t.y(j):.3f}) lies on {len(found)} shapes")
+            pieces.setdefault(str(found[0]), (found[0], i, j))
+        for polygon, i, j in pieces.values():
+            shapes.insert(polygon)
+            canvas.label("met1", name, t.x(i), t.y(j))
 
 
 def _fill_holes(canvas, layer):

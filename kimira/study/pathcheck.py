@@ -173,11 +173,7 @@ def main(argv=None):
 
     # Report open misses, then fail on anything not listed
     open_items, problems = verdict(results, rows)
-    for name in open_items:
-        print(f"open {PREFIX}{name}: {rows[name]}")
-    for problem in problems:
-        print(f"path check failed: {problem}", file=sys.stderr)
-    if problems:
+    if not pending.report(open_items, problems, rows, PREFIX, "path check"):
         return 1
     passed = len(results) - len(open_items)
     print(f"{passed} of {len(results)} worst-case paths within {LIMIT:.0%} of their reference inverters, "

@@ -159,11 +159,7 @@ def main(argv=None):
 
     # Report open misses, then fail on anything not listed
     open_items, problems = verdict(results, rows, args.limit_ff)
-    for name in open_items:
-        print(f"open {PREFIX}{name}: {rows[name]}")
-    for problem in problems:
-        print(f"wiring check failed: {problem}", file=sys.stderr)
-    if problems:
+    if not pending.report(open_items, problems, rows, PREFIX, "wiring check"):
         return 1
     passed = len(results) - len(open_items)
     print(f"{passed} of {len(results)} switched nets within {args.limit_ff:g} fF, "
