@@ -65,7 +65,7 @@ Clock tree synthesis must move each flop's CLK pin from the root net onto a buff
 
 OpenROAD's detailed router first found no access point on CIN of kimira__mfa_2, because each pin was only the 0.17 um li1 square under its label and the rest of the same li1 was an obstruction that touched it. Each pin is now the whole li1 shape under its label, as in the kit's cells. ``make pinaccess`` runs the router's pin access on all three cells in every orientation and track offset before the block (doc/cells.rst).
 
-With the compacted adders the detailed router kept 21 shorts on the SUM nets. SUM's pin sat on the p contact row, under the met2 KAPWR strip of its row, so the router could neither rise to met2 there nor leave on met1 past the cell's own wiring. A pin with no gate now takes its n contact stub, and the met1 of a pin's own net is part of the pin, so the router can land on any of it. The design review, in its section on the measured stack factors and the compacted adder, gives the case.
+With the compacted adders the detailed router kept 21 shorts on the SUM nets. SUM's pin sat on the p contact row, under the met2 KAPWR strip of its row, so the router could neither rise to met2 there nor leave on met1 past the cell's own wiring. A pin with no gate now takes its n contact stub, and every piece of the met1 of a pin's own net is part of the pin, so the router can land on any of it. The LEF also gives the cells' mcons and vias as obstructions. Without them the router once put an mcon beside a cell's own, and the two merged into a cut longer than ct.1_b allows. The design review, in its section on the measured stack factors and the compacted adder, gives the case.
 
 Floorplan
 ---------
@@ -177,7 +177,7 @@ Timing
      - b_reg_0 through all eight adders to SUM of bit 7 at s_reg_7, arriving at 5.051 ns
      - ci_reg through CIN to SUM of bit 0 to s_reg_0
 
-The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit 36c8176), the worst slacks are 1.589 ns of setup and 0.275 ns of hold at tt, and 0.379 ns and 0.561 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores.
+The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores.
 
 .. list-table:: Worst slacks by start point
    :header-rows: 1

@@ -197,7 +197,7 @@ Two more findings were made while the adders were drawn. The plan's limit of 1.0
 
 Pfet fingers within 3% of the widest are drawn at the widest, so that the p side is one strip with no width step. The sum stage's two-high pfets and the output pfets move from 0.96 and 0.97 um to 0.975 um. The path check measures them as drawn, and the sum stage's two-high p stack stays within 2% of its reference current.
 
-The first routed block with the redrawn adders did not finish. OpenROAD's detailed router kept 21 shorts, every one on a SUM net, through ten iterations, and ran some of them over the VPWR rail. SUM's pin sat on its p contact row, which lies under the met2 KAPWR strip that the block draws along every row at 2.21 um, and met1 crossed the middle of its li1. A gate-less pin now takes its n contact stub in every cell, as the flop's D pin already did. The column order that ranked first then no longer routed inside the cell, so the order was taken from the candidates that do. On that order SUM's li1 at the n stub was a short piece under SUM's own met1, which the LEF gave as an obstruction, and ``make pinaccess`` found no access point, so the met1 of every pin net is now part of the pin. The block then routes (``make block``). A probe with the first-ranked order, the met1 pins and SUM's pin left on its p stub still kept 24 violations after ten iterations. Covered by the routed check of ``signoff run``, tests/test_cell_layout.py (test_pin_of_a_plain_cell_sits_on_the_n_stub, test_met1_of_a_pin_net_is_pin) and ``make pinaccess``. ``make pinaccess`` places no KAPWR strip, so it did not see the first case, and it still would not.
+The first routed block with the redrawn adders did not finish. OpenROAD's detailed router kept 21 shorts, every one on a SUM net, through ten iterations, and ran some of them over the VPWR rail. SUM's pin sat on its p contact row, which lies under the met2 KAPWR strip that the block draws along every row at 2.21 um, and met1 crossed the middle of its li1. A gate-less pin now takes its n contact stub in every cell, as the flop's D pin already did. The column order that ranked first then no longer routed inside the cell, so the order was taken from the candidates that do. On that order SUM's li1 at the n stub was a short piece under SUM's own met1, which the LEF gave as an obstruction, and ``make pinaccess`` found no access point, so every piece of the met1 of a pin net is now part of the pin. With more of a pin's met1 exposed, the router then placed an mcon beside a cell's own mcon, and KLayout's DRC of the routed block found the merged cut too long (ct.1_b). The LEF now gives the cells' mcons and vias as obstructions (tests/test_lef.py, test_contacts_are_obstructions), and the block then routes clean (``make block``). A probe with the first-ranked order, the met1 pins and SUM's pin left on its p stub still kept 24 violations after ten iterations. Covered by the routed check of ``signoff run``, tests/test_cell_layout.py (test_pin_of_a_plain_cell_sits_on_the_n_stub, test_met1_of_a_pin_net_is_pin) and ``make pinaccess``. ``make pinaccess`` places no KAPWR strip, so it did not see the first case, and it still would not.
 
 Review of the characteriser
 ---------------------------

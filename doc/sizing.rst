@@ -312,7 +312,7 @@ An inner node is left without a contact only when exactly two single-finger devi
 
 The devices of each gate net that stand together take one poly strap and one contact. Two contact pads never fit on neighbouring columns (a pad is 0.27 um wide on a 0.43 um pitch, and poly.2 asks for 0.21 um), so a gate group of one column needs a group of two or more, or a gap, beside it. The order of the columns was chosen from randomised Euler trails of both stages, with the output inverters placed at every VPWR region, keeping the orders that meet these rules, ranked by the reach of con, then son. The best ranked order routed in the cell, but SUM then had its pin under the routed block's KAPWR strip (see below), and with the pin moved the cell no longer routed. The 40 best orders were drawn with the generator, six routed both cells, and of those the committed order gives the least wiring on con and son. That search was a probe script and is not committed. The stick diagram, which the generator reads, is the committed result.
 
-A pin with no gate (COUT and SUM) takes its n contact stub, and the met1 of every pin net is part of the pin in the LEF. The routed block draws a met2 KAPWR strip along every row at 2.21 um, right over the p contact row. With SUM's pin drawn on its p stub and its own met1 given as an obstruction, the block's detailed router kept 21 shorts on the SUM nets through ten iterations, running them over the VPWR rail. The flop had already moved its D pin to the n stub for the same strip.
+A pin with no gate (COUT and SUM) takes its n contact stub, every piece of a pin net's met1 is part of the pin in the LEF, and the cells' mcons are obstructions there. The routed block draws a met2 KAPWR strip along every row at 2.21 um, right over the p contact row. With SUM's pin drawn on its p stub and its own met1 given as an obstruction, the block's detailed router kept 21 shorts on the SUM nets through ten iterations, running them over the VPWR rail. The flop had already moved its D pin to the n stub for the same strip.
 
 .. include:: ../cells/kimira__mfa.stick
    :literal:
