@@ -10,7 +10,8 @@ SIGNOFF ?= signoff
 CONFIG := signoff/kimira.toml
 ADDERS := kimira__mfa_1 kimira__mfa_2
 FLOPS := kimira__rdfxtp_1
-CELLS := $(ADDERS) $(FLOPS)
+SWITCHES := kimira__hdr_1 kimira__hdr_2
+CELLS := $(ADDERS) $(FLOPS) $(SWITCHES)
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
 JOBS ?= $(shell nproc)
 
@@ -33,7 +34,7 @@ STA_LIBS_ss := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib build/lib/kimira__ss
 FLOW = KIMIRA_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
-.PHONY: all venv crosscheck pathcheck wiring sizing layout lef extract char charcheck clkcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
+.PHONY: all venv crosscheck pathcheck wiring sizing layout lef extract char charcheck clkcheck switchcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
 
 all: signoff
 
@@ -50,6 +51,7 @@ sizing: | $(PYTHON)
 	$(PYTHON) -m kimira.sizing --ratio $(RATIO) --carry $(CARRY) --sum $(SUM) --fanout $(FANOUT) --out build/cells/kimira__mfa.sizing.csv
 	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 	$(PYTHON) -m kimira.schematic --table cells/kimira__rdfxtp_1.devices.csv --cell kimira__rdfxtp_1 --out build/cells/kimira__rdfxtp_1.spice
+	$(foreach cell,$(SWITCHES),$(PYTHON) -m kimira.schematic --table cells/kimira__hdr.devices.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 
 # Layout from the stick diagram and the sizing table
 layout: $(GDS)
@@ -60,6 +62,9 @@ build/gds/kimira__mfa_%.gds: FORCE | $(PYTHON)
 build/gds/kimira__rdfxtp_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.rdfxtp --cell kimira__rdfxtp_$* --out $@
 
+build/gds/kimira__hdr_%.gds: FORCE | $(PYTHON)
+	$(PYTHON) -m kimira.cells.hdr --cell kimira__hdr_$* --out $@
+
 # LEF abstracts of the drawn cells
 lef: $(LEF)
 
@@ -68,6 +73,9 @@ build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 
 build/lef/kimira__rdfxtp_%.lef: build/gds/kimira__rdfxtp_%.gds
 	$(PYTHON) -m kimira.lef $< --cell kimira__rdfxtp_$* --inputs CLK D SAVE --outputs Q --out $@
+
+build/lef/kimira__hdr_%.lef: build/gds/kimira__hdr_%.gds
+	$(PYTHON) -m kimira.lef $< --cell kimira__hdr_$* --inputs SLEEP --out $@
 
 # The detailed router's pin access on every cell, orientation and track offset
 pinaccess: lef
@@ -125,11 +133,16 @@ pathcheck: | $(PYTHON)
 wiring: extract
 	@$(call timed,$(PYTHON) -m kimira.study.wiring)
 
-test: unit pathcheck wiring crosscheck charcheck flopcheck clkcheck pinaccess block signoff
+test: unit pathcheck wiring crosscheck charcheck flopcheck clkcheck pinaccess block signoff switchcheck
+
+# The switch bench's droop and wake-up at tt, from signoff's run, against hand figures from the on-resistance and the extracted island
+switchcheck: signoff
+	@$(call timed,$(PYTHON) -m kimira.benches.switchcheck)
 
 # Copy rebuilt views over the committed ones
 views: sizing lef
 	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice build/cells/kimira__rdfxtp_1.spice cells/
+	cp $(SWITCHES:%=build/cells/%.spice) cells/
 	cp $(LEF) lef/
 
 # Copy the rebuilt Liberty and Verilog models over the committed ones
@@ -137,11 +150,12 @@ models: char
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-# The p/n study, the stack widths and the sweep, which set RATIO, CARRY, SUM and FANOUT
+# The p/n study, the stack widths and the sweep, which set RATIO, CARRY, SUM and FANOUT, and the switch widths
 studies: extract
 	$(PYTHON) -m kimira.study.pnratio --run-dir build/pn
 	$(PYTHON) -m kimira.study.widths --run-dir build/widths
 	$(PYTHON) -m kimira.study.ringsweep --jobs $$(nproc) --ratio $(RATIO) --run-dir build/sweep
+	$(PYTHON) -m kimira.study.switchsize --jobs $$(nproc) --run-dir build/switchsize
 
 pictures: layout
 	mkdir -p doc/images

@@ -6,6 +6,7 @@ module capreg_mfa (
     input  wire [7:0] B,
     input  wire       CI,
     input  wire       SAVE,
+    input  wire       SLEEP,
     output wire [7:0] S,
     output wire       CO
 );
@@ -57,5 +58,9 @@ module capreg_mfa (
     kimira__rdfxtp_1 s_reg_7 (.CLK(CLK), .D(sum[7]), .SAVE(SAVE), .Q(S[7]));
 
     kimira__rdfxtp_1 co_reg (.CLK(CLK), .D(carry[8]), .SAVE(SAVE), .Q(CO));
+
+    // Header switches, which join VDD to VDD until the block has its island
+    kimira__hdr_1 switch_1 (.SLEEP(SLEEP));
+    kimira__hdr_2 switch_2 (.SLEEP(SLEEP));
 
 endmodule

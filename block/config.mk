@@ -8,7 +8,7 @@ export SYNTH_NETLIST_FILES = $(KIMIRA_ROOT)/block/capreg_mfa.v
 export SDC_FILE = $(KIMIRA_ROOT)/block/capreg_mfa.sdc
 
 # Kimira cells as built
-KIMIRA_CELLS = kimira__mfa_1 kimira__mfa_2 kimira__rdfxtp_1
+KIMIRA_CELLS = kimira__mfa_1 kimira__mfa_2 kimira__rdfxtp_1 kimira__hdr_1 kimira__hdr_2
 export ADDITIONAL_LEFS = $(foreach cell,$(KIMIRA_CELLS),$(KIMIRA_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(KIMIRA_ROOT)/build/lib/kimira__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(foreach cell,$(KIMIRA_CELLS),$(KIMIRA_ROOT)/build/gds/$(cell).gds)
@@ -22,8 +22,8 @@ export PLACE_DENSITY = 0.55
 # Kimira cells untouched by the resizer
 export PRE_FLOORPLAN_TCL = $(KIMIRA_ROOT)/block/keep_cells.tcl
 
-# KAPWR strips on met2, after the platform's grid
-export POST_PDN_TCL = $(KIMIRA_ROOT)/block/kapwr_strips.tcl
+# Header switches under the straps and KAPWR strips on met2, after the platform's grid
+export POST_PDN_TCL = $(KIMIRA_ROOT)/block/post_pdn.tcl
 
 # The flops stay free only while CTS connects their clock pins
 export PRE_CTS_TCL = $(KIMIRA_ROOT)/block/release_flops.tcl

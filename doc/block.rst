@@ -26,6 +26,9 @@ capreg_mfa is the block in which OpenROAD places and routes every Kimira row cel
    * - SAVE
      - input
      - holds the result registers' state while high, to all nine kimira__rdfxtp_1
+   * - SLEEP
+     - input
+     - gate of both header switches, which join VDD to VDD until the block has its island
    * - S[7:0]
      - output
      - registered sum
@@ -51,6 +54,8 @@ capreg_mfa is the block in which OpenROAD places and routes every Kimira row cel
    * - co_reg
      - kimira__rdfxtp_1
      - COUT of bit 7
+
+The block also holds one kimira__hdr_1 (switch_1) and one kimira__hdr_2 (switch_2), with SLEEP from the block input of that name.
 
 The netlist, block/capreg_mfa.v, is structural Verilog, so the flow skips synthesis (SYNTH_NETLIST_FILES) and reads it as written.
 
@@ -146,6 +151,16 @@ The flow's final report (6_report.log) finds every shape on VDD connected (PSM-0
 
 met2 is the vertical routing layer, so the strips stop every vertical met2 wire at each row. The global router's met2 resources fall from 391 to 48, and the detailed router takes vertical wiring to met4. Against the same flow without the strips, the routed wire length grows from 1094 to 1251 um and the vias from 403 to 491, while met2 carries 293 um instead of 506 um and met4 225 um instead of 61 um. Detailed routing still ends with no violation, after 6 iterations against 4 without the strips. Note that a denser block will feel this loss of met2 far more.
 
+Header switches
+---------------
+
+The switches are in the netlist and not inserted by pdngen, which keeps only switches that span two rows (first review, finding 1). After pdngen, block/place_switches.tcl reads the vertical VDD straps on met4 and places each switch FIXED (FIRM in OpenDB) in its own row, nearest the middle of the core, at the first site where a strap lies across the cell and no tap cell is in the way. It fails when a switch finds no such place. block/post_pdn.tcl, the design's POST_PDN_TCL, runs it before block/kapwr_strips.tcl, so the row's KAPWR strip runs over the switch's own KAPWR pin. block/keep_cells.tcl joins each switch's KAPWR and VPWR to VDD and VGND to VSS, and marks the switches and SLEEP dont_touch before floorplan, so that the flow's removal of dead logic keeps them although they drive no signal. While KAPWR is joined to VDD each switch connects VDD to VDD, and SLEEP does nothing. The flow log shows the placement:
+
+.. code-block:: text
+
+   Placed switch_1 FIXED in row ROW_8 at 25.3 um, under the strap at 28.64 um
+   Placed switch_2 FIXED in row ROW_10 at 21.16 um, under the strap at 28.64 um
+
 Clock
 -----
 
@@ -177,7 +192,7 @@ Timing
      - b_reg_0 through all eight adders to SUM of bit 7 at s_reg_7, arriving at 5.051 ns
      - ci_reg through CIN to SUM of bit 0 to s_reg_0
 
-The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores.
+The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of the commit that adds them), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores.
 
 .. list-table:: Worst slacks by start point
    :header-rows: 1
@@ -342,7 +357,7 @@ The figures on this page come from ``make block`` on the tree of commit 215b9d9.
 Design review
 -------------
 
-This step bears on four findings of the first design review (doc/design_review.rst).
+The block bears on four findings of the first design review (doc/design_review.rst).
 
 .. list-table::
    :header-rows: 1
@@ -350,11 +365,11 @@ This step bears on four findings of the first design review (doc/design_review.r
    * - Finding
      - State after this step
    * - 1, pdngen's switch insertion keeps only switches that span two rows
-     - open, because the block has no header yet
+     - closed for this step: the netlist instantiates both switches and block/place_switches.tcl places them FIXED under a VDD strap. The flow does not stop on PDN-0223 yet, because pdngen is given no switch to insert before the island
    * - 2, pdngen does not join the always-on straps to KAPWR pins
      - closed for the flops: block/kapwr_strips.tcl draws a strip and a via stack to every KAPWR pin. The strips join VDD until the island has its own always-on straps
    * - 3, the stock flow removes or buffers the always-on cells and nets
-     - partly: the flops and SAVE are dont_touch, and SAVE has no buffer in the final netlist. CLK still gets a clock tree, and the switches, the always-on buffer and SLEEP wait for the island
+     - partly: the flops, the switches, SAVE and SLEEP are dont_touch, and SAVE and SLEEP have no buffer in the final netlist. CLK still gets a clock tree, and the always-on buffer waits for its landing
    * - 4, tapvpwrvgnd_1 on the island joins KAPWR to VPWR through the well
      - open, because the block has no island yet
 

@@ -232,16 +232,66 @@ The figures come from ``signoff sim signoff/kimira.toml clkpin`` at each corner,
 
 ``make clkcheck`` compares the bench at tt with a hand sum from the extracted netlist (figures below from commit 4b94109). Each gate on CLK counts C\ :sub:`ox` W L and its two overlaps, the drain's twice because the drain swings the other way, with the oxide thickness and overlap capacitance of the kit's model cards. Each wiring capacitor on CLK counts once, and twice where it couples to such a drain. The sum is 1.422 fF of gates and 0.420 fF of wiring, and the bench's 1.500 fF is 0.81 times it. The check fails beyond 25%. The same sum reads 2.44 fF for dfxtp_1 against its bench figure of 2.04 fF (0.83 times), because a gate draws less than C\ :sub:`ox` W L over a swing.
 
+kimira__hdr_1 and kimira__hdr_2
+-------------------------------
+
+The header switches connect the island's VPWR rail to the always-on supply KAPWR. Each is a single strip of pfet_01v8_hvt fingers, 1.0 um wide at L = 0.15 um, in the n-well half of the row. Sources (KAPWR) and drains (VPWR) alternate along the strip. Every source climbs through an mcon and a via to the met2 KAPWR strip, and every drain runs in li1 straight into the VPWR rail. The gates meet in one poly strap below the strip, contacted at every finger, and the li1 over those contacts is the SLEEP pin. SLEEP high turns the island off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Fingers
+     - Total width
+     - Sites (budget)
+     - Area
+   * - kimira__hdr_1
+     - 9
+     - 9 um
+     - 11 (14)
+     - 13.76 um\ :sup:`2`
+   * - kimira__hdr_2
+     - 18
+     - 18 um
+     - 20 (26)
+     - 25.02 um\ :sup:`2`
+
+.. image:: images/kimira__hdr_1.png
+   :width: 60%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Layer
+     - Function
+   * - SLEEP
+     - li1
+     - input, high turns the switch off
+   * - KAPWR
+     - met2 strip, 0.26 um high, centred 2.21 um above the lower edge
+     - always-on supply, the switch's source and its n-well
+   * - VPWR
+     - met1 rail
+     - switched supply of the island
+   * - VGND
+     - met1 rail
+     - ground and the substrate
+
+The switch is also a well tap, as the kit's tap cells are. An n+ tap at its left edge joins the n-well to KAPWR, and p+ taps under every fourth diffusion column join the substrate to VGND. VPB and VNB are therefore not pins, and the schematic (cells/kimira__hdr_1.spice, written by kimira.schematic from cells/kimira__hdr.devices.csv) has the ports SLEEP, KAPWR, VGND and VPWR. The implants follow the kit's tap cells at the cell's edges (nsdm along the VGND edge, the tap's nsdm 0.38 um above a neighbour's nsdm), so the switch abuts any cell of the row.
+
+kimira/cells/hdr.py draws both cells from the device table, with every dimension from the rule and template tables, and fails when a cell exceeds its site budget. The finger count of each switch comes from the switch study (doc/results.rst).
+
 Cells not drawn yet
 -------------------
 
 The rules below bind these cells when they are drawn. Each stands in signoff/pending until then.
 
-kimira__hdr_1, kimira__hdr_2, kimira__aobuf_1
-   KAPWR is a met2 strip across the full width of each cell that has it, 0.26 um high and centred 2.21 um above the cell's lower edge, as in kimira__rdfxtp_1.
+kimira__aobuf_1
+   KAPWR is a met2 strip across the full width of each cell that has it, 0.26 um high and centred 2.21 um above the cell's lower edge, as in kimira__rdfxtp_1 and the switches.
 
 Island rows of the routed block
-   The block already draws a continuous met2 KAPWR strip along every row at the cells' KAPWR height, with via stacks to the met4 straps (doc/block.rst), so that a flop placed between two straps is still fed. The always-on buffers and the headers must keep their KAPWR strips at that height, and cells without KAPWR keep met2 free for the strip.
+   The block already draws a continuous met2 KAPWR strip along every row at the cells' KAPWR height, with via stacks to the met4 straps (doc/block.rst), so that a flop placed between two straps is still fed. The always-on buffers must keep their KAPWR strips at that height, as the headers do, and cells without KAPWR keep met2 free for the strip.
 
 kimira__capreg_mfa
    The capture bench stores complementary patterns in two runs, so that every one of the nine bits holds both values through a power-down, and it changes the operands during sleep so that a false capture on the release of SAVE shows.

@@ -39,7 +39,7 @@ First review
      - A switch sized at ss misses its droop limit at tt, and twice the width gives 0.52 times the droop.
      - high
      - Each switch is sized on its own at tt with 10% margin (W2 about 2.2 W1).
-     - open: switches not drawn
+     - closed: kimira.study.switchsize measures every finger count on the extracted switch at tt and ss and takes the fewest fingers within 4.5% and 2.25% at the worse corner, which is tt for every count (doc/switch_sweep.csv). It chose 9 and 18 fingers, 2.0 times W1 and not 2.2, because the ring speeds up less than the review's probes assumed. The switch bench holds both at tt and ss in ``signoff run`` (doc/results.rst)
    * - 6
      - A 0.735 um output nfet split at the 0.65 um limit gives fingers of 0.3675 um, which have no model bin.
      - high
@@ -306,3 +306,43 @@ The plan's third review worked through the measured widths, the compacted adders
      - Project the cost from one measured 8-copy flop transient at ss before adding the tables, drop side states that cannot be the slowest and search from the neighbour's bracket.
      - measured: one transient of 8 extracted flops at ss with D edges spread over 0.5 ns took 0.99 s (1.24 s with three CLK slews among them), against 0.047 s for one copy, and 72 copies took 84 s. The plan's 288 such transients would have cost about 290 to 360 s a corner, and the adders' 28-copy transients showed the same loss (15.5 s against 3.9 s for 28 one-copy transients). So every transient now holds one copy, and the search takes one trial a round, a bisection to 1 ps that needs 2.7 times fewer trials than 8 offsets a round. Of the plan's remedies, the searches start from the neighbour's bracket, and the SAVE windows and pulse widths keep only the starting value of Q that needs the larger constraint at the first point. The flop took 220 s at tt and 253 s at ss (1,461 and 1,669 transients) at commit 21a4a9d. The whole ``make char`` took 655 s on 2 cores, inside the 20-minute line, which was not raised.
 
+
+Review of the switches, the always-on buffer and the structures
+---------------------------------------------------------------
+
+After the flop landed, the plan gave the header switches a bench of their own and their Liberty, gave the always-on buffer a bench and a fault, and put the structures into the sign-off as blocks extracted with resistance. One reviewer with no part in the change ran ngspice probes of 1.0 um pfet_01v8_hvt headers in front of the ring of 15 extracted kimira__mfa_1 closed by nand2_1. Rows N1 to N5 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - Widths scaled from an older ring current miss the droop rows: 7 um droops 5.49% at tt and 15 um 2.74%.
+     - medium
+     - Start from the probed 9 um and 19 um and search the width on the extracted switch at the worse corner.
+     - closed: kimira.study.switchsize (doc/switch_sweep.csv) found 8 fingers at 4.68% and 9 at 4.20% at tt for kimira__hdr_1, and 17 at 2.32% and 18 at 2.20% for kimira__hdr_2, against 4.5% and 2.25%. tests/test_switchsize.py holds the choice with a droop just over the limit and the worse corner taken in either order
+   * - N2
+     - The headers and the buffer would land as row cells that the routed block does not use, and signoff's routed check fails.
+     - medium
+     - Each row cell joins the routed block on its own landing.
+     - closed for the switches: block/capreg_mfa.v instantiates one kimira__hdr_1 and one kimira__hdr_2 with SLEEP from a block input, block/place_switches.tcl places them FIXED under a met4 VDD strap after pdngen, and block/keep_cells.tcl joins KAPWR and VPWR to VDD and marks them dont_touch. ``signoff run`` passes routed with every row cell. Open for kimira__aobuf_1
+   * - N3
+     - The ring's output buffer on the island draws 25.5 uA a 100 fF of pad load at 141 MHz, which enters droop and power per stage.
+     - high
+     - The output section sits in its own row on VOUT, and power per stage is taken from the switches' current alone.
+     - open: the ring structures are not built
+   * - N4
+     - 16 ring transients do not fit a 6-minute line on 2 cores.
+     - medium
+     - Each transient is a wake-up followed by the droop window, one per switch and corner, under a 12-minute line set from a measured rc transient of ring_mfa.
+     - partly: the switch bench runs one wake-up and one measured ring cycle per switch, two transients in one ngspice run per corner. One run took 85 s at tt and 107 s at ss with ``taskset -c 0,1``, both corners together inside the 12-minute line. The ring benches and the measured rc transient of ring_mfa wait for the ring structures
+   * - N5
+     - The planned NAND clock does not fix the flop's hold, which grows with D's slew because D drives the master's transmission gate.
+     - medium
+     - The flop's next change puts an input inverter on D, judged entry by entry against dfxtp_1's hold table.
+     - open: the flop's next change is not made

@@ -154,3 +154,160 @@ kimira__rdfxtp_1 is compared with sky130_fd_sc_hd__dfxtp_1 characterised the sam
 The flop takes 0.74 times dfxtp_1's CLK load and matches its CLK to Q rise, and it keeps its state while VPWR is off. Everything else costs: it is 1.44 times the area, its CLK to Q fall is 1.38 times slower, its capture takes 1.5 times the energy, D loads its driver 2.7 times as much while the master is open, and its hold times are 0.18 to 1.19 ns across the tt tables, where dfxtp_1 characterised the same way gives -0.27 to 0.21 ns (review row R1). Its setup times are shorter at the fast CLK slews, because the master closes late. The clkpin bench (``signoff sim signoff/kimira.toml clkpin``, commit 4b94109) read 1.500 fF against dfxtp_1's 2.037 fF at tt and 1.454 against 1.993 fF at ss, so only the same-bench ratio compares like with like: the kit's Liberty gives dfxtp_1 1.794 and 1.657 fF.
 
 .. include:: results_flop.inc
+
+Header switches
+---------------
+
+Each switch is judged by the switch bench of ``signoff run``. The bench holds VVDD at 0 V through a bench-only switch, lets one header wake the island with a 100 ps SLEEP edge, and then runs the ring of 15 extracted kimira__mfa_1 closed by the extracted sky130_fd_sc_hd__nand2_1 for one settling cycle and one measured cycle. KAPWR is an ideal source at the corner's VDD, and the other header stays off. Droop is the mean drop of VVDD below VDD over the measured cycle, and wake-up runs from SLEEP falling through 50% to VVDD's last rise through 90% before that cycle. The on-resistance comes from a fully-on copy of each switch with VPWR 50 mV below KAPWR, and the leakage from KAPWR's current while SLEEP is high and VVDD is held at 0 V.
+
+.. list-table:: Switch bench, ``signoff run signoff/kimira.toml`` on the tree of this section's commit
+   :header-rows: 1
+
+   * - Figure
+     - kimira__hdr_1, tt
+     - kimira__hdr_1, ss
+     - kimira__hdr_2, tt
+     - kimira__hdr_2, ss
+     - Limit
+   * - droop (%)
+     - 4.204
+     - 3.629
+     - 2.200
+     - 1.901
+     - 5 and 2.5
+   * - wake-up (ns)
+     - 1.623
+     - 2.316
+     - 0.855
+     - 1.274
+     - 5
+   * - on-resistance (ohm)
+     - 477.2
+     - 651.0
+     - 238.6
+     - 325.5
+     -
+   * - leakage with SLEEP high (nA)
+     - 0.030
+     - 0.025
+     - 0.059
+     - 0.047
+     -
+   * - SLEEP's charge at wake-up (fC)
+     - 20.5
+     - 18.0
+     - 41.3
+     - 36.3
+     -
+   * - in-rush peak (mA)
+     - 1.30
+     - 0.86
+     - 2.55
+     - 1.70
+     -
+   * - ring current (uA)
+     - 156.0
+     - 88.6
+     - 167.0
+     - 94.7
+     -
+   * - ring period (ns)
+     - 7.839
+     - 12.515
+     - 7.530
+     - 12.003
+     -
+
+On an ideal supply the adder_ring bench gives the same ring 7.228 ns at tt and 11.49 ns at ss, so the ring runs 8.5% slower behind kimira__hdr_1 at tt and 4.2% slower behind kimira__hdr_2. tt is the worse corner for droop at every width, because the ring draws 1.8 times its ss current while the switch's resistance is 0.73 times its ss value. The SLEEP charge at wake-up is larger than SLEEP's Liberty capacitance times VDD (19.1 fC for kimira__hdr_1 at tt), because the drains rise from 0 V with the island during the edge.
+
+The leakage is far below the 8.3 nA through 7 um that the plan's review quoted. With VVDD held at 0 V the bench reads 30 pA through 9 um at tt, of which ngspice's default gmin adds about 1.8 pA a finger. The kit's ss model at 100 C leaks less than tt at 25 C, so neither corner gives a worst-case leakage.
+
+Width study
+~~~~~~~~~~~
+
+``python -m kimira.study.switchsize`` draws each finger count with kimira/cells/hdr.py, extracts it with ``signoff extract`` in a folder of its own and runs the switch bench on it at tt and ss, two counts to a run. It takes the fewest fingers whose droop at the worse corner is within 90% of the specification's row (4.5% and 2.25%), which leaves room for the rail and the wiring of the ring structures. The run that set the committed widths (doc/switch_sweep.csv, 193 s with ``--jobs 4``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Fingers
+     - Droop at tt (%)
+     - Droop at ss (%)
+     - Wake-up at tt (ns)
+     - Chosen
+   * - kimira__hdr_1
+     - 8
+     - 4.675
+     - 4.021
+     - 1.815
+     -
+   * - kimira__hdr_1
+     - 9
+     - 4.204
+     - 3.616
+     - 1.623
+     - yes
+   * - kimira__hdr_1
+     - 10
+     - 3.819
+     - 3.284
+     - 1.460
+     -
+   * - kimira__hdr_2
+     - 17
+     - 2.324
+     - 1.999
+     - 0.898
+     -
+   * - kimira__hdr_2
+     - 18
+     - 2.200
+     - 1.893
+     - 0.855
+     - yes
+   * - kimira__hdr_2
+     - 19
+     - 2.090
+     - 1.798
+     - 0.816
+     -
+   * - kimira__hdr_2
+     - 20
+     - 1.990
+     - 1.712
+     - 0.781
+     -
+
+kimira__hdr_2 is 2.0 times kimira__hdr_1 and not the 2.2 times that the plan expected. Twice the width gives 0.52 times the droop, as the plan found, but 18 fingers land 2% inside the study's 2.25%.
+
+Second looks
+~~~~~~~~~~~~
+
+``make switchcheck`` reads the tt run of ``signoff run`` and compares three figures with hand calculations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Hand calculation
+     - kimira__hdr_1
+     - kimira__hdr_2
+     - Band
+   * - droop
+     - on-resistance times the ring's mean current, over VDD
+     - 4.204% against 4.135%
+     - 2.200% against 2.213%
+     - 0.8 to 1.25
+   * - wake-up
+     - RC ln 10, from the on-resistance and 1,548 fF of island summed from the extracted netlists
+     - 1.623 ns against 1.701 ns
+     - 0.855 ns against 0.850 ns
+     - 0.67 to 1.5
+   * - SLEEP's Liberty capacitance
+     - between C\ :sub:`ox` W L (1 - V\ :sub:`t` / VDD) and C\ :sub:`ox` W L, each with two overlaps and SLEEP's wiring
+     - 10.59 fF, bounds 8.39 to 13.65 fF
+     - 21.15 fF, bounds 16.74 to 27.27 fF
+     - the bounds
+
+The island's hand capacitance counts every wiring capacitor, gate and zero-bias junction on a ring node that moves, as if each moved a whole VDD, so it is about 2.3 times the charge that the switch delivers. The switch, which starts saturated, charges the island about 2.3 times slower than its on-resistance would, and the two errors cancel. The wiring on VPWR alone (87 fF) would put the wake-up 17 times early. Every band catches a factor of 2.

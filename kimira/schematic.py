@@ -1,4 +1,4 @@
-"""Adder schematics"""
+"""Cell schematics from device tables"""
 
 import argparse
 import sys
@@ -8,7 +8,8 @@ from kimira.sizing import LENGTH_UM, load_table
 
 PORTS = ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
 FLOP_PORTS = ("CLK", "D", "SAVE", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Q")
-CELL_PORTS = {"kimira__rdfxtp_1": FLOP_PORTS}
+SWITCH_PORTS = ("SLEEP", "KAPWR", "VGND", "VPWR")
+CELL_PORTS = {"kimira__rdfxtp_1": FLOP_PORTS, "kimira__hdr_1": SWITCH_PORTS, "kimira__hdr_2": SWITCH_PORTS}
 MODEL_PREFIX = "sky130_fd_pr__"
 
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from kimira.char import deck, flop, liberty, tables, verilog
+from kimira.char import deck, flop, flopcompare, liberty, tables, verilog
 
 CORNER = deck.Corner("tt", "tt", 1.8, 25)
 ENTRY = flop.flop("kimira__rdfxtp_1")
@@ -300,7 +300,6 @@ def test_constraints_keep_the_starting_value_with_the_larger_edge(edges, kept):
 
 
 def test_comparison_reads_the_written_flop(tmp_path, monkeypatch):
-    from kimira.char import flopcompare
     monkeypatch.setattr(flopcompare, "DELAY_POINT", (1, 1))
     path = liberty.write([flop_result()], {ENTRY.name: ENTRY}, {ENTRY.name: 28.7776}, CORNER, "a test",
                          tmp_path / "flop.lib")
@@ -314,7 +313,6 @@ def test_comparison_reads_the_written_flop(tmp_path, monkeypatch):
 
 
 def test_comparison_entry_past_the_table_fails(tmp_path, monkeypatch):
-    from kimira.char import flopcompare
     path = liberty.write([flop_result()], {ENTRY.name: ENTRY}, {ENTRY.name: 28.7776}, CORNER, "a test",
                          tmp_path / "flop.lib")
     monkeypatch.setattr(flopcompare, "DELAY_POINT", (2, 0))

@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import select_cell, select_pin
 
 from kimira.char import cells, deck, liberty
-from kimira.char.run import SPICEINIT, corners
+from kimira.char.settings import SPICEINIT, corners
 from kimira.sizing import load_table
 from kimira.spice import ROOT, fill_deck, model_library, read_measures, run_ngspice
 

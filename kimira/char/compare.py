@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import select_cell, select_pin
 
 from kimira.char import cells, kit, liberty
-from kimira.char.run import corners
+from kimira.char.settings import corners
 
 PAIRS = (("kimira__mfa_1", "sky130_fd_sc_hd__fa_1"), ("kimira__mfa_2", "sky130_fd_sc_hd__fa_2"))
 # Slew index of the delay rows in the document: the middle of the kit's index

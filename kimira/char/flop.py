@@ -6,6 +6,7 @@ from pathlib import Path
 from kimira.char import kit
 from kimira.char.cells import ports
 from kimira.char.deck import OPTIONS, SLEW_HIGH, SLEW_LOW, ramp_ns
+from kimira.char.settings import SPICEINIT
 from kimira.char.tables import SETTLE_MARGIN, CharacterisationError
 from kimira.spice import Session, model_library, read_outcomes
 
@@ -815,9 +816,6 @@ def build_index(entry, corner):
 
 
 def characterise(name, corner, netlist, run_dir, log=print):
-    # run.py imports this module, so its ngspice settings are read here
-    from kimira.char.run import SPICEINIT
-
     entry = flop(name)
     index = build_index(entry, corner)
     folder = Path(run_dir) / name / corner.name

@@ -9,7 +9,7 @@ from pathlib import Path
 from liberty.parser import LibertyParserError, select_cell, select_pin
 
 from kimira.char import cells, liberty
-from kimira.char.run import SPICEINIT, corners
+from kimira.char.settings import SPICEINIT, corners
 from kimira.spice import ROOT, fill_deck, model_library, read_outcomes, run_ngspice
 
 TEMPLATE = ROOT / "benches" / "char_setup.sp"

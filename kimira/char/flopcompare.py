@@ -8,7 +8,7 @@ from pathlib import Path
 from liberty.parser import select_cell, select_pin
 
 from kimira.char import kit, liberty
-from kimira.char.run import corners
+from kimira.char.settings import corners
 
 FLOP = "kimira__rdfxtp_1"
 KIT_FLOP = "sky130_fd_sc_hd__dfxtp_1"

@@ -5,8 +5,11 @@ from pathlib import Path
 from liberty.parser import parse_liberty, select_cell, select_pin
 
 from kimira.char.cells import POWER_PINS
-from kimira.char.flop import tables_of as flop_tables
 from kimira.char.deck import SLEW_HIGH, SLEW_LOW
+from kimira.char.flop import FlopResult
+from kimira.char.flop import tables_of as flop_tables
+from kimira.char.switch import SwitchResult
+from kimira.char.tables import CellResult
 
 TEMPLATE = "del_1_7_7"
 POWER_TEMPLATE = "power_outputs_1"
@@ -271,16 +274,69 @@ def flop_cell_lines(result, entry, area):
     return lines
 
 
+def switch_cell_lines(result, entry, area):
+    """One header switch: its supplies as pg_pins, the control pin's capacitance and the leakage of each state."""
+    leakage = [power for _, power in result.leakage]
+    lines = [f"    cell (\"{result.cell}\") {{", f"        area : {area:.4f};",
+             "        switch_cell_type : coarse_grain;",
+             "        dont_touch : true;",
+             "        dont_use : true;",
+             f"        cell_leakage_power : {number(sum(leakage) / len(leakage))};"]
+    for state, power in result.leakage:
+        when = "&".join(pin if level else f"!{pin}" for pin, level in state.items())
+        lines += ["        leakage_power () {", f"            value : {number(power)};",
+                  f"            when : \"{when}\";", "        }"]
+
+    # Supplies in a fixed order, with the wells only where the netlist has them as ports
+    kinds = {entry.supply: "primary_power", entry.switched: "internal_power", entry.ground: "primary_ground",
+             "VPB": "nwell", "VNB": "pwell"}
+    bias = {entry.supply: "VPB", entry.ground: "VNB"}
+    for pin, kind in kinds.items():
+        if pin not in result.ports:
+            continue
+        lines += [f"        pg_pin (\"{pin}\") {{", f"            pg_type : \"{kind}\";",
+                  f"            voltage_name : \"{pin}\";"]
+        if kind in ("nwell", "pwell"):
+            lines.append('            physical_connection : "device_layer";')
+        elif bias.get(pin) in result.ports:
+            lines.append(f"            related_bias_pin : \"{bias[pin]}\";")
+        if pin == entry.switched:
+            lines += ["            direction : output;", f"            pg_function : \"{entry.supply}\";",
+                      f"            switch_function : \"{entry.switch_function}\";"]
+        lines.append("        }")
+
+    for pin in entry.inputs:
+        rise, fall = result.capacitance[pin]
+        lines += [f"        pin (\"{pin}\") {{", "            direction : input;", "            switch_pin : true;",
+                  f"            capacitance : {number(max(rise, fall))};",
+                  f"            rise_capacitance : {number(rise)};",
+                  f"            fall_capacitance : {number(fall)};",
+                  f"            max_transition : {number(max(result.slews))};",
+                  f"            related_power_pin : \"{entry.supply}\";",
+                  f"            related_ground_pin : \"{entry.ground}\";",
+                  "        }"]
+    lines.append("    }")
+    return lines
+
+
 def write(results, entries, areas, corner, generator, path):
     """Write one library of every characterised cell at one corner."""
-    adders = [result for result in results if not hasattr(result, "constraints")]
-    flops = [result for result in results if hasattr(result, "constraints")]
-    first = adders[0] if adders else None
-    if first is not None:
-        output = next(iter(entries[first.cell].functions))
-        slews, loads = first.slews, first.loads[output]
-    else:
+    if not results:
+        raise ValueError("no characterised cell to write")
+    adders = [result for result in results if isinstance(result, CellResult)]
+    flops = [result for result in results if isinstance(result, FlopResult)]
+    switches = [result for result in results if isinstance(result, SwitchResult)]
+    if len(adders) + len(flops) + len(switches) != len(results):
+        raise ValueError("a result is neither a combinational cell, a flip-flop nor a switch")
+
+    # Templates follow the first cell with tables, or the kit's index that the switches were driven from
+    if adders:
+        output = next(iter(entries[adders[0].cell].functions))
+        slews, loads = adders[0].slews, adders[0].loads[output]
+    elif flops:
         slews, loads = flops[0].index.slews, flops[0].index.loads
+    else:
+        slews, loads = switches[0].slews, switches[0].loads
     constraint_index = None
     if flops:
         index = flops[0].index
@@ -288,8 +344,10 @@ def write(results, entries, areas, corner, generator, path):
     lines = header(corner, generator, slews, loads, constraint_index)
     for result in results:
         lines.append("")
-        if hasattr(result, "constraints"):
+        if isinstance(result, FlopResult):
             lines += flop_cell_lines(result, entries[result.cell], areas[result.cell])
+        elif isinstance(result, SwitchResult):
+            lines += switch_cell_lines(result, entries[result.cell], areas[result.cell])
         else:
             lines += cell_lines(result, entries[result.cell], areas[result.cell])
     lines += ["}", ""]
@@ -307,6 +365,17 @@ def read(path):
 def unquote(value):
     text = str(value)
     return text[1:-1] if len(text) >= 2 and text[0] == text[-1] == '"' else text
+
+
+def cell_of(library, name):
+    """One cell group of a library, failing with a plain message when it is not there.
+
+    liberty-parser's select_cell fails with a TypeError of its own while it lists the cells that it has.
+    """
+    for group in library.get_groups("cell"):
+        if unquote(group.args[0]) == name:
+            return group
+    raise ValueError(f"the Liberty has no cell {name}")
 
 
 def timing_group(cell_group, output, related, sense):

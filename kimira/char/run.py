@@ -5,26 +5,15 @@ import os
 import re
 import sys
 import time
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from kimira.char import cells, deck, flop, kit, liberty, tables
-from kimira.spice import ROOT, run_ngspice
+from kimira.char import cells, deck, flop, kit, liberty, switch, tables
+from kimira.char.settings import LIMITS, SPICEINIT, corners
+from kimira.spice import run_ngspice
 
-LIMITS = ROOT / "signoff" / "kimira.limits.toml"
-SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n"
 SIZE = re.compile(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", re.MULTILINE)
 TRANSIENT_TIME = re.compile(r"^Transient analysis time = (\S+)", re.MULTILINE)
-
-
-def corners(path=LIMITS):
-    with open(path, "rb") as handle:
-        entries = tomllib.load(handle).get("corner", [])
-    if not entries:
-        raise ValueError(f"{path}: no corners")
-    return [deck.Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["temp"]))
-            for entry in entries]
 
 
 def area(lef_path):
@@ -50,6 +39,8 @@ def prepare(name, corner, netlist, settle_factor=deck.SETTLE_FACTOR):
 def characterise(name, corner, netlist, run_dir, settle_factor=deck.SETTLE_FACTOR):
     if name in flop.FLOPS or name in flop.KIT_FLOPS:
         return characterise_flop(name, corner, netlist, run_dir)
+    if name in switch.SWITCHES:
+        return switch.characterise(name, corner, netlist, run_dir)
     started = time.monotonic()
     entry, arcs, layout, text = prepare(name, corner, netlist, settle_factor)
     folder = Path(run_dir) / name / corner.name
@@ -78,6 +69,8 @@ def characterise_flop(name, corner, netlist, run_dir):
 def entry_of(name):
     if name in flop.FLOPS or name in flop.KIT_FLOPS:
         return flop.flop(name)
+    if name in switch.SWITCHES:
+        return switch.switch(name)
     return cells.cell(name)
 
 
@@ -98,7 +91,7 @@ def timing(layout, output):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.char.run")
-    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS) + list(flop.FLOPS))
+    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS) + list(flop.FLOPS) + list(switch.SWITCHES))
     parser.add_argument("--corners", nargs="+", help="corner names of the specification (default: all)")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--lef", default="lef")
@@ -134,9 +127,9 @@ def main(argv=None):
         for corner in chosen:
             kit.library(kit.library_path(corner.name))
 
-        # Flops and slow corners first, since they take longest
+        # Flops and slow corners first and switches last, by the time that each takes
         tasks = sorted([(name, corner) for corner in chosen for name in args.cells],
-                       key=lambda task: (task[0] not in flop.FLOPS, task[1].name != "ss"))
+                       key=lambda task: (task[0] not in flop.FLOPS, task[0] in switch.SWITCHES, task[1].name != "ss"))
         workers = min(args.jobs, len(tasks))
         print(f"characterising {len(tasks)} cell corners with {workers} workers", flush=True)
         with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -6,13 +6,15 @@ from pathlib import Path
 
 from liberty.parser import select_cell, select_pin
 
-from kimira.char import cells, flop, liberty
+from kimira.char import cells, flop, liberty, switch
 
 # Each path delay is the table entry at the middle of the 7 by 7 grid, and a
 # conditional arc keeps the when of its Liberty timing group, so that SDF conditions match
 SPECIFY_POINT = (3, 3)
 TITLES = {"kimira__mfa_1": "Mirror full adder, x1", "kimira__mfa_2": "Mirror full adder, x2",
-          "kimira__rdfxtp_1": "Retention flip-flop: a D flip-flop clocked on CLK and not SAVE"}
+          "kimira__rdfxtp_1": "Retention flip-flop: a D flip-flop clocked on CLK and not SAVE",
+          "kimira__hdr_1": "Header switch, x1: VPWR follows KAPWR while SLEEP is low",
+          "kimira__hdr_2": "Header switch, x2: VPWR follows KAPWR while SLEEP is low"}
 # Constraint entry of the setup and hold tables (CLK slew, D slew)
 CONSTRAINT_POINT = (1, 1)
 
@@ -122,9 +124,32 @@ def flop_model(library, name, generator):
     return "\n".join(lines)
 
 
+def switch_model(library, name, generator):
+    """A switch has no timing arcs, so its model has no specify block; the supplies come from its pg_pins."""
+    entry = switch.switch(name)
+    cell_group = liberty.cell_of(library, name)
+    for pin_group in cell_group.get_groups("pin"):
+        if pin_group.get_groups("timing"):
+            raise ValueError(f"{name}: pin {liberty.unquote(pin_group.args[0])} has timing groups, which a switch "
+                             f"model cannot hold")
+    supplies = [liberty.unquote(group.args[0]) for group in cell_group.get_groups("pg_pin")]
+    missing = [pin for pin in (entry.supply, entry.switched, entry.ground) if pin not in supplies]
+    if missing:
+        raise ValueError(f"{name}: the Liberty has no pg_pin {', '.join(missing)}")
+    ports = [f"    input  wire {entry.control}"]
+    lines = module_head(name, generator, ports, supplies)
+    # A primitive and not an assign of 1'bz, which Yosys reads with a warning of limited tri-state support
+    lines += ["`ifdef USE_POWER_PINS",
+              f"  bufif0 ({entry.switched}, {entry.supply}, {entry.control});",
+              "`endif"]
+    return "\n".join(lines + MODULE_TAIL)
+
+
 def model(library, name, generator):
     if name in flop.FLOPS:
         return flop_model(library, name, generator)
+    if name in switch.SWITCHES:
+        return switch_model(library, name, generator)
     entry = cells.cell(name)
     ports = [f"    input  wire {pin}," for pin in entry.inputs]
     outputs = list(entry.functions)
@@ -144,7 +169,7 @@ def model(library, name, generator):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m kimira.char.verilog")
     parser.add_argument("--lib", required=True, help="the typical corner's Liberty file")
-    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS) + list(flop.FLOPS))
+    parser.add_argument("--cells", nargs="+", default=list(cells.CELLS) + list(flop.FLOPS) + list(switch.SWITCHES))
     parser.add_argument("--out", default="build/verilog")
     args = parser.parse_args(argv)
     generator = f"kimira.char.verilog from {Path(args.lib).name}"

@@ -1,0 +1,5 @@
+* sky130_fd_sc_hd__nand2_1, stand-in for the extracted netlist
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+X0 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt ad=0.26 pd=2.52 as=0.135 ps=1.27 w=1 l=0.15
+Cw0 VPWR VGND 1e-15
+.ends sky130_fd_sc_hd__nand2_1

@@ -22,8 +22,10 @@ The first run makes a virtual environment in .venv and installs the package, its
 | kimira__mfa_1 | mirror full adder, x1 | 35 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__mfa_2 | mirror full adder, x2 | 39 sites | drawn, LVS and DRC clean, Liberty at tt and ss, routed in capreg_mfa |
 | kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, Liberty at tt and ss with its SAVE windows, retention proved at tt and ss, routed in capreg_mfa |
+| kimira__hdr_1 | header switch, 9 fingers of 1 um | 11 sites | drawn, LVS and DRC clean, switch bench at tt and ss, Liberty with SLEEP's capacitance, routed in capreg_mfa |
+| kimira__hdr_2 | header switch, 18 fingers of 1 um | 20 sites | as kimira__hdr_1 |
 
-The header switches, the always-on buffer and the two structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
+The always-on buffer and the structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
 
 ## Repository
 
@@ -60,6 +62,8 @@ Built files go to build/, which is never committed.
 kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on KAPWR, a met2 strip across the cell, and its master latch and Q inverter on VPWR. The clkpin bench of `signoff run` measures the charge that CLK draws on the extracted flop and on the extracted sky130_fd_sc_hd__dfxtp_1 at tt and ss. `make clkcheck` runs that bench at tt through `signoff sim` and compares it with a hand sum of the CLK gates and wiring in the extracted netlist, and with the CLK capacitance of the tt Liberty. The Liberty clocks the flop on `CLK&!SAVE` and gives SAVE two windows: a rising SAVE must come before the rising CLK edge that it blocks, and a falling SAVE must come after the falling CLK edge and before the next rising one, so SAVE must be launched from a falling CLK edge. The retention bench of `signoff run` stores both values in two extracted flops, pulls VPWR below 0.1 V while KAPWR stays on, changes D and reads Q after SAVE falls. held is 1 only when both values come back and both slave nodes sat at their rails at the end of sleep. The planted fault slave_on_vpwr must fail it. doc/cells.rst gives the circuit, the layout and the retention sequence, and doc/results.rst the characterisation and the comparison with dfxtp_1.
 
 ## Studies
+
+kimira__hdr_1 and kimira__hdr_2 are header switches: pfet_01v8_hvt fingers from KAPWR, a met2 strip across the cell, to the VPWR rail, with their gates on SLEEP. Each switch ties the n-well to KAPWR and the substrate to VGND inside the cell. The switch bench of `signoff run` pulls the island to 0 V, lets one switch wake it, and runs a ring of 15 extracted kimira__mfa_1 behind it for one measured cycle. It gives the droop and wake-up rows of each switch at tt and ss and reports the on-resistance, the leakage with SLEEP high, SLEEP's charge, the in-rush peak and the ring's period. `make switchcheck` reads that run at tt and compares the droop with the on-resistance times the ring's current, the wake-up with the RC of the on-resistance and the island's capacitance summed by hand from the extracted netlists, and SLEEP's Liberty capacitance with hand bounds from the gate area. The finger counts come from `python -m kimira.study.switchsize` (part of `make studies`), which draws, extracts and simulates each count and takes the fewest fingers within 90% of each droop row at the worse corner.
 
 The sizing table comes from three studies, the p/n study, the stack width study and the sweep, which you can run again. The width study finds the finger widths of every stack at each strength that it visits and writes cells/kimira__mfa.widths.csv. It takes about 50 s on 8 cores. The sweep needs the extracted kit cells, so run `make extract` first:
 
