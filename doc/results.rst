@@ -160,7 +160,7 @@ Header switches
 
 Each switch is judged by the switch bench of ``signoff run``. The bench holds VVDD at 0 V through a bench-only switch, lets one header wake the island with a 100 ps SLEEP edge, and then runs the ring of 15 extracted kimira__mfa_1 closed by the extracted sky130_fd_sc_hd__nand2_1 for one settling cycle and one measured cycle. KAPWR is an ideal source at the corner's VDD, and the other header stays off. Droop is the mean drop of VVDD below VDD over the measured cycle, and wake-up runs from SLEEP falling through 50% to VVDD's last rise through 90% before that cycle. The on-resistance comes from a fully-on copy of each switch with VPWR 50 mV below KAPWR, and the leakage from KAPWR's current while SLEEP is high and VVDD is held at 0 V.
 
-.. list-table:: Switch bench, ``signoff run signoff/kimira.toml`` on the tree of this section's commit
+.. list-table:: Switch bench, ``signoff run signoff/kimira.toml`` on the tree of commit 8142b3c
    :header-rows: 1
 
    * - Figure
