@@ -11,7 +11,8 @@ CONFIG := signoff/kimira.toml
 ADDERS := kimira__mfa_1 kimira__mfa_2
 FLOPS := kimira__rdfxtp_1
 SWITCHES := kimira__hdr_1 kimira__hdr_2
-CELLS := $(ADDERS) $(FLOPS) $(SWITCHES)
+BUFFERS := kimira__aobuf_1
+CELLS := $(ADDERS) $(FLOPS) $(SWITCHES) $(BUFFERS)
 KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
 JOBS ?= $(shell nproc)
 
@@ -52,6 +53,7 @@ sizing: | $(PYTHON)
 	$(foreach cell,kimira__mfa_1 kimira__mfa_2,$(PYTHON) -m kimira.schematic --table cells/kimira__mfa.sizing.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 	$(PYTHON) -m kimira.schematic --table cells/kimira__rdfxtp_1.devices.csv --cell kimira__rdfxtp_1 --out build/cells/kimira__rdfxtp_1.spice
 	$(foreach cell,$(SWITCHES),$(PYTHON) -m kimira.schematic --table cells/kimira__hdr.devices.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
+	$(PYTHON) -m kimira.schematic --table cells/kimira__aobuf_1.devices.csv --cell kimira__aobuf_1 --out build/cells/kimira__aobuf_1.spice
 
 # Layout from the stick diagram and the sizing table
 layout: $(GDS)
@@ -61,6 +63,9 @@ build/gds/kimira__mfa_%.gds: FORCE | $(PYTHON)
 
 build/gds/kimira__rdfxtp_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.rdfxtp --cell kimira__rdfxtp_$* --out $@
+
+build/gds/kimira__aobuf_%.gds: FORCE | $(PYTHON)
+	$(PYTHON) -m kimira.cells.aobuf --cell kimira__aobuf_$* --out $@
 
 build/gds/kimira__hdr_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.hdr --cell kimira__hdr_$* --out $@
@@ -73,6 +78,9 @@ build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 
 build/lef/kimira__rdfxtp_%.lef: build/gds/kimira__rdfxtp_%.gds
 	$(PYTHON) -m kimira.lef $< --cell kimira__rdfxtp_$* --inputs CLK D SAVE --outputs Q --out $@
+
+build/lef/kimira__aobuf_%.lef: build/gds/kimira__aobuf_%.gds
+	$(PYTHON) -m kimira.lef $< --cell kimira__aobuf_$* --inputs A --outputs X --out $@
 
 build/lef/kimira__hdr_%.lef: build/gds/kimira__hdr_%.gds
 	$(PYTHON) -m kimira.lef $< --cell kimira__hdr_$* --inputs SLEEP --out $@
@@ -142,7 +150,7 @@ switchcheck: signoff
 # Copy rebuilt views over the committed ones
 views: sizing lef
 	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice build/cells/kimira__rdfxtp_1.spice cells/
-	cp $(SWITCHES:%=build/cells/%.spice) cells/
+	cp $(SWITCHES:%=build/cells/%.spice) $(BUFFERS:%=build/cells/%.spice) cells/
 	cp $(LEF) lef/
 
 # Copy the rebuilt Liberty and Verilog models over the committed ones

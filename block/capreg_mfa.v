@@ -15,6 +15,7 @@ module capreg_mfa (
     wire [7:0] b_q;
     wire [8:0] carry;
     wire [7:0] sum;
+    wire       save_kept;
 
     // Operand and carry-in registers
     sky130_fd_sc_hd__dfxtp_1 a_reg_0 (.CLK(CLK), .D(A[0]), .Q(a_q[0]));
@@ -47,17 +48,20 @@ module capreg_mfa (
     kimira__mfa_1 add_6 (.A(a_q[6]), .B(b_q[6]), .CIN(carry[6]), .COUT(carry[7]), .SUM(sum[6]));
     kimira__mfa_2 add_7 (.A(a_q[7]), .B(b_q[7]), .CIN(carry[7]), .COUT(carry[8]), .SUM(sum[7]));
 
-    // Result registers, which keep their state on KAPWR while SAVE is high
-    kimira__rdfxtp_1 s_reg_0 (.CLK(CLK), .D(sum[0]), .SAVE(SAVE), .Q(S[0]));
-    kimira__rdfxtp_1 s_reg_1 (.CLK(CLK), .D(sum[1]), .SAVE(SAVE), .Q(S[1]));
-    kimira__rdfxtp_1 s_reg_2 (.CLK(CLK), .D(sum[2]), .SAVE(SAVE), .Q(S[2]));
-    kimira__rdfxtp_1 s_reg_3 (.CLK(CLK), .D(sum[3]), .SAVE(SAVE), .Q(S[3]));
-    kimira__rdfxtp_1 s_reg_4 (.CLK(CLK), .D(sum[4]), .SAVE(SAVE), .Q(S[4]));
-    kimira__rdfxtp_1 s_reg_5 (.CLK(CLK), .D(sum[5]), .SAVE(SAVE), .Q(S[5]));
-    kimira__rdfxtp_1 s_reg_6 (.CLK(CLK), .D(sum[6]), .SAVE(SAVE), .Q(S[6]));
-    kimira__rdfxtp_1 s_reg_7 (.CLK(CLK), .D(sum[7]), .SAVE(SAVE), .Q(S[7]));
+    // SAVE reaches the flops through an always-on buffer, so that no load of it sits on the switched rail
+    kimira__aobuf_1 save_buffer (.A(SAVE), .X(save_kept));
 
-    kimira__rdfxtp_1 co_reg (.CLK(CLK), .D(carry[8]), .SAVE(SAVE), .Q(CO));
+    // Result registers, which keep their state on KAPWR while SAVE is high
+    kimira__rdfxtp_1 s_reg_0 (.CLK(CLK), .D(sum[0]), .SAVE(save_kept), .Q(S[0]));
+    kimira__rdfxtp_1 s_reg_1 (.CLK(CLK), .D(sum[1]), .SAVE(save_kept), .Q(S[1]));
+    kimira__rdfxtp_1 s_reg_2 (.CLK(CLK), .D(sum[2]), .SAVE(save_kept), .Q(S[2]));
+    kimira__rdfxtp_1 s_reg_3 (.CLK(CLK), .D(sum[3]), .SAVE(save_kept), .Q(S[3]));
+    kimira__rdfxtp_1 s_reg_4 (.CLK(CLK), .D(sum[4]), .SAVE(save_kept), .Q(S[4]));
+    kimira__rdfxtp_1 s_reg_5 (.CLK(CLK), .D(sum[5]), .SAVE(save_kept), .Q(S[5]));
+    kimira__rdfxtp_1 s_reg_6 (.CLK(CLK), .D(sum[6]), .SAVE(save_kept), .Q(S[6]));
+    kimira__rdfxtp_1 s_reg_7 (.CLK(CLK), .D(sum[7]), .SAVE(save_kept), .Q(S[7]));
+
+    kimira__rdfxtp_1 co_reg (.CLK(CLK), .D(carry[8]), .SAVE(save_kept), .Q(CO));
 
     // Header switches, which join VDD to VDD until the block has its island
     kimira__hdr_1 switch_1 (.SLEEP(SLEEP));

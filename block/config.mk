@@ -8,7 +8,7 @@ export SYNTH_NETLIST_FILES = $(KIMIRA_ROOT)/block/capreg_mfa.v
 export SDC_FILE = $(KIMIRA_ROOT)/block/capreg_mfa.sdc
 
 # Kimira cells as built
-KIMIRA_CELLS = kimira__mfa_1 kimira__mfa_2 kimira__rdfxtp_1 kimira__hdr_1 kimira__hdr_2
+KIMIRA_CELLS = kimira__mfa_1 kimira__mfa_2 kimira__rdfxtp_1 kimira__hdr_1 kimira__hdr_2 kimira__aobuf_1
 export ADDITIONAL_LEFS = $(foreach cell,$(KIMIRA_CELLS),$(KIMIRA_ROOT)/build/lef/$(cell).lef)
 export ADDITIONAL_LIBS = $(KIMIRA_ROOT)/build/lib/kimira__tt_025C_1v80.lib
 export ADDITIONAL_GDS = $(foreach cell,$(KIMIRA_CELLS),$(KIMIRA_ROOT)/build/gds/$(cell).gds)

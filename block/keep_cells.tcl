@@ -58,7 +58,9 @@ foreach inst [$block getInsts] {
 if {$kept == 0} {
   error "no Kimira instance in the block"
 }
-if {![dict exists $kept_nets SAVE]} {
-  error "SAVE is not kept"
+foreach name {SAVE save_kept SLEEP} {
+  if {![dict exists $kept_nets $name]} {
+    error "$name is not kept"
+  }
 }
 puts "Kept $kept Kimira instances and [dict size $kept_nets] signal nets"

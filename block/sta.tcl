@@ -25,8 +25,8 @@ foreach edge {rise fall} {
     -fields {slew cap input_pins} -digits 4
 }
 
-# SAVE, launched from the falling edge
-report_checks -from [get_ports SAVE] -path_delay min_max -fields {slew cap} -digits 3
+# SAVE through its always-on buffer, launched from the falling edge
+report_checks -from [get_ports SAVE] -through [get_pins save_buffer/X] -path_delay min_max -fields {slew cap input_pins} -digits 3
 
 # One retention flop's setup, to check against its Liberty by hand
 report_checks -path_delay max -to s_reg_7/D -fields {slew cap input_pins} -format full_clock_expanded -digits 4

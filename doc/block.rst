@@ -25,7 +25,7 @@ capreg_mfa is the block in which OpenROAD places and routes every Kimira row cel
      - carry in
    * - SAVE
      - input
-     - holds the result registers' state while high, to all nine kimira__rdfxtp_1
+     - holds the result registers' state while high, through kimira__aobuf_1 (save_buffer) to all nine kimira__rdfxtp_1
    * - SLEEP
      - input
      - gate of both header switches, which join VDD to VDD until the block has its island
@@ -55,7 +55,7 @@ capreg_mfa is the block in which OpenROAD places and routes every Kimira row cel
      - kimira__rdfxtp_1
      - COUT of bit 7
 
-The block also holds one kimira__hdr_1 (switch_1) and one kimira__hdr_2 (switch_2), with SLEEP from the block input of that name.
+The block also holds one kimira__hdr_1 (switch_1) and one kimira__hdr_2 (switch_2), with SLEEP from the block input of that name, and one kimira__aobuf_1 (save_buffer), which drives the flops' SAVE on the net save_kept. block/keep_cells.tcl marks the buffer, SAVE and save_kept dont_touch and fails if any of SAVE, save_kept and SLEEP is not kept, so that the resizer neither removes the buffer nor adds kit buffers on the switched rail to the net. block/sta.tcl reports the SAVE paths through save_buffer/X at tt and ss.
 
 The netlist, block/capreg_mfa.v, is structural Verilog, so the flow skips synthesis (SYNTH_NETLIST_FILES) and reads it as written.
 
@@ -192,7 +192,7 @@ Timing
      - b_reg_0 through all eight adders to SUM of bit 7 at s_reg_7, arriving at 5.051 ns
      - ci_reg through CIN to SUM of bit 0 to s_reg_0
 
-The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of commit 8142b3c), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores.
+The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of commit 8142b3c), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores. With kimira__aobuf_1 driving SAVE as well (``make block`` on the tree of the commit that adds it), SAVE reaches the flops 0.296 ns later at tt, so the worst setup slack at tt, which SAVE sets, falls to 1.249 ns. The hold slack is 0.282 ns at tt, and the slacks at ss are 0.390 ns and 0.573 ns, at 51% utilisation of 1,234 um\ :sup:`2`, and the flow took 138 s on 8 cores.
 
 .. list-table:: Worst slacks by start point
    :header-rows: 1
@@ -369,7 +369,7 @@ The block bears on four findings of the first design review (doc/design_review.r
    * - 2, pdngen does not join the always-on straps to KAPWR pins
      - closed for the flops: block/kapwr_strips.tcl draws a strip and a via stack to every KAPWR pin. The strips join VDD until the island has its own always-on straps
    * - 3, the stock flow removes or buffers the always-on cells and nets
-     - partly: the flops, the switches, SAVE and SLEEP are dont_touch, and SAVE and SLEEP have no buffer in the final netlist. CLK still gets a clock tree, and the always-on buffer waits for its landing
+     - partly: the flops, the switches, the always-on buffer, SAVE, save_kept and SLEEP are dont_touch, and SAVE reaches the flops through kimira__aobuf_1 alone. CLK still gets a clock tree, and the always-on buffers of CLK and SLEEP wait for the island
    * - 4, tapvpwrvgnd_1 on the island joins KAPWR to VPWR through the well
      - open, because the block has no island yet
 

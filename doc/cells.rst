@@ -282,16 +282,45 @@ The switch is also a well tap, as the kit's tap cells are. An n+ tap at its left
 
 kimira/cells/hdr.py draws both cells from the device table, with every dimension from the rule and template tables, and fails when a cell exceeds its site budget. The finger count of each switch comes from the switch study (doc/results.rst).
 
-Cells not drawn yet
+kimira__aobuf_1
+---------------
+
+The always-on buffer drives the island's control nets (SLEEP, SAVE and CLK) from cells that keep working while VPWR is off. X = A through two inverters, both supplied from KAPWR and VGND, each with an nfet of 0.52 um and a pfet of 0.79 um, the strength of the kit's x1 buffer. VPWR crosses the cell as a rail so that the cell abuts others, and it connects to nothing inside. The cell is 5 sites (2.30 um, 6.26 um\ :sup:`2`) wide, against a budget of 6 and 3 sites for sky130_fd_sc_hd__buf_1 and sky130_fd_sc_hd__lpflow_clkbufkapwr_1.
+
+.. image:: images/kimira__aobuf_1.png
+   :width: 40%
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - A
+     - input
+     -
+   * - X
+     - output
+     - A
+   * - KAPWR
+     - supply, met2 strip centred 2.21 um above the lower edge
+     - feeds both inverters
+   * - VPWR
+     - supply, met1 rail
+     - not connected inside the cell
+   * - VGND, VPB, VNB
+     - supply
+     -
+
+The layout is placed by the stick generator from cells/kimira__aobuf_1.stick and cells/kimira__aobuf_1.devices.csv. The two inverters share one diffusion region on each side, KAPWR above and VGND below, and that KAPWR region climbs through an mcon and a via to the met2 strip. The two gate columns are neighbours, so the output inverter's gate contact sits on an empty column after X, and the generator places it there.
+
+Parts not built yet
 -------------------
 
-The rules below bind these cells when they are drawn. Each stands in signoff/pending until then.
-
-kimira__aobuf_1
-   KAPWR is a met2 strip across the full width of each cell that has it, 0.26 um high and centred 2.21 um above the cell's lower edge, as in kimira__rdfxtp_1 and the switches.
+The rules below bind these parts when they are built. Each stands in signoff/pending until then.
 
 Island rows of the routed block
-   The block already draws a continuous met2 KAPWR strip along every row at the cells' KAPWR height, with via stacks to the met4 straps (doc/block.rst), so that a flop placed between two straps is still fed. The always-on buffers must keep their KAPWR strips at that height, as the headers do, and cells without KAPWR keep met2 free for the strip.
+   The block already draws a continuous met2 KAPWR strip along every row at the cells' KAPWR height, with via stacks to the met4 straps (doc/block.rst), so that a flop placed between two straps is still fed. Every cell with KAPWR keeps its strip at that height, and cells without KAPWR keep met2 free for the strip.
 
 kimira__capreg_mfa
    The capture bench stores complementary patterns in two runs, so that every one of the nine bits holds both values through a power-down, and it changes the operands during sleep so that a false capture on the release of SAVE shows.

@@ -29,7 +29,7 @@ First review
      - The stock flow removes kimira__hdr_2 and kimira__aobuf_1 and puts kit buffers on the switched rail in SAVE, CLK and SLEEP.
      - high
      - set_dont_touch on those cells and nets, DONT_BUFFER_PORTS = 1, GPL_TIMING_DRIVEN = 0, no clock tree on CLK. A dont_touch instance is skipped by global_connect (ODB-0383, only a warning), so its supply pins must be joined before it is marked.
-     - partly: block/keep_cells.tcl joins the supply pins of every Kimira instance (KAPWR included), then sets dont_touch on it, on the adders' signal nets and on SAVE before floorplan. Without the first step the adders' supplies stayed open and signoff's routed lvs failed. SAVE reaches the nine flops with no buffer. CTS stops on a dont_touch flop (ODB-0370), so block/release_flops.tcl clears the mark for CTS and keep_cells.tcl sets it again afterwards. CLK still gets a clock tree, and DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN = 0 and no clock tree on CLK wait for the island
+     - partly: block/keep_cells.tcl joins the supply pins of every Kimira instance (KAPWR included), then sets dont_touch on it, on the adders' signal nets and on SAVE before floorplan. Without the first step the adders' supplies stayed open and signoff's routed lvs failed. Both header switches and SLEEP are kept too, and SAVE reaches the nine flops through one kimira__aobuf_1 (save_buffer) and no other buffer, with the buffer and both of its nets dont_touch. CTS stops on a dont_touch flop (ODB-0370), so block/release_flops.tcl clears the mark for CTS and keep_cells.tcl sets it again afterwards. CLK still gets a clock tree, and the always-on buffers of CLK and SLEEP, DONT_BUFFER_PORTS, GPL_TIMING_DRIVEN = 0 and no clock tree on CLK wait for the island
    * - 4
      - The platform's TAP_CELL_NAME puts tapvpwrvgnd_1 on the island and joins KAPWR to VPWR through the well.
      - high
@@ -330,7 +330,7 @@ After the flop landed, the plan gave the header switches a bench of their own an
      - The headers and the buffer would land as row cells that the routed block does not use, and signoff's routed check fails.
      - medium
      - Each row cell joins the routed block on its own landing.
-     - closed for the switches: block/capreg_mfa.v instantiates one kimira__hdr_1 and one kimira__hdr_2 with SLEEP from a block input, block/place_switches.tcl places them FIXED under a met4 VDD strap after pdngen, and block/keep_cells.tcl joins KAPWR and VPWR to VDD and marks them dont_touch. ``signoff run`` passes routed with every row cell. Open for kimira__aobuf_1
+     - closed: block/capreg_mfa.v instantiates one kimira__hdr_1 and one kimira__hdr_2 with SLEEP from a block input, block/place_switches.tcl places them FIXED under a met4 VDD strap after pdngen, and block/keep_cells.tcl joins KAPWR and VPWR to VDD and marks them dont_touch. kimira__aobuf_1 drives SAVE of the nine flops, with dont_touch on it, SAVE and save_kept. ``signoff run`` passes routed with every row cell
    * - N3
      - The ring's output buffer on the island draws 25.5 uA a 100 fF of pad load at 141 MHz, which enters droop and power per stage.
      - high

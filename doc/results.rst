@@ -311,3 +311,77 @@ Second looks
      - the bounds
 
 The island's hand capacitance counts every wiring capacitor, gate and zero-bias junction on a ring node that moves, as if each moved a whole VDD, so it is about 2.3 times the charge that the switch delivers. The switch, which starts saturated, charges the island about 2.3 times slower than its on-resistance would, and the two errors cancel. The wiring on VPWR alone (87 fF) would put the wake-up 17 times early. Every band catches a factor of 2.
+
+Always-on buffer
+----------------
+
+kimira__aobuf_1 is characterised by ``make char`` like the adders, on its netlist from ``signoff extract``, on the index of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (the kit's buffer on KAPWR, whose slews are buf_1's and whose loads differ from buf_1's by at most 0.6%). KAPWR and the n-well sit on the measured supply of the deck, so internal energy and leakage come from KAPWR. VPWR has a source of its own, and the run fails if VPWR carries more than 1e-14 W in any leakage state. The buffer's settle time is 1.5 times the run's, because its loaded output at the fastest slew and largest load ended 13% short of VDD with the default. The Liberty writes it as the kit writes lpflow_clkbufkapwr_1, with ``always_on``, KAPWR as backup_power, and A and X related to KAPWR.
+
+.. list-table:: Middle table entry (slew index 3, load index 3, from zero), ``make char`` at commit 025bcd0's successor that adds the buffer
+   :header-rows: 1
+
+   * - Corner (slew, load)
+     - Cell
+     - Rise delay
+     - Fall delay
+     - A capacitance
+   * - tt (0.1225 ns, 8.091 fF)
+     - kimira__aobuf_1
+     - 163.4 ps
+     - 159.1 ps
+     - 2.172 fF
+   * -
+     - lpflow_clkbufkapwr_1
+     - 144.5 ps
+     - 147.1 ps
+     - 2.097 fF
+   * -
+     - buf_1 (8.063 fF)
+     - 144.0 ps
+     - 146.5 ps
+     - 2.103 fF
+   * - ss (0.2236 ns, 11.735 fF)
+     - kimira__aobuf_1
+     - 314.5 ps
+     - 291.0 ps
+     - 2.126 fF
+   * -
+     - lpflow_clkbufkapwr_1
+     - 332.1 ps
+     - 310.5 ps
+     - 2.055 fF
+   * -
+     - buf_1 (11.719 fF)
+     - 331.1 ps
+     - 309.4 ps
+     - 2.061 fF
+
+The buffer is 13% slower rising and 8% slower falling than the kit's cells at tt, and 5 to 6% faster at ss. The kit's tables are not from an extracted netlist: the same characteriser on the kit's schematic netlist of buf_1 gives 135.8 and 131.0 ps at tt, so the gap at tt is mostly the extracted wiring.
+
+The aobuf bench holds VPWR at 0 V, KAPWR and the n-well at the corner's supply, and drives A with a 0.1225 ns (20% to 80%) edge up at 1 ns and down at 4 ns into 8.09 fF. X is read 2.9 ns after each edge and just before the first, and alive is 1 only when each reading lies within 10% of its rail. The post then compares both 50% delays with the corner's committed Liberty, interpolated at the bench's slew and load, as a second simulation. A ratio beyond 10% only sets liberty_agrees to 0, because a failed post would void the alive row for a timing reason.
+
+.. list-table:: aobuf bench, ``signoff run signoff/kimira.toml`` on the tree of the commit that adds the buffer
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - alive
+     - 1
+     - 1
+   * - X after A rises
+     - 1.800 V
+     - 1.600 V
+   * - X after A falls
+     - 6 nV
+     - 12 nV
+   * - rise delay, bench and Liberty
+     - 163.3 and 163.4 ps
+     - 234.0 and 231.5 ps
+   * - fall delay, bench and Liberty
+     - 159.1 and 159.1 ps
+     - 217.6 and 216.8 ps
+
+With both inverters moved to VPWR (the fault aobuf_on_vpwr) X stays between -17 and 0.5 mV after A rises, and alive reads 0 at both corners.
+
+In the routed block, save_buffer drives the nine flops' SAVE pins and 52 fF in all, in 0.296 ns at tt and 0.460 ns at ss (``make blocktiming``).

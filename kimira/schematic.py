@@ -9,7 +9,9 @@ from kimira.sizing import LENGTH_UM, load_table
 PORTS = ("A", "B", "CIN", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM")
 FLOP_PORTS = ("CLK", "D", "SAVE", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "Q")
 SWITCH_PORTS = ("SLEEP", "KAPWR", "VGND", "VPWR")
-CELL_PORTS = {"kimira__rdfxtp_1": FLOP_PORTS, "kimira__hdr_1": SWITCH_PORTS, "kimira__hdr_2": SWITCH_PORTS}
+BUFFER_PORTS = ("A", "KAPWR", "VGND", "VNB", "VPB", "VPWR", "X")
+CELL_PORTS = {"kimira__rdfxtp_1": FLOP_PORTS, "kimira__hdr_1": SWITCH_PORTS, "kimira__hdr_2": SWITCH_PORTS,
+              "kimira__aobuf_1": BUFFER_PORTS}
 MODEL_PREFIX = "sky130_fd_pr__"
 
 

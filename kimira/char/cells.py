@@ -9,6 +9,8 @@ from liberty.parser import parse_boolean_function
 
 SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)\s+(.*)$", re.IGNORECASE)
 POWER_PINS = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+PRIMARY_SUPPLY = "VPWR"
+BACKUP_SUPPLY = "KAPWR"
 
 
 @dataclass(frozen=True)
@@ -19,6 +21,13 @@ class Cell:
     kit: str
     footprint: str = ""
     notes: dict = field(default_factory=dict)
+    supply: str = PRIMARY_SUPPLY  # the rail that feeds every device, and the one whose current is read
+    idle: tuple = ()  # rails held at the supply that cross the cell and feed nothing
+    settle_scale: float = 1.0  # times the run's settle factor
+
+    @property
+    def always_on(self):
+        return self.supply == BACKUP_SUPPLY
 
 
 @dataclass(frozen=True)
@@ -46,6 +55,11 @@ ADDER_FUNCTIONS = {
 CELLS = {
     "kimira__mfa_1": Cell("kimira__mfa_1", ("A", "B", "CIN"), ADDER_FUNCTIONS, "sky130_fd_sc_hd__fa_1"),
     "kimira__mfa_2": Cell("kimira__mfa_2", ("A", "B", "CIN"), ADDER_FUNCTIONS, "sky130_fd_sc_hd__fa_2"),
+    # The kit's always-on buffer has the devices of buf_1 on KAPWR, and its own index. The buffer gets 1.5 times
+    # the run's settle time, because at the largest load it is up to 17% slower than the kit's and its output,
+    # an RC edge, reaches 90% of its swing only about 1.1 times delay plus 20-80% slew after the input.
+    "kimira__aobuf_1": Cell("kimira__aobuf_1", ("A",), {"X": "A"}, "sky130_fd_sc_hd__lpflow_clkbufkapwr_1",
+                            supply=BACKUP_SUPPLY, idle=(PRIMARY_SUPPLY,), settle_scale=1.5),
 }
 
 # The kit's adders, characterised the same way for doc/results.rst only

@@ -2,7 +2,6 @@
 
 from dataclasses import dataclass
 
-from kimira.char.cells import POWER_PINS
 from kimira.spice import model_library
 
 # Slew thresholds of the kit's libraries, so that an index slew is a 20-80% time
@@ -25,6 +24,9 @@ DEFAULT_GMIN = 1e-12
 END_MARGIN_NS = 0.001
 INSTANCE = "x0"
 SUPPLY = "vs"
+# The n-well sits on the cell's own supply, as on an island whose wells are held at KAPWR
+WELL_PIN = "VPB"
+GROUND_PINS = ("VGND", "VNB")
 
 
 @dataclass(frozen=True)
@@ -65,6 +67,8 @@ class Plan:
     loads: dict  # output -> list of pF
     runs: list
     leakage_states: list
+    supply: str = "VPWR"  # port whose source the energy and leakage are read from
+    idle: tuple = ()  # ports held at the supply by sources of their own, which are not read
 
 
 def ramp_ns(slew_ns):
@@ -111,7 +115,8 @@ def plan(entry, arcs, corner, slews, loads, settle_ns):
                     for state, taken in states:
                         runs.append(Run(len(runs), related, slew_index, edge, load, state, taken, EDGE_START_NS,
                                         ramp, EDGE_START_NS + ramp + settle_ns[slew_index]))
-    return Plan(entry.name, corner, tuple(entry.inputs), outputs, list(slews), dict(loads), runs, leakage_states)
+    return Plan(entry.name, corner, tuple(entry.inputs), outputs, list(slews), dict(loads), runs, leakage_states,
+                entry.supply, tuple(entry.idle))
 
 
 def source_name(pin):
@@ -132,6 +137,31 @@ def load_name(pin):
 
 def meter_node(pin):
     return f"q{pin.lower()}"
+
+
+def idle_node(pin):
+    return f"r{pin.lower()}"
+
+
+def idle_names(plan_, code):
+    """Currents of the idle rails in one leakage state."""
+    return [f"idle_{code}_{pin.lower()}" for pin in plan_.idle]
+
+
+def supply_nodes(plan_, ports):
+    """Node of each supply, well and ground port. Only the supply's source is read."""
+    nodes = {}
+    for port in ports:
+        if port in (plan_.supply, WELL_PIN):
+            nodes[port] = "p"
+        elif port in plan_.idle:
+            nodes[port] = idle_node(port)
+        elif port in GROUND_PINS:
+            nodes[port] = "0"
+    missing = [pin for pin in (plan_.supply,) + plan_.idle if pin not in ports]
+    if missing:
+        raise ValueError(f"{plan_.cell}: the subcircuit has no {', '.join(missing)}")
+    return nodes
 
 
 def meter_lines(inputs):
@@ -183,20 +213,22 @@ def deck(plan_, netlist, ports):
              f".options {OPTIONS}",
              ""]
 
-    # The copy, its supply, input sources, meters and loads
+    # The copy, its supply, idle rails, input sources, meters and loads
+    rails = supply_nodes(plan_, ports)
     nodes = []
     for port in ports:
         if port in plan_.inputs:
             nodes.append(input_node(port))
         elif port in plan_.outputs:
             nodes.append(output_node(port))
-        elif port in ("VPWR", "VPB"):
-            nodes.append("p")
-        elif port in ("VGND", "VNB"):
-            nodes.append("0")
+        elif port in rails:
+            nodes.append(rails[port])
         else:
-            raise ValueError(f"{plan_.cell}: port {port} is neither a signal nor one of {', '.join(POWER_PINS)}")
+            known = (plan_.supply, *plan_.idle, WELL_PIN, *GROUND_PINS)
+            raise ValueError(f"{plan_.cell}: port {port} is neither a signal nor one of {', '.join(known)}")
     lines.append(f"{SUPPLY} p 0 {vdd:g}")
+    for pin in plan_.idle:
+        lines.append(f"{source_name(pin)} {idle_node(pin)} 0 {vdd:g}")
     for pin in plan_.inputs:
         lines.append(f"{source_name(pin)} {input_node(pin)} 0 pulse(0 0 0 1p 1p 1 2)")
     lines += meter_lines(plan_.inputs)
@@ -216,6 +248,8 @@ def deck(plan_, netlist, ports):
         lines.append("op")
         lines.append(f"let leak_{code} = i({SUPPLY})")
         lines.append(f"print leak_{code}")
+        for pin, name in zip(plan_.idle, idle_names(plan_, code)):
+            lines += [f"let {name} = i({source_name(pin)})", f"print {name}"]
         lines.append("destroy all")
     lines.append(f"option gmin={DEFAULT_GMIN:g}")
 

@@ -124,19 +124,26 @@ def header(corner, generator, slews, loads, constraint_index=None):
 
 
 def cell_lines(result, entry, area):
+    """One combinational cell. An always-on cell follows the kit's lpflow_clkbufkapwr_1, with its supply as the
+    backup_power pg_pin that its pins relate to."""
     lines = [f"    cell (\"{result.cell}\") {{", f"        area : {area:.4f};"]
+    if entry.always_on:
+        lines.append('        always_on : "true";')
     leakage = [power for _, power in result.leakage]
     lines.append(f"        cell_leakage_power : {number(sum(leakage) / len(leakage))};")
     for state, power in result.leakage:
         when = "&".join(pin if level else f"!{pin}" for pin, level in state.items())
         lines += ["        leakage_power () {", f"            value : {number(power)};",
                   f"            when : \"{when}\";", "        }"]
-    for pin, kind in POWER_PINS.items():
+    pg_pins = dict(POWER_PINS)
+    if entry.always_on:
+        pg_pins = {entry.supply: "backup_power", **pg_pins}
+    for pin, kind in pg_pins.items():
         lines += [f"        pg_pin (\"{pin}\") {{", f"            pg_type : \"{kind}\";",
                   f"            voltage_name : \"{pin}\";"]
         if kind in ("nwell", "pwell"):
             lines.append('            physical_connection : "device_layer";')
-        else:
+        elif kind != "backup_power":
             lines.append(f"            related_bias_pin : \"{'VPB' if pin == 'VPWR' else 'VNB'}\";")
         lines.append("        }")
 
@@ -147,7 +154,7 @@ def cell_lines(result, entry, area):
                   f"            rise_capacitance : {number(rise)};",
                   f"            fall_capacitance : {number(fall)};",
                   f"            max_transition : {number(max(result.slews))};",
-                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+                  f"            related_power_pin : \"{entry.supply}\";", '            related_ground_pin : "VGND";',
                   "        }"]
 
     for output, function in entry.functions.items():
@@ -155,8 +162,8 @@ def cell_lines(result, entry, area):
         lines += [f"        pin (\"{output}\") {{", "            direction : output;",
                   f"            function : \"{function}\";",
                   f"            max_capacitance : {number(max(loads))};",
-                  '            power_down_function : "(!VPWR + VGND)";',
-                  '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+                  f"            power_down_function : \"(!{entry.supply} + VGND)\";",
+                  f"            related_power_pin : \"{entry.supply}\";", '            related_ground_pin : "VGND";']
         for tables in result.arcs:
             arc = tables.arc
             if arc.output != output:

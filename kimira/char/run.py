@@ -30,7 +30,8 @@ def prepare(name, corner, netlist, settle_factor=deck.SETTLE_FACTOR):
     arcs = cells.arcs(entry)
     outputs = list(entry.functions)
     slews, loads = kit.index(corner.name, entry.kit, outputs)
-    settle = [settle_factor * bound for bound in kit.settle_bounds(corner.name, entry.kit, outputs)]
+    settle = [settle_factor * entry.settle_scale * bound
+              for bound in kit.settle_bounds(corner.name, entry.kit, outputs)]
     layout = deck.plan(entry, arcs, corner, slews, loads, settle)
     text = deck.deck(layout, Path(netlist).resolve(), cells.ports(netlist, name))
     return entry, arcs, layout, text

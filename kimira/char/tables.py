@@ -3,11 +3,15 @@
 import statistics
 from dataclasses import dataclass, field
 
-from kimira.char.deck import SLEW_HIGH, SLEW_LOW, measure_names, output_rises, takes_charge
+from kimira.char.deck import SLEW_HIGH, SLEW_LOW, idle_names, measure_names, output_rises, takes_charge
 from kimira.spice import read_measures
 
 # An output must end within this share of the supply from its rail
 SETTLE_MARGIN = 0.10
+# Most power (W) that an idle rail may give or take in a leakage state. A rail with nothing on it
+# reads 0 W. With both pfets of the buffer moved onto VPWR it reads only 1.3e-13 W at tt, because
+# the n-well diodes on KAPWR carry most of the cell's leakage, so the floor sits well below that.
+IDLE_FLOOR_W = 1e-14
 
 
 class CharacterisationError(ValueError):
@@ -88,7 +92,9 @@ def run_energy(plan, run, values):
 
 
 def wanted(plan):
-    names = [f"leak_{code}" for code in range(len(plan.leakage_states))]
+    names = []
+    for code in range(len(plan.leakage_states)):
+        names += [f"leak_{code}"] + idle_names(plan, code)
     for run in plan.runs:
         names += measure_names(run)
     return names
@@ -162,4 +168,12 @@ def reduce(plan, arcs, text, source):
             raise CharacterisationError(f"{plan.cell} at {plan.corner.name}: leakage state {state} gives "
                                         f"{current:.3g} A, which does not flow out of the supply")
         leakage.append((state, -current * plan.corner.vdd * 1e9))
+
+        # An idle rail that carries current feeds part of the cell, whose energy would then be short
+        for pin, name in zip(plan.idle, idle_names(plan, code)):
+            power = abs(values[name]) * plan.corner.vdd
+            if power > IDLE_FLOOR_W:
+                raise CharacterisationError(f"{plan.cell} at {plan.corner.name}: {pin} carries {power:.3g} W in "
+                                            f"leakage state {state}, above the floor of {IDLE_FLOOR_W:g} W for a "
+                                            f"rail that feeds nothing, so {plan.supply} is not the only supply")
     return CellResult(plan.cell, plan.corner, list(plan.slews), dict(plan.loads), results, capacitance, leakage)

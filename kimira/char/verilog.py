@@ -14,7 +14,8 @@ SPECIFY_POINT = (3, 3)
 TITLES = {"kimira__mfa_1": "Mirror full adder, x1", "kimira__mfa_2": "Mirror full adder, x2",
           "kimira__rdfxtp_1": "Retention flip-flop: a D flip-flop clocked on CLK and not SAVE",
           "kimira__hdr_1": "Header switch, x1: VPWR follows KAPWR while SLEEP is low",
-          "kimira__hdr_2": "Header switch, x2: VPWR follows KAPWR while SLEEP is low"}
+          "kimira__hdr_2": "Header switch, x2: VPWR follows KAPWR while SLEEP is low",
+          "kimira__aobuf_1": "Always-on buffer, x1: X follows A, fed from KAPWR"}
 # Constraint entry of the setup and hold tables (CLK slew, D slew)
 CONSTRAINT_POINT = (1, 1)
 
@@ -154,7 +155,8 @@ def model(library, name, generator):
     ports = [f"    input  wire {pin}," for pin in entry.inputs]
     outputs = list(entry.functions)
     ports += [f"    output wire {pin}," for pin in outputs[:-1]] + [f"    output wire {outputs[-1]}"]
-    lines = module_head(name, generator, ports, ["VPWR", "VGND", "VPB", "VNB"])
+    supplies = ([entry.supply] if entry.always_on else []) + ["VPWR", "VGND", "VPB", "VNB"]
+    lines = module_head(name, generator, ports, supplies)
     for output, function in entry.functions.items():
         lines.append(f"  assign {output} = {expression(function)};")
     lines += ["", "  specify"]

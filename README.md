@@ -24,8 +24,9 @@ The first run makes a virtual environment in .venv and installs the package, its
 | kimira__rdfxtp_1 | D flip-flop with a retention slave on KAPWR | 23 sites | drawn, LVS and DRC clean, Liberty at tt and ss with its SAVE windows, retention proved at tt and ss, routed in capreg_mfa |
 | kimira__hdr_1 | header switch, 9 fingers of 1 um | 11 sites | drawn, LVS and DRC clean, switch bench at tt and ss, Liberty with SLEEP's capacitance, routed in capreg_mfa |
 | kimira__hdr_2 | header switch, 18 fingers of 1 um | 20 sites | as kimira__hdr_1 |
+| kimira__aobuf_1 | always-on buffer on KAPWR, X = A | 5 sites | drawn, LVS and DRC clean, Liberty at tt and ss related to KAPWR, alive with VPWR at 0 V at tt and ss, drives SAVE in capreg_mfa |
 
-The always-on buffer and the structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
+The structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
 
 ## Repository
 
@@ -64,6 +65,8 @@ kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on 
 ## Studies
 
 kimira__hdr_1 and kimira__hdr_2 are header switches: pfet_01v8_hvt fingers from KAPWR, a met2 strip across the cell, to the VPWR rail, with their gates on SLEEP. Each switch ties the n-well to KAPWR and the substrate to VGND inside the cell. The switch bench of `signoff run` pulls the island to 0 V, lets one switch wake it, and runs a ring of 15 extracted kimira__mfa_1 behind it for one measured cycle. It gives the droop and wake-up rows of each switch at tt and ss and reports the on-resistance, the leakage with SLEEP high, SLEEP's charge, the in-rush peak and the ring's period. `make switchcheck` reads that run at tt and compares the droop with the on-resistance times the ring's current, the wake-up with the RC of the on-resistance and the island's capacitance summed by hand from the extracted netlists, and SLEEP's Liberty capacitance with hand bounds from the gate area. The finger counts come from `python -m kimira.study.switchsize` (part of `make studies`), which draws, extracts and simulates each count and takes the fewest fingers within 90% of each droop row at the worse corner.
+
+kimira__aobuf_1 runs both of its inverters on KAPWR, which enters on its met2 strip, and VPWR only crosses it as a rail. The aobuf bench of `signoff run` holds VPWR at 0 V and KAPWR at the supply, drives A up and down, and gives alive = 1 only when X reaches within 10% of each rail after each edge. It also prints both delays beside the Liberty's at the same slew and load. The planted fault aobuf_on_vpwr puts both inverters on VPWR in the schematic and the layout together, and must fail that row.
 
 The sizing table comes from three studies, the p/n study, the stack width study and the sweep, which you can run again. The width study finds the finger widths of every stack at each strength that it visits and writes cells/kimira__mfa.widths.csv. It takes about 50 s on 8 cores. The sweep needs the extracted kit cells, so run `make extract` first:
 
