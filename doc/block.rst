@@ -192,7 +192,7 @@ Timing
      - b_reg_0 through all eight adders to SUM of bit 7 at s_reg_7, arriving at 5.051 ns
      - ci_reg through CIN to SUM of bit 0 to s_reg_0
 
-The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of commit 8142b3c), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores. With kimira__aobuf_1 driving SAVE as well (``make block`` on the tree of the commit that adds it), SAVE reaches the flops 0.296 ns later at tt, so the worst setup slack at tt, which SAVE sets, falls to 1.249 ns. The hold slack is 0.282 ns at tt, and the slacks at ss are 0.390 ns and 0.573 ns, at 51% utilisation of 1,234 um\ :sup:`2`, and the flow took 138 s on 8 cores.
+The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of commit 8142b3c), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores. With kimira__aobuf_1 driving SAVE as well (``make block`` on the tree of commit 81f40be), SAVE reaches the flops 0.296 ns later at tt, so the worst setup slack at tt, which SAVE sets, falls to 1.249 ns. The hold slack is 0.282 ns at tt, and the slacks at ss are 0.390 ns and 0.573 ns, at 51% utilisation of 1,234 um\ :sup:`2`, and the flow took 138 s on 8 cores.
 
 .. list-table:: Worst slacks by start point
    :header-rows: 1

@@ -317,7 +317,7 @@ Always-on buffer
 
 kimira__aobuf_1 is characterised by ``make char`` like the adders, on its netlist from ``signoff extract``, on the index of sky130_fd_sc_hd__lpflow_clkbufkapwr_1 (the kit's buffer on KAPWR, whose slews are buf_1's and whose loads differ from buf_1's by at most 0.6%). KAPWR and the n-well sit on the measured supply of the deck, so internal energy and leakage come from KAPWR. VPWR has a source of its own, and the run fails if VPWR carries more than 1e-14 W in any leakage state. The buffer's settle time is 1.5 times the run's, because its loaded output at the fastest slew and largest load ended 13% short of VDD with the default. The Liberty writes it as the kit writes lpflow_clkbufkapwr_1, with ``always_on``, KAPWR as backup_power, and A and X related to KAPWR.
 
-.. list-table:: Middle table entry (slew index 3, load index 3, from zero), ``make char`` at commit 025bcd0's successor that adds the buffer
+.. list-table:: Middle table entry (slew index 3, load index 3, from zero), ``make char`` at commit 81f40be
    :header-rows: 1
 
    * - Corner (slew, load)
@@ -360,7 +360,7 @@ The buffer is 13% slower rising and 8% slower falling than the kit's cells at tt
 
 The aobuf bench holds VPWR at 0 V, KAPWR and the n-well at the corner's supply, and drives A with a 0.1225 ns (20% to 80%) edge up at 1 ns and down at 4 ns into 8.09 fF. X is read 2.9 ns after each edge and just before the first, and alive is 1 only when each reading lies within 10% of its rail. The post then compares both 50% delays with the corner's committed Liberty, interpolated at the bench's slew and load, as a second simulation. A ratio beyond 10% only sets liberty_agrees to 0, because a failed post would void the alive row for a timing reason.
 
-.. list-table:: aobuf bench, ``signoff run signoff/kimira.toml`` on the tree of the commit that adds the buffer
+.. list-table:: aobuf bench, ``signoff run signoff/kimira.toml`` on the tree of commit 81f40be
    :header-rows: 1
 
    * - Figure
