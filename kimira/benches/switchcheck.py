@@ -40,6 +40,34 @@ THRESHOLD_V = 0.86
 VDD_TT = 1.8
 
 
+def elements(text, source):
+    """Capacitors and devices of an extracted netlist, with the device parameters as numbers.
+
+    Yields ("C", first net, second net, farads, where) and ("X", drain, gate, source, model,
+    parameters, where), and fails on a device of a model with no hand figures.
+    """
+    for line_number, line in enumerate(text.splitlines(), start=1):
+        where = f"{source} line {line_number}"
+        match = CAP_LINE.match(line)
+        if match:
+            yield "C", match.group(1), match.group(2), parse_number(match.group(3), where), where
+            continue
+        match = DEVICE_LINE.match(line)
+        if not match:
+            continue
+        drain, gate, source_net, _, model, rest = match.groups()
+        if model not in DEVICES:
+            raise ValueError(f"{where}: no hand figures for {model}")
+        values = {key: parse_number(value, where) for key, value in PARAMETER.findall(rest)}
+        yield "X", drain, gate, source_net, model, values, where
+
+
+def require(values, keys, where, what="device"):
+    for key in keys:
+        if key not in values:
+            raise ValueError(f"{where}: {what} has no {key}")
+
+
 def capacitance(text, moves, source):
     """Return (wiring, gates, junctions) in F of one extracted cell, counting what a moving net charges.
 
@@ -48,24 +76,16 @@ def capacitance(text, moves, source):
     """
     wiring = gates = junctions = 0.0
     devices = 0
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        where = f"{source} line {line_number}"
-        match = CAP_LINE.match(line)
-        if match:
-            if moves(match.group(1)) or moves(match.group(2)):
-                wiring += parse_number(match.group(3), where)
+    for element in elements(text, source):
+        if element[0] == "C":
+            _, first, second, value, _ = element
+            if moves(first) or moves(second):
+                wiring += value
             continue
-        match = DEVICE_LINE.match(line)
-        if not match:
-            continue
-        drain, gate, source_net, _, model, rest = match.groups()
-        if model not in DEVICES or model not in JUNCTIONS:
+        _, drain, gate, source_net, model, number, where = element
+        if model not in JUNCTIONS:
             raise ValueError(f"{where}: no hand figures for {model}")
-        values = dict(PARAMETER.findall(rest))
-        for key in ("w", "l", "ad", "as", "pd", "ps"):
-            if key not in values:
-                raise ValueError(f"{where}: device has no {key}")
-        number = {key: parse_number(values[key], where) for key in ("w", "l", "ad", "as", "pd", "ps")}
+        require(number, ("w", "l", "ad", "as", "pd", "ps"), where)
         devices += 1
 
         # Add the channel and both overlaps, from um as extracted
@@ -171,24 +191,18 @@ def sleep_bounds(text, source, vdd=VDD_TT, threshold=THRESHOLD_V):
     """
     channel = overlaps = wiring = 0.0
     devices = 0
-    for line_number, line in enumerate(text.splitlines(), start=1):
-        where = f"{source} line {line_number}"
-        match = CAP_LINE.match(line)
-        if match:
-            if "SLEEP" in match.group(1, 2):
-                wiring += parse_number(match.group(3), where)
+    for element in elements(text, source):
+        if element[0] == "C":
+            _, first, second, value, _ = element
+            if "SLEEP" in (first, second):
+                wiring += value
             continue
-        match = DEVICE_LINE.match(line)
-        if not match or match.group(2) != "SLEEP":
+        _, _, gate, _, model, number, where = element
+        if gate != "SLEEP":
             continue
-        model = match.group(5)
-        if model not in DEVICES:
-            raise ValueError(f"{where}: no hand figures for {model}")
-        values = dict(PARAMETER.findall(match.group(6)))
-        if "w" not in values or "l" not in values:
-            raise ValueError(f"{where}: device on SLEEP has no w or l")
-        width = parse_number(values["w"], where) * 1e-6
-        channel += EPSILON_OX / DEVICES[model]["toxe"] * width * parse_number(values["l"], where) * 1e-6
+        require(number, ("w", "l"), where, "device on SLEEP")
+        width = number["w"] * 1e-6
+        channel += EPSILON_OX / DEVICES[model]["toxe"] * width * number["l"] * 1e-6
         overlaps += 2 * DEVICES[model]["overlap"] * width
         devices += 1
     if not devices:
