@@ -13,7 +13,8 @@ FLOPS := kimira__rdfxtp_1
 SWITCHES := kimira__hdr_1 kimira__hdr_2
 BUFFERS := kimira__aobuf_1
 CELLS := $(ADDERS) $(FLOPS) $(SWITCHES) $(BUFFERS)
-KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1
+KIT_CELLS := sky130_fd_sc_hd__fa_1 sky130_fd_sc_hd__nand2_1 sky130_fd_sc_hd__dfxtp_1 \
+	sky130_fd_sc_hd__lpflow_inputiso0p_1 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__buf_2
 JOBS ?= $(shell nproc)
 
 # Results of the p/n study and the sweep of carry strength and fan-out (doc/sizing.rst)
@@ -25,6 +26,9 @@ FANOUT := 3
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := $(CELLS:%=build/lef/%.lef)
 
+# Ring oscillators and their twins, drawn from the cells and the kit's instances
+include structures.mk
+
 # Routed block of the adders and the retention flops, from OpenROAD-flow-scripts on the sky130hd platform
 BLOCK := capreg_mfa
 BLOCK_WORK := build/block
@@ -35,7 +39,7 @@ STA_LIBS_ss := $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib build/lib/kimira__ss
 FLOW = KIMIRA_ROOT=$(CURDIR) $(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile \
 	DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) NUM_CORES=$(JOBS)
 
-.PHONY: all venv crosscheck pathcheck wiring sizing layout lef extract char charcheck clkcheck switchcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
+.PHONY: all venv crosscheck pathcheck wiring sizing layout lef extract char charcheck clkcheck switchcheck ringcheck pinaccess block blocktiming signoff unit test views models pictures studies clean FORCE
 
 all: signoff
 
@@ -54,9 +58,10 @@ sizing: | $(PYTHON)
 	$(PYTHON) -m kimira.schematic --table cells/kimira__rdfxtp_1.devices.csv --cell kimira__rdfxtp_1 --out build/cells/kimira__rdfxtp_1.spice
 	$(foreach cell,$(SWITCHES),$(PYTHON) -m kimira.schematic --table cells/kimira__hdr.devices.csv --cell $(cell) --out build/cells/$(cell).spice &&) true
 	$(PYTHON) -m kimira.schematic --table cells/kimira__aobuf_1.devices.csv --cell kimira__aobuf_1 --out build/cells/kimira__aobuf_1.spice
+	$(foreach structure,$(STRUCTURES),$(PYTHON) -m kimira.structures.ring --structure $(structure) --schematic build/cells/$(structure).spice &&) true
 
 # Layout from the stick diagram and the sizing table
-layout: $(GDS)
+layout: $(GDS) $(STRUCTURE_GDS)
 
 build/gds/kimira__mfa_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.mfa --cell kimira__mfa_$* --out $@
@@ -71,7 +76,7 @@ build/gds/kimira__hdr_%.gds: FORCE | $(PYTHON)
 	$(PYTHON) -m kimira.cells.hdr --cell kimira__hdr_$* --out $@
 
 # LEF abstracts of the drawn cells
-lef: $(LEF)
+lef: $(LEF) $(STRUCTURE_LEF)
 
 build/lef/kimira__mfa_%.lef: build/gds/kimira__mfa_%.gds
 	$(PYTHON) -m kimira.lef $< --cell kimira__mfa_$* --inputs A B CIN --outputs COUT SUM --out $@
@@ -91,7 +96,7 @@ pinaccess: lef
 
 # Netlists that characterisation and benches simulate
 extract: layout
-	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(KIT_CELLS))
+	@$(call timed,$(SIGNOFF) extract $(CONFIG) $(CELLS) $(STRUCTURES) $(KIT_CELLS))
 
 # Liberty at every corner from the extracted netlists, then the Verilog models from the tt Liberty
 char: extract
@@ -141,17 +146,21 @@ pathcheck: | $(PYTHON)
 wiring: extract
 	@$(call timed,$(PYTHON) -m kimira.study.wiring)
 
-test: unit pathcheck wiring crosscheck charcheck flopcheck clkcheck pinaccess block signoff switchcheck
+test: unit pathcheck wiring crosscheck charcheck flopcheck clkcheck pinaccess block signoff switchcheck ringcheck
 
 # The switch bench's droop and wake-up at tt, from signoff's run, against hand figures from the on-resistance and the extracted island
 switchcheck: signoff
 	@$(call timed,$(PYTHON) -m kimira.benches.switchcheck)
 
+# The ring benches' tt figures, from signoff's run, against the Liberty, the extracted netlists and the adder ring
+ringcheck: signoff
+	@$(call timed,$(PYTHON) -m kimira.benches.ringcheck)
+
 # Copy rebuilt views over the committed ones
 views: sizing lef
 	cp build/cells/kimira__mfa.sizing.csv build/cells/kimira__mfa_*.spice build/cells/kimira__rdfxtp_1.spice cells/
-	cp $(SWITCHES:%=build/cells/%.spice) $(BUFFERS:%=build/cells/%.spice) cells/
-	cp $(LEF) lef/
+	cp $(SWITCHES:%=build/cells/%.spice) $(BUFFERS:%=build/cells/%.spice) $(STRUCTURES:%=build/cells/%.spice) cells/
+	cp $(LEF) $(STRUCTURE_LEF) lef/
 
 # Copy the rebuilt Liberty and Verilog models over the committed ones
 models: char

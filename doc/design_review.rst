@@ -59,7 +59,7 @@ First review
      - With SLEEP high the island holds its charge for about a millisecond, so a bench judges retention on a live island.
      - high
      - Benches pull VVDD to 0 V through a bench-only switch and judge retention below 0.1 V. The fault slave_on_vpwr must fail.
-     - fixed for the flop: the retention bench (benches/retention.sp) pulls VPWR to 0 V with a 1 ns time constant and judges only below 0.1 V, and ``signoff run`` passes flop_retention at tt and ss and catches slave_on_vpwr by it. The fault showed that Q alone cannot tell a slave on VPWR, whose nodes keep enough charge to wake up in their old state, so held also requires both slave nodes at their rails (doc/results.rst). tests/test_retention.py covers the 0.1 V point, each lost value and the fault's run. The capture bench waits for the island
+     - fixed for the flop: the retention bench (benches/retention.sp) pulls VPWR to 0 V with a 1 ns time constant and judges only below 0.1 V, and ``signoff run`` passes flop_retention at tt and ss and catches slave_on_vpwr by it. The fault showed that Q alone cannot tell a slave on VPWR, whose nodes keep enough charge to wake up in their old state, so held also requires both slave nodes at their rails (doc/results.rst). tests/test_retention.py covers the 0.1 V point, each lost value and the fault's run. For the ring structures, both ring benches hold VVDD at 0 V through a bench-only 1 kohm until 2.4 ns, start every wake-up from there, and fail a run unless VVDD is below 0.1 V as SLEEP falls (kimira.benches.ring; tests/test_ringbench.py, test_island_down_before_the_edge at 0.099 and 0.101 V). VVDD was at most 12.4 mV then in every run at tt and ss. The capture bench waits for the island
    * - 10
      - The clock-pin bound is dfxtp_1's Liberty value, which a charge-over-swing bench does not reproduce.
      - medium
@@ -69,7 +69,7 @@ First review
      - The wake-up figure was undefined between VVDD at 90% and the first full swing of OUT.
      - medium
      - wake is SLEEP at 50% to VVDD at 90%, from VVDD = 0, and osc_start is reported apart.
-     - open: ring benches not built
+     - fixed: the ring benches take wake from SLEEP falling through 50% to VVDD's last rise through 90% before the measured cycle, from VVDD below 0.1 V, and osc_start from SLEEP falling to the end of OUT's first full cycle after EN rises. Both rings give both at tt and ss in ``signoff run`` (doc/results.rst, Ring oscillators); the mirror ring behind kimira__hdr_1 at tt wakes in 3.35 ns and finishes its first cycle 23.7 ns after SLEEP falls. tests/test_ringbench.py reads both from the tt fixture by hand and holds wake just inside and just past 5 ns
    * - 12
      - The x1 output stage was fixed at a fan-out of 4 with no study.
      - medium
@@ -149,7 +149,7 @@ The first drawn kimira__mfa_1 was slower than sky130_fd_sc_hd__fa_1 after extrac
      - The plan gave the wake-up limit as 10 ns against 5 ns in the locked rows, and the lock had no row for the twin ring's wake-up with kimira__hdr_2.
      - low
      - The plan says 5 ns, and the lock has ring_fa_wake_hdr2.
-     - open: ring benches not built (kimira:spec:ring_fa_wake_hdr2 in signoff/pending)
+     - fixed: the eight locked ring rows, ring_fa_wake_hdr2 among them, pass at tt and ss in ``signoff run`` against 5 ns for wake-up (the largest is 3.73 ns, the mirror ring behind kimira__hdr_1 at ss), and their pending rows are gone
    * - 19
      - A sweep on schematic netlists chose a cell that is slower than fa_1 after extraction (8.83 ns against 8.71 ns at tt), because those netlists carry no diffusion or wiring capacitance while fa_1's extracted ring runs at 8.71 ns against 4.95 ns on its schematic.
      - high
@@ -335,14 +335,46 @@ After the flop landed, the plan gave the header switches a bench of their own an
      - The ring's output buffer on the island draws 25.5 uA a 100 fF of pad load at 141 MHz, which enters droop and power per stage.
      - high
      - The output section sits in its own row on VOUT, and power per stage is taken from the switches' current alone.
-     - open: the ring structures are not built
+     - fixed: both structures put the clamp, the divide-by-16 and both buf_2 in a row on VOUT, and the benches take power per stage from KAPWR's current. ``python -m kimira.benches.ringload mfa`` ran the mirror ring's deck at tt with its 0.25 pF on OUT and 2 pF on OUT16 and without them: 16.336 against 16.369 uW per stage, 0.21% apart, within the check's 0.5%. tests/test_ringbench.py holds the check at 0.49% and 0.51% either way
    * - N4
      - 16 ring transients do not fit a 6-minute line on 2 cores.
      - medium
      - Each transient is a wake-up followed by the droop window, one per switch and corner, under a 12-minute line set from a measured rc transient of ring_mfa.
-     - partly: the switch bench runs one wake-up and one measured ring cycle per switch, two transients in one ngspice run per corner. One run took 85 s at tt and 107 s at ss with ``taskset -c 0,1``, both corners together inside the 12-minute line. The ring benches and the measured rc transient of ring_mfa wait for the ring structures
+     - fixed: the first transient of ring_mfa's rc netlist at ss, with 20 ps steps and one settling and one measured cycle, took 3 min 54 s with ``taskset -c 0,1``; twelve of them would not fit. The ring benches now step at most 50 ps (0.17% on the period against 20 ps), measure the first full cycle after EN (within 0.03% of the next one), and ``save`` only what the measures read. ``signoff sim`` of the switch bench and both ring benches side by side with ``taskset -c 0,1`` took 528 s, inside the 12-minute line, which was not raised
    * - N5
      - The planned NAND clock does not fix the flop's hold, which grows with D's slew because D drives the master's transmission gate.
      - medium
      - The flop's next change puts an input inverter on D, judged entry by entry against dfxtp_1's hold table.
      - open: the flop's next change is not made
+
+
+Findings of the ring structures
+-------------------------------
+
+Building the ring structures and their benches turned up three more cases. Each was worked through on runs of the drawn structures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A ring row in loop order carries the NAND's output back over the whole row: 70 fF on one net of the mirror ring and 35 fF in the twin. With C-only extraction it slowed the mirror ring at tt from 7.93 to 9.13 ns, and it costs the ring of wider cells more, which biases the comparison.
+     - medium
+     - The loop is folded into the row (adder 1, NAND, adder 2, adder 15, ... adder 8, adder 9), so every net of the loop passes over one cell at most, and each adder is mirrored to run its half of the loop's way.
+     - fixed: kimira/structures/ring.py; tests/test_ring.py (test_loop_is_folded, test_no_loop_net_passes_over_more_than_one_cell, test_adders_mirrored_to_run_their_half_of_the_loop); drc, lvs and pex of both structures in ``signoff run``
+   * - R2
+     - With EN high from power-up, the folded mirror ring woke with three edges running (a period of 2.5 ns at tt against 8.7 ns with one), a mode that a ring of like stages keeps. With EN low, OUT can fall as a zero leaves the last adder while the chain comes to rest, which opened a 16.1 ns cycle in the twin at ss, where it runs at 18.8 ns.
+     - high
+     - The benches hold EN low through the wake-up and raise it once every carry is above 90% of VDD, and the window is OUT's first full cycle after EN rises, from fall to fall. On silicon, EN must likewise stay low until the island is up and the chain has come to rest.
+     - fixed: benches/ring_mfa.sp and ring_fa.sp; the post fails unless EN rises between SLEEP falling and the window (tests/test_ringbench.py, test_window_must_start_after_en and test_en_never_rising_fails). The window's cycle came within 0.03% of the next one in period and 0.4% in current on both rings at tt and ss
+   * - R3
+     - Wire resistance inside the cells, which the C-only extractions behind kimira__mfa_1's Liberty and the adder_ring bench leave out, slows the mirror ring 1.207 times and the twin 1.098 times at tt. The mirror ring's advantage in frequency falls from 1.205 on the adder ring to 1.090 in the structure. Its carry net reaches 13 terminals up to 1,543 ohm apart, and its inner carry node 13 terminals up to 1,570 ohm apart, against 7 terminals up to 1,296 ohm on fa_1's carry.
+     - medium
+     - Not fixed in this landing. The next change to kimira__mfa_1 should strap its carry inputs and Cout' so that fewer terminals hang off long poly, and the characterisation should run on an extraction with resistance, so that the Liberty shows the cost.
+     - open: measured in doc/results.rst (Ring oscillators, the three netlists at tt). The mirror ring still meets the goal of running no slower than its twin (1.090 at tt, 1.193 at ss)
+

@@ -385,3 +385,142 @@ The aobuf bench holds VPWR at 0 V, KAPWR and the n-well at the corner's supply, 
 With both inverters moved to VPWR (the fault aobuf_on_vpwr) X stays between -17 and 0.5 mV after A rises, and alive reads 0 at both corners.
 
 In the routed block, save_buffer drives the nine flops' SAVE pins and 52 fF in all, in 0.296 ns at tt and 0.460 ns at ss (``make blocktiming``).
+
+Ring oscillators
+----------------
+
+Each structure is judged by its own bench (benches/ring_mfa.sp, and benches/ring_fa.sp, which ``python -m kimira.benches.ringdeck`` writes from it with only the structure's name changed) on the netlist that ``signoff extract`` writes for the whole structure with wire resistance. KAPWR is an ideal source at the corner's VDD behind an ammeter, VOUT a second source, PA is high and PB low, OUT carries 0.25 pF and OUT16 2 pF. Each corner runs three transients in one ngspice process: both switches, kimira__hdr_1 alone and kimira__hdr_2 alone. In each, VVDD is held at 0 V through a bench-only 1 kohm until 2.4 ns and SLEEP falls at 2.5 ns. ISO releases the clamp once VVDD first reaches 90% of VDD. EN stays low through the wake-up, so the chain comes to rest at all ones, and rises once every carry c0 to c15 is above 90% of VDD, which starts the ring with one edge. The window is OUT's first full cycle after EN rises, from its first fall through half supply to its second, and the transient stops there.
+
+- freq_mhz is one over the window with both switches on, and power_per_stage_uw is KAPWR's mean current over the window times VDD over 15 stages, so the output row, on VOUT, draws nothing from it. energy_per_stage_fj is that power times the period.
+- wake_hdr1_ns and wake_hdr2_ns run from SLEEP falling through 50% to VVDD's last rise through 90% before the window, with one switch on.
+- droop_hdr1_pct and droop_hdr2_pct are VVDD's mean drop below VDD over the window, with one switch on.
+- osc_start_ns runs from SLEEP falling to the end of the window behind kimira__hdr_1 alone.
+
+The post (kimira.benches.ring) fails a run unless KAPWR is at the corner's VDD, VVDD is below 0.1 V as SLEEP falls, EN rises between SLEEP falling and OUT's first fall, and both the last carry and OUT swing to within 10% of their rails over the window. A ring that never oscillates has no first fall after EN and fails, so it never reads as 0 MHz (tests/cases/ring_bench_stalled.txt is such a run, with PB held high).
+
+.. list-table:: Ring benches, ``signoff sim signoff/kimira.toml ring_mfa`` and ``ring_fa`` on the tree of this issue's landing
+   :header-rows: 1
+
+   * - Figure
+     - kimira__ring_mfa, tt
+     - kimira__ring_mfa, ss
+     - kimira__ring_fa, tt
+     - kimira__ring_fa, ss
+     - Limit
+   * - freq_mhz
+     - 95.68
+     - 63.49
+     - 87.75
+     - 53.21
+     - reported; goal: mirror not slower
+   * - power_per_stage_uw
+     - 16.34
+     - 8.691
+     - 7.301
+     - 3.516
+     - reported
+   * - energy_per_stage_fj
+     - 170.7
+     - 136.9
+     - 83.20
+     - 66.07
+     - reported
+   * - wake_hdr1_ns
+     - 3.347
+     - 3.733
+     - 0.735
+     - 0.722
+     - at most 5
+   * - wake_hdr2_ns
+     - 1.031
+     - 1.425
+     - 0.470
+     - 0.622
+     - at most 5
+   * - droop_hdr1_pct
+     - 4.143
+     - 3.602
+     - 1.886
+     - 1.486
+     - at most 5
+   * - droop_hdr2_pct
+     - 2.153
+     - 1.872
+     - 0.964
+     - 0.757
+     - at most 2.5
+   * - osc_start_ns
+     - 23.74
+     - 35.83
+     - 24.59
+     - 40.13
+     - reported
+
+The mirror ring runs 1.090 times as fast as its twin at tt and 1.193 times at ss, at 2.052 and 2.072 times its energy per stage. The adder_ring bench, on an ideal supply with the cells extracted without resistance and joined without wiring, gives 1.205 and 1.300 (periods 7.228 and 8.709 ns at tt, 11.49 and 14.94 ns at ss). Three runs at tt with both switches on part the difference:
+
+.. list-table:: Period at tt, both switches on
+   :header-rows: 1
+
+   * - Netlist
+     - kimira__ring_mfa
+     - kimira__ring_fa
+     - Mirror over twin, in frequency
+   * - adder_ring: cells extracted with C only, no structure, ideal supply
+     - 7.228 ns
+     - 8.709 ns
+     - 1.205
+   * - the structure extracted with C only (parasitics = "c" in a private config)
+     - 8.660 ns
+     - 10.376 ns
+     - 1.198
+   * - the structure extracted with resistance, as signed off
+     - 10.452 ns
+     - 11.397 ns
+     - 1.090
+
+The structure's wiring, switches and rails slow both rings alike (1.198 and 1.191 times). Wire resistance then slows the mirror ring by 1.207 times and the twin by 1.098 times, and the charge per cycle does not move (1.432 pC with C only, 1.422 pC with resistance, in the mirror ring). The resistance is inside the cells. In the extracted mirror ring, the carry net between two adders reaches 13 gate and diffusion terminals, which lie up to 1,543 ohm apart, and the inner carry node Cout' reaches 13 terminals up to 1,570 ohm apart. In the twin, fa_1's carry net reaches 7 terminals up to 1,296 ohm apart. kimira__mfa_1's Liberty comes from a C-only extraction, like the adder ring, so it does not see this. It stands as finding R3 of the design review.
+
+Wake-up with kimira__hdr_1 alone takes 3.35 ns in the mirror ring at tt, against 1.62 ns on the switch bench, because EN is low. While the chain comes to rest at all ones, it draws about 0.3 mA through the switch, which holds VVDD near 1.59 V until the last zero leaves the chain about 6.7 ns after SLEEP falls (one run at tt, with VVDD, EN and the carries written out). With EN high from the start, as on the switch bench, the ring runs from the first moment instead. Both stay within the 5 ns row.
+
+The three benches' cost on 2 cores, with ``taskset -c 0,1`` running ``signoff sim`` of switch, ring_mfa and ring_fa side by side, was 528 s (including the two structures' extraction), inside the 12-minute line. On 8 cores ring_mfa took 285 s for both corners and ring_fa 191 s. The first transient of ring_mfa's rc netlist at ss, timed before the benches were written, took 3 min 54 s on 2 cores with 20 ps steps and a window of one cycle after a settling cycle. Steps of at most 50 ps, a window of one cycle, and a ``save`` of only the vectors that the measures read brought it within the line.
+
+.. image:: images/ring_wakeup.png
+   :width: 100%
+
+``python -m kimira.benches.ringplot --spec-dir "build/signoff/kimira.sim.ring_{ring}/spec"`` ran both rings' tt decks from those runs up to the transient with kimira__hdr_1 alone and wrote the plot.
+
+Output loads
+~~~~~~~~~~~~
+
+``python -m kimira.benches.ringload mfa --netlist build/extracted/kimira__ring_mfa.spice`` runs the mirror ring's deck at tt as written and without its two output loads. Power per stage was 16.336 uW with them and 16.369 uW without, 0.21% apart, within the 0.5% that the check allows, so the output row's load does not reach the switches (finding N3).
+
+Second looks
+~~~~~~~~~~~~
+
+``make ringcheck`` reads the tt runs of ``signoff run`` and compares three figures of each ring with a hand calculation and a second simulation.
+
+.. list-table:: ``python -m kimira.benches.ringcheck`` on the tt runs above
+   :header-rows: 1
+
+   * - Figure
+     - Hand calculation or second simulation
+     - kimira__ring_mfa
+     - kimira__ring_fa
+     - Band
+   * - frequency
+     - 1 / (2 (15 t\ :sub:`stage` + t\ :sub:`NAND`)), from the Liberty's CIN to COUT and the NAND's A to Y delays, each edge at its own transition's fixed point, at a load of one CIN and the structure's own wiring on the carries (4.97 and 3.40 fF a carry, 4.40 and 2.26 fF on the NAND's output, from the structure's extraction less the cells' own)
+     - 95.68 MHz against 121.6 MHz, 0.787
+     - 87.75 MHz against 105.3 MHz, 0.833
+     - 0.7 to 1.15
+   * - power per stage
+     - C V\ :sup:`2` f over 15 stages, with C every wiring capacitor, channel, overlap and zero-bias junction on a net of the ring's stages in the structure's extraction (982.3 and 405.8 fF a cycle)
+     - 16.34 uW against 20.30 uW, 0.805
+     - 7.301 uW against 7.692 uW, 0.949
+     - 0.6 to 1.3
+   * - period
+     - the adder_ring bench's period on an ideal supply
+     - 10.45 ns against 7.228 ns, 1.446
+     - 11.40 ns against 8.709 ns, 1.309
+     - 0.98 to 1.7
+
+The Liberty is made from C-only extractions, so the bench reads slower than the Liberty by the wire resistance inside the cells, which the runs above put at 21% for the mirror ring and 10% for the twin. The zero-bias junctions read the switched capacitance about 20% high at 1.8 V, more so in the mirror ring, whose junctions are 24% of its switched capacitance against 20% in the twin. The period band is wide on the slow side because the adder ring has neither the structure's wiring nor its resistance. Each band catches a factor of 2 either way.

@@ -17,11 +17,11 @@ SITE_WIDTH = 460
 ROW_HEIGHT = 2720
 NANOMETRE = 0.001
 
-ROUTING_LAYERS = ("li1", "met1", "met2")
+ROUTING_LAYERS = ("li1", "met1", "met2", "met3")
 # The cells' own contacts, so that a router keeps its cuts clear of them: a router's mcon
 # beside a cell's merged into one too long for ct.1_b in the routed block
-CUT_LAYERS = ("mcon", "via")
-PIN_LAYERS = ("li1", "met1", "met2", "nwell", "pwell")
+CUT_LAYERS = ("mcon", "via", "via2")
+PIN_LAYERS = ("li1", "met1", "met2", "met3", "nwell", "pwell")
 
 # Supply pins by use and abutment
 SUPPLIES = {
@@ -30,9 +30,12 @@ SUPPLIES = {
     "VPB": ("POWER", False),
     "VNB": ("GROUND", False),
     "KAPWR": ("POWER", False),
+    "VVDD": ("POWER", False),
+    "VOUT": ("POWER", False),
 }
 
 DIRECTIONS = ("INPUT", "OUTPUT", "INOUT")
+BLOCK_CLOSING = 1000
 
 
 class LefError(Exception):
@@ -202,10 +205,14 @@ def _pin_lines(pin, directions):
     return lines
 
 
-def _obstruction_lines(layout, cell, layers, pins):
+def _obstruction_lines(layout, cell, layers, pins, row=True):
     lines = []
     for layer_name in ROUTING_LAYERS + CUT_LAYERS:
         drawn = db.Region(cell.begin_shapes_rec(_layer_index(layout, layers, layer_name, "drawing")))
+        # Close a block's wiring into a few large shapes: nothing routes inside a structure,
+        # and its wire-by-wire outline runs to thousands of rectangles
+        if not row:
+            drawn = drawn.sized(BLOCK_CLOSING).sized(-BLOCK_CLOSING) | drawn
         for pin in pins.values():
             if layer_name in pin.ports:
                 drawn -= pin.ports[layer_name]
@@ -235,16 +242,17 @@ def lef_text(gds_path, cell_name, directions, command="", row=True, layers=None)
         'DIVIDERCHAR "/" ;',
         "",
         f"MACRO {cell_name}",
-        "  CLASS CORE ;",
+        f"  CLASS {'CORE' if row else 'BLOCK'} ;",
         f"  FOREIGN {cell_name} ;",
         "  ORIGIN 0.000 0.000 ;",
         f"  SIZE {_microns(width)} BY {_microns(height)} ;",
-        "  SYMMETRY X Y R90 ;",
-        f"  SITE {SITE_NAME} ;",
     ]
+    # A block has no site and is placed as drawn
+    if row:
+        lines += ["  SYMMETRY X Y R90 ;", f"  SITE {SITE_NAME} ;"]
     for name in sorted(pins):
         lines += _pin_lines(pins[name], directions)
-    lines += _obstruction_lines(layout, cell, layers, pins)
+    lines += _obstruction_lines(layout, cell, layers, pins, row)
     lines += [f"END {cell_name}", "", "END LIBRARY", ""]
     return "\n".join(lines)
 

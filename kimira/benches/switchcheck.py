@@ -40,11 +40,13 @@ THRESHOLD_V = 0.86
 VDD_TT = 1.8
 
 
-def elements(text, source):
+def elements(text, source, keep=None):
     """Capacitors and devices of an extracted netlist, with the device parameters as numbers.
 
     Yields ("C", first net, second net, farads, where) and ("X", drain, gate, source, model,
-    parameters, where), and fails on a device of a model with no hand figures.
+    parameters, where), and fails on a device of a model with no hand figures. With keep, a
+    device is yielded only when keep(drain, gate, source) is true, and others are passed over
+    before their model is looked at.
     """
     for line_number, line in enumerate(text.splitlines(), start=1):
         where = f"{source} line {line_number}"
@@ -56,6 +58,8 @@ def elements(text, source):
         if not match:
             continue
         drain, gate, source_net, _, model, rest = match.groups()
+        if keep is not None and not keep(drain, gate, source_net):
+            continue
         if model not in DEVICES:
             raise ValueError(f"{where}: no hand figures for {model}")
         values = {key: parse_number(value, where) for key, value in PARAMETER.findall(rest)}

@@ -1,6 +1,6 @@
 # Kimira
 
-Kimira is a set of standard cells and test structures for a SKY130 shuttle die. It measures a 28-transistor mirror full adder (kimira__mfa_1) against the kit's sky130_fd_sc_hd__fa_1, and will place both behind a header switch on a power-gated island. Every cell sits in the 2.72 um rows of sky130_fd_sc_hd, so it abuts the kit's cells and can be placed and routed like them.
+Kimira is a set of standard cells and test structures for a SKY130 shuttle die. It measures a 28-transistor mirror full adder (kimira__mfa_1) against the kit's sky130_fd_sc_hd__fa_1, and places both in ring oscillators behind header switches on a power-gated island. Every cell sits in the 2.72 um rows of sky130_fd_sc_hd, so it abuts the kit's cells and can be placed and routed like them.
 
 Every layout is drawn by the Python package `kimira` with klayout.db over a committed design-rule table, with no PCells. The adder is placed from a stick diagram and wired by a small router inside the generator.
 
@@ -26,7 +26,12 @@ The first run makes a virtual environment in .venv and installs the package, its
 | kimira__hdr_2 | header switch, 18 fingers of 1 um | 20 sites | as kimira__hdr_1 |
 | kimira__aobuf_1 | always-on buffer on KAPWR, X = A | 5 sites | drawn, LVS and DRC clean, Liberty at tt and ss related to KAPWR, alive with VPWR at 0 V at tt and ss, drives SAVE in capreg_mfa |
 
-The structures are listed in signoff/pending until they are built. doc/results.rst compares the adders and the flop with the kit's.
+| structure | contents | size | state |
+|---|---|---|---|
+| kimira__ring_mfa | 15 kimira__mfa_1 closed by nand2_1 into a ring on an island behind both switches, with an output row on VOUT | 269.10 x 5.44 um | drawn, LVS and DRC clean, ring bench at tt and ss on its rc extraction |
+| kimira__ring_fa | the same with sky130_fd_sc_hd__fa_1 | 133.86 x 5.44 um | as kimira__ring_mfa |
+
+The capture registers are listed in signoff/pending until they are built. doc/results.rst compares the adders, the flop and the rings with the kit's, and doc/structures.rst gives the structures' ports and layout.
 
 ## Repository
 
@@ -37,8 +42,9 @@ The structures are listed in signoff/pending until they are built. doc/results.r
 | kimira/cells/ | one entry per cell family, with its pins, inner nodes and supplies |
 | kimira/sizing.py | the sizing rule per stage and the site count of each sizing table |
 | kimira/study/ | the p/n study (pnratio.py), the stack width study (widths.py), the study netlists (estimate.py), the sweep of carry strength and fan-out (ringsweep.py), the stage bench against the sweep (stagecheck.py), the path-current check (pathcheck.py) and the wiring of con and son (wiring.py) |
-| kimira/benches/ | the figures of the adder_ring bench (adderring.py), of the clkpin bench and its comparison with a hand sum (clkpin.py, clkcheck.py), and of the retention bench (retention.py) |
+| kimira/benches/ | the figures of the adder_ring bench (adderring.py), of the clkpin bench and its comparison with a hand sum (clkpin.py, clkcheck.py), of the retention bench (retention.py), of the switch and aobuf benches, and of the ring benches with their checks (ring.py, ringcheck.py, ringload.py, ringplot.py, ringdeck.py) |
 | kimira/pinaccess.py | the detailed router's pin access on every cell, orientation and track offset |
+| kimira/structures/ | the ring structures' placement, routing and schematics (ring.py) |
 | kimira/char/ | the characterisers of the adders and the flop, the Liberty and Verilog writers, the cross-checks and the comparisons with the kit's adders and dfxtp_1 |
 | cells/ | stick diagrams, the adders' sizing table, the flop's device table, and the schematics |
 | lef/, lib/, verilog/ | LEF abstracts, Liberty at tt and ss, and Verilog models with path delays, all rebuilt in CI and compared |
@@ -46,7 +52,7 @@ The structures are listed in signoff/pending until they are built. doc/results.r
 | block/ | the routed block: its netlist, SDC, flow configuration and timing script |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | unit tests, tests/cases/ (inputs written here), tests/faults/ (planted faults) |
-| doc/ | sizing.rst, cells.rst, results.rst, block.rst, design_review.rst |
+| doc/ | sizing.rst, cells.rst, structures.rst, results.rst, block.rst, design_review.rst |
 
 Built files go to build/, which is never committed.
 
@@ -65,6 +71,8 @@ kimira__rdfxtp_1 keeps its slave latch, its clock logic and the CLK inverter on 
 ## Studies
 
 kimira__hdr_1 and kimira__hdr_2 are header switches: pfet_01v8_hvt fingers from KAPWR, a met2 strip across the cell, to the VPWR rail, with their gates on SLEEP. Each switch ties the n-well to KAPWR and the substrate to VGND inside the cell. The switch bench of `signoff run` pulls the island to 0 V, lets one switch wake it, and runs a ring of 15 extracted kimira__mfa_1 behind it for one measured cycle. It gives the droop and wake-up rows of each switch at tt and ss and reports the on-resistance, the leakage with SLEEP high, SLEEP's charge, the in-rush peak and the ring's period. `make switchcheck` reads that run at tt and compares the droop with the on-resistance times the ring's current, the wake-up with the RC of the on-resistance and the island's capacitance summed by hand from the extracted netlists, and SLEEP's Liberty capacitance with hand bounds from the gate area. The finger counts come from `python -m kimira.study.switchsize` (part of `make studies`), which draws, extracts and simulates each count and takes the fewest fingers within 90% of each droop row at the worse corner.
+
+kimira__ring_mfa and kimira__ring_fa are drawn by kimira/structures/ring.py from one instance list, which also writes their schematics. Each ring bench of `signoff run` (benches/ring_mfa.sp; benches/ring_fa.sp is written from it by `python -m kimira.benches.ringdeck`) runs the structure's rc extraction three times a corner, with both switches, with kimira__hdr_1 alone and with kimira__hdr_2 alone. Each run wakes the island from VVDD = 0, raises EN once the chain rests at all ones and measures OUT's first full cycle. It gives frequency, power and energy per stage, wake-up, droop and the start of oscillation. `make ringcheck` compares each ring's frequency with the Liberty's delays at the structure's extracted load, its power per stage with C V^2 f from the extracted netlist, and its period with the adder_ring bench's. `python -m kimira.benches.ringload` runs a deck with and without its output loads, and `python -m kimira.benches.ringplot` plots the wake-up of both rings.
 
 kimira__aobuf_1 runs both of its inverters on KAPWR, which enters on its met2 strip, and VPWR only crosses it as a rail. The aobuf bench of `signoff run` holds VPWR at 0 V and KAPWR at the supply, drives A up and down, and gives alive = 1 only when X reaches within 10% of each rail after each edge. It also prints both delays beside the Liberty's at the same slew and load. The planted fault aobuf_on_vpwr puts both inverters on VPWR in the schematic and the layout together, and must fail that row.
 
