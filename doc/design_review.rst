@@ -69,7 +69,7 @@ First review
      - The wake-up figure was undefined between VVDD at 90% and the first full swing of OUT.
      - medium
      - wake is SLEEP at 50% to VVDD at 90%, from VVDD = 0, and osc_start is reported apart.
-     - fixed: the ring benches take wake from SLEEP falling through 50% to VVDD's last rise through 90% before the measured cycle, from VVDD below 0.1 V, and osc_start from SLEEP falling to the end of OUT's first full cycle after EN rises. Both rings give both at tt and ss in ``signoff run`` (doc/results.rst, Ring oscillators); the mirror ring behind kimira__hdr_1 at tt wakes in 3.35 ns and finishes its first cycle 23.7 ns after SLEEP falls. tests/test_ringbench.py reads both from the tt fixture by hand and holds wake just inside and just past 5 ns
+     - fixed: the ring benches take wake from SLEEP falling through 50% to VVDD's last rise through 90% before the measured cycle, from VVDD below 0.1 V, and osc_start from SLEEP falling to the end of OUT's first full cycle after EN rises. Both rings give both at tt and ss in ``signoff run`` (Results, section Ring oscillators); the mirror ring behind kimira__hdr_1 at tt wakes in 3.35 ns and finishes its first cycle 23.7 ns after SLEEP falls. tests/test_ringbench.py reads both from the tt fixture by hand and holds wake just inside and just past 5 ns
    * - 12
      - The x1 output stage was fixed at a fan-out of 4 with no study.
      - medium
@@ -376,5 +376,5 @@ Building the ring structures and their benches turned up three more cases. Each 
      - Wire resistance inside the cells, which the C-only extractions behind kimira__mfa_1's Liberty and the adder_ring bench leave out, slows the mirror ring 1.207 times and the twin 1.098 times at tt. The mirror ring's advantage in frequency falls from 1.205 on the adder ring to 1.090 in the structure. Its carry net reaches 13 terminals up to 1,543 ohm apart, and its inner carry node 13 terminals up to 1,570 ohm apart, against 7 terminals up to 1,296 ohm on fa_1's carry.
      - medium
      - Not fixed in this landing. The next change to kimira__mfa_1 should strap its carry inputs and Cout' so that fewer terminals hang off long poly, and the characterisation should run on an extraction with resistance, so that the Liberty shows the cost.
-     - open: measured in doc/results.rst (Ring oscillators, the three netlists at tt). The mirror ring still meets the goal of running no slower than its twin (1.090 at tt, 1.193 at ss)
+     - open: measured in Results, section Ring oscillators (the table of three netlists at tt). The mirror ring still meets the goal of running no slower than its twin (1.090 at tt, 1.193 at ss)
 

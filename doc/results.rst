@@ -482,7 +482,7 @@ The structure's wiring, switches and rails slow both rings alike (1.198 and 1.19
 
 Wake-up with kimira__hdr_1 alone takes 3.35 ns in the mirror ring at tt, against 1.62 ns on the switch bench, because EN is low. While the chain comes to rest at all ones, it draws about 0.3 mA through the switch, which holds VVDD near 1.59 V until the last zero leaves the chain about 6.7 ns after SLEEP falls (one run at tt, with VVDD, EN and the carries written out). With EN high from the start, as on the switch bench, the ring runs from the first moment instead. Both stay within the 5 ns row.
 
-The three benches' cost on 2 cores, with ``taskset -c 0,1`` running ``signoff sim`` of switch, ring_mfa and ring_fa side by side, was 528 s (including the two structures' extraction), inside the 12-minute line. On 8 cores ring_mfa took 285 s for both corners and ring_fa 191 s. The first transient of ring_mfa's rc netlist at ss, timed before the benches were written, took 3 min 54 s on 2 cores with 20 ps steps and a window of one cycle after a settling cycle. Steps of at most 50 ps, a window of one cycle, and a ``save`` of only the vectors that the measures read brought it within the line.
+The three benches' cost on 2 cores, with ``taskset -c 0,1`` running ``signoff sim`` of switch, ring_mfa and ring_fa side by side, was 528 s, inside the 12-minute line. On the 8-core machine, run side by side with other work, ring_mfa took 285 s for both corners and ring_fa 191 s. The first transient of ring_mfa's rc netlist at ss, timed before the benches were written, took 3 min 54 s on 2 cores with 20 ps steps and a window of one cycle after a settling cycle. Steps of at most 50 ps, a window of one cycle, and a ``save`` of only the vectors that the measures read brought it within the line.
 
 .. image:: images/ring_wakeup.png
    :width: 100%

@@ -186,3 +186,12 @@ def test_pin_under_met1_has_no_access_point():
 def test_missing_lef_fails(tmp_path):
     with pytest.raises(ring.RingError, match="no such LEF file"):
         ring.read_macros(tmp_path / "none.lef")
+
+
+def test_kit_cells_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(ring.RingError, match="PDK_ROOT is not set"):
+        ring.cell_files(ring.NAND, "build/gds")
+    monkeypatch.setenv("PDK_ROOT", "/nonexistent/nokit")
+    with pytest.raises(ring.RingError, match="holds no sky130A"):
+        ring.cell_files(ring.NAND, "build/gds")

@@ -115,6 +115,28 @@ def interpolate(first, second, grid, point, where):
             + (1 - u) * v * grid[i][j + 1] + u * v * grid[i + 1][j + 1])
 
 
+def lookup_table(library, group, name, where, path):
+    """The one table of a name in a timing group, as (slews in ns, loads in pF, values in ns).
+
+    Fails unless there is exactly one, its template indexes input slew by output load, and its
+    values match its indices.
+    """
+    time_ns, unit_pf = library_units(library, path)
+    found = group.get_groups(name)
+    if len(found) != 1:
+        raise ValueError(f"{where}: {len(found)} tables, not one")
+    variables = template_variables(library, unquote(found[0].args[0]), path)
+    if variables != TEMPLATE_VARIABLES:
+        raise ValueError(f"{where}: the template's variables are {variables}, not {TEMPLATE_VARIABLES}")
+    first = [float(x) * time_ns for x in found[0].get_array("index_1").flatten()]
+    second = [float(x) * unit_pf for x in found[0].get_array("index_2").flatten()]
+    grid = found[0].get_array("values") * time_ns
+    if grid.shape != (len(first), len(second)):
+        raise ValueError(f"{where}: values are {grid.shape[0]} by {grid.shape[1]}, "
+                         f"not {len(first)} by {len(second)}")
+    return first, second, grid.tolist()
+
+
 def output_pin(cell_group):
     """The cell group once it is known to hold the output pin, since select_pin fails with a TypeError."""
     if not any(unquote(pin.args[0]) == OUTPUT for pin in cell_group.get_groups("pin")):
@@ -131,7 +153,7 @@ def liberty_delays(path, slews_ns, load_pf):
         library = read(path)
     except Exception as error:
         raise ValueError(f"{path}: not readable as Liberty ({type(error).__name__}: {error})") from None
-    time_ns, unit_pf = library_units(library, path)
+    library_units(library, path)
     check_thresholds(library, path)
     try:
         cell_group = cell_of(library, CELL)
@@ -142,19 +164,8 @@ def liberty_delays(path, slews_ns, load_pf):
     delays = {}
     for edge, table in EDGES.items():
         where = f"{path}, {CELL} {table}"
-        found = group.get_groups(table)
-        if len(found) != 1:
-            raise ValueError(f"{where}: {len(found)} tables, not one")
-        variables = template_variables(library, unquote(found[0].args[0]), path)
-        if variables != TEMPLATE_VARIABLES:
-            raise ValueError(f"{where}: the template's variables are {variables}, not {TEMPLATE_VARIABLES}")
-        first = [float(x) * time_ns for x in found[0].get_array("index_1").flatten()]
-        second = [float(x) * unit_pf for x in found[0].get_array("index_2").flatten()]
-        grid = found[0].get_array("values") * time_ns
-        if grid.shape != (len(first), len(second)):
-            raise ValueError(f"{where}: values are {grid.shape[0]} by {grid.shape[1]}, "
-                             f"not {len(first)} by {len(second)}")
-        delays[edge] = interpolate(first, second, grid.tolist(), (slews_ns[edge], load_pf), where)
+        first, second, grid = lookup_table(library, group, table, where, path)
+        delays[edge] = interpolate(first, second, grid, (slews_ns[edge], load_pf), where)
     return delays
 
 

@@ -8,7 +8,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from kimira.benches import ring
-from kimira.benches.aobuf import interpolate, library_units, template_variables
+from kimira.benches.aobuf import interpolate, library_units, lookup_table
 from kimira.benches.clkcheck import DEVICES, EPSILON_OX
 from kimira.benches.switchcheck import JUNCTIONS, elements, read_netlist, require
 from kimira.char.kit import library_path
@@ -22,7 +22,6 @@ EXTRACTED = "build/extracted"
 VDD = 1.8
 ADDERS = {"mfa": "kimira__mfa_1", "fa": "sky130_fd_sc_hd__fa_1"}
 NAND = "sky130_fd_sc_hd__nand2_1"
-TEMPLATE_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
 SLEW_ROUNDS = 20
 
 # Bands of bench over hand. On the folded structures at tt the frequency came to
@@ -53,23 +52,14 @@ def liberty_arc(path, cell, output, related, sense, load_pf):
     is iterated through the transition table until it settles.
     """
     library_group = library(str(path))
-    time_ns, unit_pf = library_units(library_group, path)
     group = timing_group(cell_of(library_group, cell), output, related, sense)
     arcs = {}
     for edge in ("rise", "fall"):
         tables = {}
         for kind in ("cell", "transition"):
             name = f"cell_{edge}" if kind == "cell" else f"{edge}_transition"
-            found = group.get_groups(name)
             where = f"{path}, {cell} {related} to {output} {name}"
-            if len(found) != 1:
-                raise ValueError(f"{where}: {len(found)} tables, not one")
-            variables = template_variables(library_group, unquote(found[0].args[0]), path)
-            if variables != TEMPLATE_VARIABLES:
-                raise ValueError(f"{where}: the template's variables are {variables}, not {TEMPLATE_VARIABLES}")
-            first = [float(x) * time_ns for x in found[0].get_array("index_1").flatten()]
-            second = [float(x) * unit_pf for x in found[0].get_array("index_2").flatten()]
-            tables[kind] = (first, second, (found[0].get_array("values") * time_ns).tolist(), where)
+            tables[kind] = (*lookup_table(library_group, group, name, where, path), where)
 
         # Iterate the slew to the stage's own transition
         first, second, grid, where = tables["transition"]

@@ -1,7 +1,6 @@
 """Ring oscillator structures"""
 
 import argparse
-import os
 import re
 import sys
 import time
@@ -12,10 +11,10 @@ import klayout.db as db
 
 from kimira.layout.canvas import Canvas, nm
 from kimira.layout.cell import Template
+from kimira.spice import pdk_root
 from kimira.tech import load_rules, load_template
 
 ROOT = Path(__file__).resolve().parents[2]
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
 PORTS = ("PA", "PB", "EN", "SLEEP1", "SLEEP2", "ISO", "KAPWR", "VVDD", "VGND", "VOUT", "OUT", "OUT16")
@@ -142,8 +141,12 @@ def subcircuit_ports(path, cell):
 def cell_files(cell, gds_dir):
     """LEF, SPICE and GDS of a cell, from the project or the kit."""
     if cell.startswith(KIT_PREFIX):
-        return (KIT / "lef" / "sky130_fd_sc_hd.lef", KIT / "spice" / "sky130_fd_sc_hd.spice",
-                KIT / "gds" / "sky130_fd_sc_hd.gds")
+        try:
+            kit = pdk_root() / "libs.ref" / "sky130_fd_sc_hd"
+        except RuntimeError as error:
+            raise RingError(str(error)) from None
+        return (kit / "lef" / "sky130_fd_sc_hd.lef", kit / "spice" / "sky130_fd_sc_hd.spice",
+                kit / "gds" / "sky130_fd_sc_hd.gds")
     return ROOT / "lef" / f"{cell}.lef", ROOT / "cells" / f"{cell}.spice", Path(gds_dir) / f"{cell}.gds"
 
 

@@ -31,7 +31,7 @@ The first run makes a virtual environment in .venv and installs the package, its
 | kimira__ring_mfa | 15 kimira__mfa_1 closed by nand2_1 into a ring on an island behind both switches, with an output row on VOUT | 269.10 x 5.44 um | drawn, LVS and DRC clean, ring bench at tt and ss on its rc extraction |
 | kimira__ring_fa | the same with sky130_fd_sc_hd__fa_1 | 133.86 x 5.44 um | as kimira__ring_mfa |
 
-The capture registers are listed in signoff/pending until they are built. doc/results.rst compares the adders, the flop and the rings with the kit's, and doc/structures.rst gives the structures' ports and layout.
+The capture registers are listed in signoff/pending until they are built. The Results document compares the adders, the flop and the rings with the kit's, and the Structures document gives the structures' ports and layout.
 
 ## Repository
 
