@@ -11,7 +11,7 @@ CASES = Path(__file__).parent / "cases"
 FIXTURES = Path(__file__).parent / "fixtures"
 NETLISTS = CASES / "ringcheck"
 LIBERTY = NETLISTS / "cells.lib"
-POST = NETLISTS / "adder_ring_post.log"
+POST = NETLISTS / "adder_ring_post.txt"
 LOGS = {name: FIXTURES / f"ringbench_{name}_tt.txt" for name in ring.RINGS}
 
 COX_N = 3.9 * 8.854e-12 / 4.148e-9
