@@ -398,7 +398,7 @@ Each structure is judged by its own bench (benches/ring_mfa.sp, and benches/ring
 
 The post (kimira.benches.ring) fails a run unless KAPWR is at the corner's VDD, VVDD is below 0.1 V as SLEEP falls, EN rises between SLEEP falling and OUT's first fall, and both the last carry and OUT swing to within 10% of their rails over the window. A ring that never oscillates has no first fall after EN and fails, so it never reads as 0 MHz (tests/cases/ring_bench_stalled.txt is such a run, with PB held high).
 
-.. list-table:: Ring benches, ``signoff sim signoff/kimira.toml ring_mfa`` and ``ring_fa`` on the tree of this issue's landing
+.. list-table:: Ring benches, ``signoff run signoff/kimira.toml`` in ``.ci/run`` on a clean clone of commit d724340 (``signoff sim signoff/kimira.toml ring_mfa`` and ``ring_fa`` before that commit, on the same layouts and decks, gave the same figures)
    :header-rows: 1
 
    * - Figure
@@ -499,7 +499,7 @@ Second looks
 
 ``make ringcheck`` reads the tt runs of ``signoff run`` and compares three figures of each ring with a hand calculation and a second simulation.
 
-.. list-table:: ``python -m kimira.benches.ringcheck`` on the tt runs above
+.. list-table:: ``make ringcheck`` in the same run of ``.ci/run``
    :header-rows: 1
 
    * - Figure
