@@ -131,8 +131,12 @@ blocktiming:
 signoff: sizing layout lef extract char block
 	@$(call timed,$(SIGNOFF) run $(CONFIG))
 
+# The committed cell's pin access takes half of the unit tests' time, so it runs beside the rest
+PIN_ACCESS_TEST := tests/test_pinaccess.py::test_committed_cell_passes
 unit: | $(PYTHON)
-	@$(call timed,$(PYTHON) -m pytest -q tests)
+	@mkdir -p build && $(call timed,$(PYTHON) -m pytest -q -p no:cacheprovider $(PIN_ACCESS_TEST) > build/unit_pinaccess.txt 2>&1 & \
+	  $(PYTHON) -m pytest -q --deselect $(PIN_ACCESS_TEST) tests; rest=$$?; \
+	  wait $$!; access=$$?; cat build/unit_pinaccess.txt; [ $$rest -eq 0 ] && [ $$access -eq 0 ])
 
 # Second simulation of the sweep's period and energy per stage, on the extracted kit cells
 crosscheck: extract

@@ -1,5 +1,6 @@
 """Pin access tests"""
 
+import os
 import stat
 from pathlib import Path
 
@@ -11,6 +12,9 @@ from kimira.pinaccess import ORIENTATIONS, SITE_NM, TRACK_CLASSES, PinAccessErro
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "pinaccess"
 OLD_MFA_2 = CASES / "kimira__mfa_2_square_pins.lef"
+# The router takes every core that the run may use: with 6 threads the committed cell's
+# pin access took 29 s against 53 s with 2 (`taskset -c 2-7`)
+THREADS = len(os.sched_getaffinity(0))
 
 
 def test_read_macro():
@@ -80,12 +84,13 @@ def test_missing_platform_fails(tmp_path, monkeypatch):
 
 
 def test_committed_cell_passes(tmp_path):
-    count = pinaccess.run([ROOT / "lef" / "kimira__mfa_1.lef"], tmp_path, threads=2, offsets=1, log=lambda _: None)
+    count = pinaccess.run([ROOT / "lef" / "kimira__mfa_1.lef"], tmp_path, threads=THREADS, offsets=1,
+                          log=lambda _: None)
     assert count == len(ORIENTATIONS)
 
 
 def test_square_pins_fail(tmp_path, capsys):
-    assert main([str(OLD_MFA_2), "--run-dir", str(tmp_path), "--threads", "2"]) == 1
+    assert main([str(OLD_MFA_2), "--run-dir", str(tmp_path), "--threads", str(THREADS)]) == 1
     assert "/CIN of kimira__mfa_2" in capsys.readouterr().err
 
 

@@ -224,14 +224,25 @@ def test_netlist_unknown_cell_fails(widths):
         netlist(list(rows_of(widths).values()), "nokit_cell", "table.csv")
 
 
-# A finger below the smallest bin stops ngspice, and the run must raise
+# A finger below the smallest bin stops ngspice, and the run must raise. The deck loads
+# only the transistor models of the tt corner (0.4 s, against 10 s for the whole library),
+# and the same deck at 0.42 um runs, so the narrow finger alone makes it fail.
+FET_MODELS = ["parameters_fet_tt.spice", "parameters_res_nom.spice", "models_global.spice", "models_fet.spice"]
+
+
+def fet_deck(width):
+    combined = "$PDK_ROOT/sky130A/libs.tech/combined"
+    return "\n".join(
+        [f"Finger of {width} um", ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1",
+         ".param process_mc_factor=1 mismatch_factor=1"]
+        + [f".include {combined}/continuous/{name}" for name in FET_MODELS]
+        + [f".include {combined}/corners/tt.spice", "Vd d 0 1.8",
+           f"X1 d d 0 0 sky130_fd_pr__nfet_01v8 w={width} l=0.15", ".control", "op", ".endc", ".end", ""])
+
+
 @pytest.mark.ngspice
 def test_finger_below_bin_stops_ngspice(tmp_path):
-    deck = "\n".join([
-        "Finger below the smallest model bin",
-        ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt",
-        "Vd d 0 1.8",
-        "X1 d d 0 0 sky130_fd_pr__nfet_01v8 w=0.3675 l=0.15",
-        ".control", "op", ".endc", ".end", ""])
+    run_ngspice(fet_deck(0.42), tmp_path, "smallest")
     with pytest.raises(RuntimeError, match="ngspice failed"):
-        run_ngspice(deck, tmp_path, "narrow")
+        run_ngspice(fet_deck(0.3675), tmp_path, "narrow")
+    assert "could not find a valid modelname" in (tmp_path / "narrow.log").read_text()
