@@ -351,7 +351,7 @@ After the flop landed, the plan gave the header switches a bench of their own an
 Findings of the ring structures
 -------------------------------
 
-Building the ring structures and their benches turned up three more cases. Each was worked through on runs of the drawn structures.
+Building the ring structures and their benches turned up three more cases, R1 to R3, each worked through on runs of the drawn structures. R4 was filed as an issue after they landed.
 
 .. list-table::
    :header-rows: 1
@@ -377,4 +377,9 @@ Building the ring structures and their benches turned up three more cases. Each 
      - medium
      - Not fixed in this landing. The next change to kimira__mfa_1 should strap its carry inputs and Cout' so that fewer terminals hang off long poly, and the characterisation should run on an extraction with resistance, so that the Liberty shows the cost.
      - open: measured in Results, section Ring oscillators (the table of three netlists at tt). The mirror ring still meets the goal of running no slower than its twin (1.090 at tt, 1.193 at ss)
+   * - R4
+     - A pad on VVDD adds its capacitance to the island's and lengthens the wake-up past the 5 ns row.
+     - low
+     - The ports table says to leave VVDD unloaded.
+     - documented: Structures, section Ports. No bench here loads VVDD
 

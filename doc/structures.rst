@@ -40,7 +40,7 @@ Ports
      - always-on supply of the switches and buffers, and the island's n-well
    * - VVDD
      - supply
-     - the island's switched rail
+     - the island's switched rail. Leave VVDD unloaded, or give it only a high-impedance probe. The wake-up figures hold with the island alone on it, and a pad there lengthens the wake-up past the specification's 5 ns row
    * - VOUT
      - supply
      - the output row's rail
