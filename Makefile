@@ -107,9 +107,12 @@ char: extract
 charcheck: char
 	@$(call timed,$(PYTHON) -m kimira.char.check --run-dir build/charcheck)
 
-# Plain decks that step D's and SAVE's edge in 1 ps steps around two of the flop's constraints
+# Plain decks that step D's and SAVE's edge in 1 ps steps around two of the flop's constraints, and one
+# that re-simulates the ss CLK-to-Q rise transition on a settled flop; either failing fails the step
 flopcheck: char
-	@$(call timed,$(PYTHON) -m kimira.char.flopcheck --lib build/lib/kimira__tt_025C_1v80.lib --run-dir build/flopcheck)
+	@$(call timed,$(PYTHON) -m kimira.char.flopcheck --lib build/lib/kimira__tt_025C_1v80.lib --run-dir build/flopcheck; \
+	  constraints=$$?; $(PYTHON) -m kimira.char.flopslew --lib-dir build/lib --run-dir build/flopslew; \
+	  transition=$$?; [ $$constraints -eq 0 ] && [ $$transition -eq 0 ])
 
 # The clkpin bench at tt against a hand sum of the CLK gates and wiring, and against the tt Liberty
 clkcheck: char

@@ -58,7 +58,7 @@ Built files go to build/, which is never committed.
 
 ## Characterisation
 
-`make char` characterises both adders and the flop at the two corners of the specification on the netlists that `signoff extract` writes, and writes build/lib/kimira__tt_025C_1v80.lib and build/lib/kimira__ss_100C_1v60.lib. It then writes the Verilog models, whose path delays come from the tt Liberty, to build/verilog. Each cell and corner is one ngspice process with one thread, each transient holds one copy of the cell, and a pool of `nproc` workers runs the processes (set JOBS to change it). `make models` copies the rebuilt files over lib/ and verilog/. CI rebuilds them, and `signoff run` compares them with the committed ones and simulates their arcs again. `make charcheck` checks one delay against a plain deck, one pin capacitance against the gate areas, and the rise and fall capacitance of every input at both corners against a charge deck. `make flopcheck` steps D's and SAVE's edges in 1 ps steps in a plain deck around two of the flop's setup entries. doc/results.rst explains the method and compares the adders and the flop with the kit's.
+`make char` characterises both adders and the flop at the two corners of the specification on the netlists that `signoff extract` writes, and writes build/lib/kimira__tt_025C_1v80.lib and build/lib/kimira__ss_100C_1v60.lib. It then writes the Verilog models, whose path delays come from the tt Liberty, to build/verilog. Each cell and corner is one ngspice process with one thread, each transient holds one copy of the cell, and a pool of `nproc` workers runs the processes (set JOBS to change it). `make models` copies the rebuilt files over lib/ and verilog/. CI rebuilds them, and `signoff run` compares them with the committed ones and simulates their arcs again. `make charcheck` checks one delay against a plain deck, one pin capacitance against the gate areas, and the rise and fall capacitance of every input at both corners against a charge deck. `make flopcheck` steps D's and SAVE's edges in 1 ps steps in a plain deck around two of the flop's setup entries, and re-simulates the ss CLK-to-Q rise transition at the smallest CLK slew and load on a settled flop (`python -m kimira.char.flopslew`). doc/results.rst explains the method and compares the adders and the flop with the kit's.
 
 ## Routed block
 
