@@ -202,7 +202,7 @@ The first routed block with the redrawn adders did not finish. OpenROAD's detail
 Review of the characteriser
 ---------------------------
 
-The characteriser shares one set of copies between COUT and SUM, which the plan did not, and it reads crossings with ngspice's measure commands. One reviewer with no part in it read the statement of work, the plan's characterisation section, finding 8 and the code, and ran probes on the decks and logs of a whole run. Rows C1 to C6 are its findings.
+The characteriser shares one set of copies between COUT and SUM, which the plan did not, and it reads crossings with ngspice's measure commands. One reviewer with no part in it read the statement of work, the plan's characterisation section, finding 8 and the code, and ran probes on the decks and logs of a whole run. Rows C1 to C6 are its findings; C7 came later.
 
 .. list-table::
    :header-rows: 1
@@ -243,6 +243,11 @@ The characteriser shares one set of copies between COUT and SUM, which the plan 
      - low
      - The instance lines follow the extracted netlist's port order, and both slews are compared too.
      - fixed: tests/test_charcheck.py (test_instances_follow_the_netlist_port_order, test_slew_just_past_the_limit_fails)
+   * - C7
+     - At ss, flop trials began 0.5 ns after the storing pulse fell, before the flop settled: Q's rise transition read 61.2 ps against 53.6 ps re-simulated.
+     - high
+     - Both waits scale with the corner's kit CLK-to-Q.
+     - fixed: ``make flopcheck``; tests/test_flop.py
 
 The reviewer also found that in 93 of 3,528 table points two side states differ in delay by at most 2 ps or 1% while their slews differ by more than 5%. Such a point can fail the arcs check if ``signoff``'s own run ranks the two states the other way. No such failure has been seen, and the case is open.
 

@@ -169,6 +169,32 @@ def test_setup_trial_moves_d_before_the_clock_and_hold_after():
     assert data.at(hold.stop_ns) == 1
 
 
+@pytest.mark.parametrize("smallest", [0.3, 0.6])
+def test_presets_and_edges_wait_for_the_corner_to_settle(smallest):
+    index = flop.Index(**{**INDEX.__dict__, "load_settle": [smallest, 1.0, 2.0]})
+    made = flop.Builder(ENTRY, CORNER, index)
+    wait = flop.WAIT_SHARE * smallest
+    trials = [made.delay("CLK", 0, 0, 0), made.delay("CLK", 0, 2, 1), made.pin_energy("D", 0),
+              made.constraint(TABLES["setup_rise"], 0.01, 0.01, 0.0, 0),
+              made.constraint(TABLES["hold_fall"], 0.01, 0.01, -0.05, 0)]
+    for trial in trials:
+        assert trial.preset_ns - trial.fall_ns == pytest.approx(wait)
+        assert trial.begin_ns - trial.preset_ns == pytest.approx(wait)
+        # After the first pulse, D may move at its preset, and every other edge of D or CLK waits for begin
+        for pin in ("CLK", "D"):
+            for begin, _, _ in trial.waves[pin].ramps:
+                if begin <= trial.fall_ns or begin == pytest.approx(trial.preset_ns - flop.FAST_NS / 2):
+                    continue
+                assert begin >= trial.begin_ns - 1e-9, (trial.number, pin, begin)
+
+
+def test_wait_grows_with_the_corner():
+    slow = flop.Builder(ENTRY, CORNER, flop.Index(**{**INDEX.__dict__, "load_settle": [0.6, 1.0, 2.0]}))
+    fast = flop.Builder(ENTRY, CORNER, flop.Index(**{**INDEX.__dict__, "load_settle": [0.3, 1.0, 2.0]}))
+    assert slow.wait_ns() == pytest.approx(2 * fast.wait_ns())
+    assert slow.delay("CLK", 0, 0, 0).reference_ns > fast.delay("CLK", 0, 0, 0).reference_ns
+
+
 def test_falling_save_is_released_before_the_rising_clock():
     trial = builder().constraint(TABLES["save_setup_fall"], 0.01, 0.5, 0.3, 0)
     save = trial.waves["SAVE"]
@@ -206,6 +232,14 @@ def test_leakage_trial_holds_its_state():
     assert trial.waves["CLK"].at(trial.stop_ns) == 1
     assert trial.waves["D"].at(0.0) == 1 and trial.waves["D"].at(trial.stop_ns) == 0
     assert trial.waves["SAVE"].at(trial.stop_ns) == 1
+
+
+def test_last_measure_of_a_leakage_trial_lies_inside_its_transient():
+    trial = builder().leakage({"CLK": 0, "D": 1, "SAVE": 0, "Q": 0})
+    lines = flop.trial_lines(trial, ENTRY, VDD)
+    stop = float(next(line for line in lines if line.startswith("tran ")).split()[2].rstrip("n"))
+    last = float(next(line for line in lines if line.startswith("meas tran ve_")).split("at=")[1].rstrip("n"))
+    assert stop > 50000 and last < stop
 
 
 def test_missing_and_garbled_measures_fail():

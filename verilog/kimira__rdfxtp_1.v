@@ -27,10 +27,10 @@ module kimira__rdfxtp_1 (
     Q <= D;
 
   specify
-    (posedge CLK => (Q +: D)) = (0.3727:0.3727:0.3727, 0.5072:0.5072:0.5072);
-    (negedge SAVE => (Q +: D)) = (0.3541:0.3541:0.3541, 0.4888:0.4888:0.4888);
-    $setuphold(posedge CLK, posedge D, 0.1735, 0.5668, notifier);
-    $setuphold(posedge CLK, negedge D, 0.1332, 0.5084, notifier);
+    (posedge CLK => (Q +: D)) = (0.3731:0.3731:0.3731, 0.5073:0.5073:0.5073);
+    (negedge SAVE => (Q +: D)) = (0.3547:0.3547:0.3547, 0.4892:0.4892:0.4892);
+    $setuphold(posedge CLK, posedge D, 0.1759, 0.5385, notifier);
+    $setuphold(posedge CLK, negedge D, 0.1332, 0.5185, notifier);
   endspecify
 
 endmodule

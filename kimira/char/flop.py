@@ -12,13 +12,18 @@ from kimira.spice import Session, model_library, read_outcomes
 
 # Every trial first stores its starting value with a clock pulse of fast edges, because the
 # latches have no DC state of their own. The pulse lasts until Q has settled on its load, the
-# presets follow, and the trial's own edges begin after them.
+# presets follow once the flop has settled after the pulse's fall, and the trial's own edges once
+# it has settled again after the presets.
 FAST_NS = 0.02
 INIT_RISE_NS = 0.05
 INIT_HIGH_NS = 0.95
 INIT_SETTLE = 1.5
-PRESET_DELAY_NS = 0.2
-START_DELAY_NS = 0.5
+# Each of the two waits is this share of the corner's own time: the kit flop's CLK-to-Q delay plus
+# slew at its smallest slew and load (0.293 ns at tt, 0.607 ns at ss), so the trial's edges come
+# 0.73 ns after the pulse's fall at tt and 1.52 ns at ss. At ss they need 0.8 ns before Q's rise
+# transition and D's capacitance hold, and 1.5 ns before the CLK-to-Q delay comes within 0.5 ps of
+# its value at 4 ns.
+WAIT_SHARE = 1.25
 STEP_PS = 5
 MAX_STEP_PS = 300
 END_MARGIN_NS = 0.001
@@ -218,7 +223,8 @@ class Builder:
         loads = self.index.loads
         nearest = min(range(len(loads)), key=lambda i: abs(loads[i] - load))
         fall = INIT_RISE_NS + max(INIT_HIGH_NS, INIT_SETTLE * self.index.load_settle[nearest])
-        preset = fall + PRESET_DELAY_NS
+        wait = self.wait_ns()
+        preset = fall + wait
         clock = Wave(0)
         edge(clock, INIT_RISE_NS, 0, 0, 1)
         if not clock_high:
@@ -231,7 +237,11 @@ class Builder:
             if save:
                 edge(waves[self.entry.save], preset - 0.1, 0, 0, 1)
         return Trial(self.count, waves, load, settle_ns, start, stores, fall_ns=fall, preset_ns=preset,
-                     begin_ns=fall + START_DELAY_NS)
+                     begin_ns=preset + wait)
+
+    def wait_ns(self):
+        """Time (ns) that the flop gets to settle after the first pulse falls, and again after the presets."""
+        return WAIT_SHARE * self.index.load_settle[0]
 
     def finish(self, trial, settle_ns):
         trial.stop_ns = max(wave.last() for wave in trial.waves.values()) + settle_ns
@@ -404,32 +414,38 @@ def point_label(entry, corner, table, point, index):
 
 
 # Measurements
+def ns(time_ns):
+    """A time for a deck line, to nine digits, so that a measure 1 ps before the end of a 50 us leakage
+    trial stays inside it."""
+    return f"{time_ns:.9g}n"
+
+
 def measure_lines(trial, entry, vdd):
     output = "oq"
     tag = trial.number
     half = vdd / 2
-    lines = [f"meas tran ve_{tag} find v({output}) at={trial.stop_ns - END_MARGIN_NS:g}n"]
+    lines = [f"meas tran ve_{tag} find v({output}) at={ns(trial.stop_ns - END_MARGIN_NS)}"]
     if trial.leakage:
-        window = f"from={trial.stop_ns / 2:g}n to={trial.stop_ns - END_MARGIN_NS:g}n"
+        window = f"from={ns(trial.stop_ns / 2)} to={ns(trial.stop_ns - END_MARGIN_NS)}"
         for source in sources(entry):
             lines.append(f"meas tran lk_{source}_{tag} avg i({source}) {window}")
         return lines
     begin = trial.begin_ns
-    lines += [f"meas tran hi_{tag} max v({output}) from={begin:g}n to={trial.stop_ns - END_MARGIN_NS:g}n",
-              f"meas tran lo_{tag} min v({output}) from={begin:g}n to={trial.stop_ns - END_MARGIN_NS:g}n",
-              f"meas tran tr_{tag} when v({output})={half:g} rise=1 from={begin:g}n",
-              f"meas tran tf_{tag} when v({output})={half:g} fall=1 from={begin:g}n"]
+    lines += [f"meas tran hi_{tag} max v({output}) from={ns(begin)} to={ns(trial.stop_ns - END_MARGIN_NS)}",
+              f"meas tran lo_{tag} min v({output}) from={ns(begin)} to={ns(trial.stop_ns - END_MARGIN_NS)}",
+              f"meas tran tr_{tag} when v({output})={half:g} rise=1 from={ns(begin)}",
+              f"meas tran tf_{tag} when v({output})={half:g} fall=1 from={ns(begin)}"]
     if trial.reference_ns is not None and trial.energy:
         lines += [f"meas tran tl_{tag} when v({output})={vdd * SLEW_LOW:g} cross=last",
                   f"meas tran th_{tag} when v({output})={vdd * SLEW_HIGH:g} cross=last"]
     for number, (begin, end) in enumerate(trial.energy):
         end = trial.stop_ns - END_MARGIN_NS if end is None else end
         for source in supplies(entry):
-            lines.append(f"meas tran e{number}_{source}_{tag} integ i({source}) from={begin:g}n to={end:g}n")
+            lines.append(f"meas tran e{number}_{source}_{tag} integ i({source}) from={ns(begin)} to={ns(end)}")
     if trial.charge:
         pin, times = trial.charge
         for number, time_ns in enumerate(times + (trial.stop_ns - END_MARGIN_NS,)):
-            lines.append(f"meas tran c{number}_{tag} find v(q{pin.lower()}) at={time_ns:g}n")
+            lines.append(f"meas tran c{number}_{tag} find v(q{pin.lower()}) at={ns(time_ns)}")
     return lines
 
 
@@ -450,7 +466,7 @@ def trial_lines(trial, entry, vdd):
     for pin in entry.inputs:
         lines.append(f"alter @v{pin.lower()}[pwl] = {trial.waves[pin].pwl(vdd)}")
     lines.append(f"alter cq = {trial.load:g}p")
-    lines.append(f"tran {STEP_PS}p {trial.stop_ns:g}n 0 {LEAKAGE_STEP_PS if trial.leakage else MAX_STEP_PS:g}p")
+    lines.append(f"tran {STEP_PS}p {ns(trial.stop_ns)} 0 {LEAKAGE_STEP_PS if trial.leakage else MAX_STEP_PS:g}p")
     lines += measure_lines(trial, entry, vdd)
     lines.append("destroy all")
     return lines
