@@ -192,7 +192,7 @@ Timing
      - b_reg_0 through all eight adders to SUM of bit 7 at s_reg_7, arriving at 5.051 ns
      - ci_reg through CIN to SUM of bit 0 to s_reg_0
 
-The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of commit 8142b3c), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores. With kimira__aobuf_1 driving SAVE as well (``make block`` on the tree of commit 81f40be), SAVE reaches the flops 0.296 ns later at tt, so the worst setup slack at tt, which SAVE sets, falls to 1.249 ns. The hold slack is 0.282 ns at tt, and the slacks at ss are 0.390 ns and 0.573 ns, at 51% utilisation of 1,234 um\ :sup:`2`, and the flow took 138 s on 8 cores.
+The tables on this page come from the adders drawn before their stacks were sized by measured widths. With the compacted adders (``make block`` on the tree of commit b8eb3e5), the worst slacks are 1.575 ns of setup and 0.270 ns of hold at tt, and 0.396 ns and 0.563 ns at ss, with no negative slack. The design is 1,196 um\ :sup:`2` at 54% utilisation, and the flow with the pin access took 185 s on 8 cores. With both header switches added (``make block`` on the tree of commit 8142b3c), the worst slacks are 1.580 ns and 0.285 ns at tt, and 0.397 ns and 0.587 ns at ss, at 52% utilisation of a design area of 1,254 um\ :sup:`2`, and the flow took 149 s on 8 cores. With kimira__aobuf_1 driving SAVE as well (``make block`` on the tree of commit 81f40be), SAVE reaches the flops 0.296 ns later at tt, so the worst setup slack at tt, which SAVE sets, falls to 1.249 ns. The hold slack is 0.282 ns at tt, and the slacks at ss are 0.390 ns and 0.573 ns, at 51% utilisation of 1,234 um\ :sup:`2`, and the flow took 138 s on 8 cores. With the flop characterised after it has settled (``make block`` in CI on a clean clone of commit d713f31, on 2 cores), the slacks are 1.250 ns and 0.282 ns at tt, and 0.403 ns and 0.614 ns at ss.
 
 .. list-table:: Worst slacks by start point
    :header-rows: 1
@@ -220,24 +220,24 @@ OpenSTA reports the nine SAVE pins as unclocked register pins (``check_setup -no
 Setup of one register
 ---------------------
 
-The setup of s_reg_7 at tt, from a_reg_0 through all eight adders, shows how OpenSTA uses the flop's Liberty. block/sta.tcl reports it with ``report_checks -to s_reg_7/D -fields {slew cap input_pins} -format full_clock_expanded``. D rises with a slew of 0.0572 ns at 2.9336 ns, and the capturing edge reaches s_reg_7/CLK at 5.3097 ns with a slew of 0.1296 ns.
+The setup of s_reg_7 at tt, from b_reg_0 through all eight adders, shows how OpenSTA uses the flop's Liberty. The figures here come from ``make block`` in CI on a clean clone of commit d713f31 (build/block/sta_tt.rpt). block/sta.tcl reports the path with ``report_checks -to s_reg_7/D -fields {slew cap input_pins} -format full_clock_expanded``. D falls with a slew of 0.0645 ns at 2.9798 ns, and the capturing edge reaches s_reg_7/CLK at 5.3121 ns with a slew of 0.1315 ns.
 
-The setup_rising table of D (rise_constraint, template constraint_3_3) is indexed by CLK's slew (index_1) and D's slew (index_2), both at 0.01, 0.5 and 1.5 ns. The points around the path's slews are:
+The setup_rising table of D (fall_constraint, template constraint_3_3) is indexed by CLK's slew (index_1) and D's slew (index_2), both at 0.01, 0.5 and 1.5 ns. The points around the path's slews are:
 
-.. list-table:: setup_rising of D, rise_constraint, tt
+.. list-table:: setup_rising of D, fall_constraint, tt
    :header-rows: 1
 
    * - CLK slew (ns)
      - D slew 0.01 ns
      - D slew 0.5 ns
    * - 0.01
-     - 0.02948
-     - 0.27684
+     - 0.01755
+     - 0.23654
    * - 0.5
-     - -0.07019
-     - 0.17353
+     - -0.06976
+     - 0.13323
 
-The fractions are (0.1296 - 0.01) / 0.49 = 0.2441 along CLK's slew and (0.0572 - 0.01) / 0.49 = 0.0963 along D's. The weights are 0.683, 0.073, 0.221 and 0.024 in the order of the table, which gives a setup time of 0.0289 ns.
+The fractions are (0.1315 - 0.01) / 0.49 = 0.2480 along CLK's slew and (0.0645 - 0.01) / 0.49 = 0.1112 along D's. The weights are 0.668, 0.084, 0.220 and 0.028 in the order of the table, which gives a setup time of 0.0198 ns.
 
 .. list-table:: Setup of s_reg_7 at tt
    :header-rows: 1
@@ -246,23 +246,23 @@ The fractions are (0.1296 - 0.01) / 0.49 = 0.2441 along CLK's slew and (0.0572 -
      - By hand (ns)
      - OpenSTA (ns)
    * - clock at s_reg_7/CLK
-     - 5.3097
-     - 5.3097
+     - 5.3121
+     - 5.3121
    * - uncertainty
      - -0.1000
      - -0.1000
    * - setup time
-     - -0.0289
-     - -0.0289
+     - -0.0198
+     - -0.0198
    * - required time
-     - 5.1808
-     - 5.1808
+     - 5.1923
+     - 5.1923
    * - arrival of D
-     - 2.9336
-     - 2.9336
+     - 2.9798
+     - 2.9798
    * - slack
-     - 2.2472
-     - 2.2473
+     - 2.2125
+     - 2.2124
 
 The last digit differs because the hand sum starts from the slews as printed to 4 digits. Note that the table has only three slews on each axis, so the interpolation runs between 0.01 and 0.5 ns on both, and a setup time that curves between those points is not seen.
 

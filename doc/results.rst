@@ -60,7 +60,7 @@ Retention flip-flop
 How the Liberty is made
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-kimira__rdfxtp_1 is characterised by the same ``make char`` on its netlist from ``signoff extract``, on the index of sky130_fd_sc_hd__dfxtp_1 at each corner: 7 CLK slews by 7 loads for CLK to Q, 3 CLK slews by 3 data slews for the constraints and 3 CLK slews for the pulse widths. One ngspice process runs every table of one corner, and Python sends it the transients in batches through a pipe, because each search round depends on the last. Each transient holds one copy of the flop. It first stores Q's starting value with one CLK pulse of fast edges, held until Q has settled on its load, since the latches have no DC state of their own. The inputs then take their presets, and the transient's own edges follow.
+kimira__rdfxtp_1 is characterised by the same ``make char`` on its netlist from ``signoff extract``, on the index of sky130_fd_sc_hd__dfxtp_1 at each corner: 7 CLK slews by 7 loads for CLK to Q, 3 CLK slews by 3 data slews for the constraints and 3 CLK slews for the pulse widths. One ngspice process runs every table of one corner, and Python sends it the transients in batches through a pipe, because each search round depends on the last. Each transient holds one copy of the flop. It first stores Q's starting value with one CLK pulse of fast edges, held until Q has settled on its load, since the latches have no DC state of their own. The inputs take their presets once the flop has settled after the pulse falls, and the transient's own edges follow once it has settled again. Each wait is 1.25 times the kit flop's CLK to Q delay plus slew at its smallest slew and load at that corner, so the own edges come 0.73 ns after the pulse falls at tt and 1.52 ns at ss. At ss they need 0.8 ns before Q's rise transition and D's capacitance hold, and 1.5 ns before the CLK to Q delay comes within 0.5 ps of its value at 4 ns.
 
 The Liberty holds these groups:
 
@@ -94,18 +94,18 @@ The Liberty holds these groups:
 
 The two fall_constraint tables of SAVE confine its release to the time when CLK is low, so SAVE must be launched from a falling CLK edge. A SAVE released after the next rising edge would move the capture to its own fall, past D's hold, and the setup_rising fall_constraint makes such a path fail timing.
 
-Each constraint is the smallest offset at which the flop still works, found by a bisection of fixed count. A trial that must store the new value works when Q ends within 10% of its new rail, crosses half swing once, and its CLK to Q delay is at most 1% longer than in a relaxed trial, with the moving edge 1 ns plus the largest index slew away on the safe side (2.5 ns at tt and 6 ns at ss). A trial that must keep Q works when Q never crosses half swing. The first point of each table searches a bracket that holds every edge of the slowest slews, and each later point searches 0.25 ns either side of its neighbour's result, widened by a quarter of the slew step. Every search runs until its bracket is 1 ps wide or less, 10 or 11 rounds from a neighbour's bracket and 12 to 14 from the wide one, and a bracket whose ends do not differ stops the run with the cell, table, point and starting value named. The SAVE windows and pulse widths are searched from both starting values of Q at the first point of each table, and only the one that needs the larger constraint is kept for the other points. The searches run with ``reltol=1e-4 trtol=1``: at ngspice's default reltol the delays moved by 3 ps between trials, as much as the 1% push-out, and the tables came out erratic.
+Each constraint is the smallest offset at which the flop still works, found by a bisection of fixed count. A trial that must store the new value works when Q ends within 10% of its new rail, crosses half swing once, and its CLK to Q delay is at most 1% longer than in a relaxed trial, with the moving edge 1 ns plus the largest index slew away on the safe side (2.5 ns at tt and 6 ns at ss). A trial that must keep Q works when Q never crosses half swing. The first point of each table searches a bracket that holds every edge of the slowest slews, and each later point searches 0.25 ns either side of its neighbour's result, widened by a quarter of the slew step. Every search runs until its bracket is 1 ps wide or less, 10 or 11 rounds from a neighbour's bracket and 12 to 14 from the wide one, and a bracket whose ends do not differ stops the run with the cell, table, point and starting value named. The SAVE windows and pulse widths are searched from both starting values of Q at the first point of each table, and only the one that needs the larger constraint is kept for the other points. The searches run with ``reltol=1e-4 trtol=1``: at ngspice's default reltol the delays moved by 3 ps between trials, as much as the 1% push-out, and the tables came out erratic. The entries at the slow slews (CLK or data at 2.5 or 5 ns at ss, 0.5 or 1.5 ns at tt) still move with small changes to the trials: with the waits at 1.3 instead of 1.25 times, the hold of D rising at ss (CLK 2.5 ns, D 5 ns) read 3.533 ns instead of 3.143 ns, and entries at those slews moved by up to 12% at ss and 6% at tt, while delays and transitions moved by under 1.2%.
 
 Pin capacitance is charge over swing at the smallest slew, read from a meter on each input source. D drives the master through a transmission gate, so it draws 5.0 fF while CLK is low and the master is open and 1.3 fF while CLK is high. The Liberty gives the larger, since data normally arrives while the master is open. Leakage is the current of every supply and input source, averaged over the second half of a 50 us rest after the state is set, at gmin = 1e-15 S. Floating inner nodes drift for microseconds, and a 3 us rest read 1.7 times the final figure.
 
 The Verilog model (verilog/kimira__rdfxtp_1.v) clocks on CLK and not SAVE. Its specify block takes CLK to Q, SAVE to Q and the setup and hold of D from the tt Liberty, the delays at the middle of the 7 by 7 grid and the constraints at the middle of the 3 by 3 grid.
 
-In the 2-core run of ``make char`` at commit 21a4a9d the flop took 212 s at tt and 237 s at ss (1,461 and 1,669 transients), and on 8 cores 220 s and 253 s.
+In CI's run of ``make char`` on 2 cores (``taskset -c 0,1``) on a clean clone of commit d713f31 the flop took 222.5 s at tt and 242.8 s at ss (1,461 and 1,669 transients), and the step 615 s. ``make char`` on 8 cores on the same tree gave 201.4 s and 230.5 s.
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
 
-``make flopcheck`` steps the moving edge in 1 ps steps in a plain deck around two entries of the tt Liberty (CLK slew 0.5 ns, data slew 0.5 ns), with 1 ps timesteps, and the edge where the flop starts to work must agree with the table within 2 ps or 5%. At commit 21a4a9d the setup of D rising read 176.5 ps against 173.5 ps in the Liberty, and the setup of a falling SAVE to the rising CLK edge 183.4 ps against 182.4 ps. ``make clkcheck`` compares the Liberty's CLK capacitance with the clkpin bench at tt within 5%: both read 1.500 fF.
+``make flopcheck`` steps the moving edge in 1 ps steps in a plain deck around two entries of the tt Liberty (CLK slew 0.5 ns, data slew 0.5 ns), with 1 ps timesteps, and the edge where the flop starts to work must agree with the table within 2 ps or 5%. The setup of D rising read 176.9 ps against 175.9 ps in the Liberty, and the setup of a falling SAVE to the rising CLK edge 183.6 ps against 179.6 ps. It then re-simulates the ss CLK to Q rise transition at the smallest CLK slew and load (``python -m kimira.char.flopslew``) in a plain deck with 1 ps timesteps. The measured CLK edge comes 5 ns after the pulse that stores Q falls and 4 ns after D moves, and a second transient 5 ns later must give the same transition within 1%. The Liberty must agree within 5% or 2 ps: it gives 54.59 ps against 53.60 ps. These figures come from ``make flopcheck`` on the tree of commit d713f31. ``make clkcheck`` compares the Liberty's CLK capacitance with the clkpin bench at tt within 5%: both read 1.500 fF.
 
 Retention
 ~~~~~~~~~
@@ -149,9 +149,9 @@ The planted fault slave_on_vpwr (tests/faults/slave_on_vpwr.patch) moves the sou
 Comparison
 ~~~~~~~~~~
 
-kimira__rdfxtp_1 is compared with sky130_fd_sc_hd__dfxtp_1 characterised the same way, on dfxtp_1's netlist from ``signoff extract``, and with the kit's Liberty. The tables below are written by ``python -m kimira.char.flopcompare`` from lib/ and from ``python -m kimira.char.run --cells sky130_fd_sc_hd__dfxtp_1 --out build/kitflop``, both at commit 21a4a9d. Delays are at slew index 3 and load index 3, energies at the smallest slew and load, and constraint entries are given as (CLK slew index, data slew index).
+kimira__rdfxtp_1 is compared with sky130_fd_sc_hd__dfxtp_1 characterised the same way, on dfxtp_1's netlist from ``signoff extract``, and with the kit's Liberty. The tables below are written by ``python -m kimira.char.flopcompare`` from lib/ and from ``python -m kimira.char.run --cells sky130_fd_sc_hd__dfxtp_1 --out build/kitflop``, both on the tree of commit d713f31. Delays are at slew index 3 and load index 3, energies at the smallest slew and load, and constraint entries are given as (CLK slew index, data slew index).
 
-The flop takes 0.74 times dfxtp_1's CLK load and matches its CLK to Q rise, and it keeps its state while VPWR is off. Everything else costs: it is 1.44 times the area, its CLK to Q fall is 1.38 times slower, its capture takes 1.5 times the energy, D loads its driver 2.7 times as much while the master is open, and its hold times are 0.18 to 1.19 ns across the tt tables, where dfxtp_1 characterised the same way gives -0.27 to 0.21 ns (review row R1). Its setup times are shorter at the fast CLK slews, because the master closes late. The clkpin bench (``signoff sim signoff/kimira.toml clkpin``, commit 4b94109) read 1.500 fF against dfxtp_1's 2.037 fF at tt and 1.454 against 1.993 fF at ss, so only the same-bench ratio compares like with like: the kit's Liberty gives dfxtp_1 1.794 and 1.657 fF.
+The flop takes 0.74 times dfxtp_1's CLK load and matches its CLK to Q rise, and it keeps its state while VPWR is off. Everything else costs: it is 1.44 times the area, its CLK to Q fall is 1.39 times slower, its capture takes 1.43 times the energy, D loads its driver 2.7 times as much while the master is open, and its hold times are 0.18 to 1.19 ns across the tt tables, where dfxtp_1 characterised the same way gives -0.26 to 0.21 ns (review row R1). Its setup times are shorter at the fast CLK slews, because the master closes late. The clkpin bench (``signoff sim signoff/kimira.toml clkpin``, commit 4b94109) read 1.500 fF against dfxtp_1's 2.037 fF at tt and 1.454 against 1.993 fF at ss, so only the same-bench ratio compares like with like: the kit's Liberty gives dfxtp_1 1.794 and 1.657 fF.
 
 .. include:: results_flop.inc
 
