@@ -6,10 +6,8 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from liberty.parser import LibertyParserError
-
 from kimira.char import cells, liberty
-from kimira.char.flopcheck import instance
+from kimira.char.flopcheck import AGREE_FLOOR_NS, AGREE_SHARE, SETTLE_SHARE, agree, instance, pwl, read_library
 from kimira.char.settings import SPICEINIT, corners
 from kimira.spice import ROOT, fill_deck, model_library, read_outcomes, run_ngspice
 
@@ -30,11 +28,8 @@ SETTLED_SHARE = 0.01
 TAIL_NS = 3.0
 END_MARGIN_NS = 0.001
 MAX_STEP_PS = 1
-# Q must end within this share of the supply of its new value
-SETTLE_SHARE = 0.1
-# The statement of work's bound on re-simulated Liberty figures: 5% or 2 ps, the larger
-AGREE_SHARE = 0.05
-AGREE_FLOOR_NS = 0.002
+# Q must end within flopcheck's SETTLE_SHARE of the supply of its new value, and the Liberty must agree
+# within flopcheck's bound, the statement of work's 5% or 2 ps
 
 
 @dataclass(frozen=True)
@@ -133,23 +128,12 @@ def table_entry(library, row):
     return Entry(slews[row.point[0]], loads[row.point[1]], value, lower, upper)
 
 
-def read_library(path):
-    try:
-        return liberty.read(path)
-    except LibertyParserError as error:
-        raise ValueError(f"{path}: {error}") from None
-
-
 # Deck
 def edge_times(entry, later):
     """Start and end (ns) of the measured CLK ramp, whose slew is the index's between the thresholds."""
     ramp = entry.slew_ns / (entry.upper - entry.lower)
     middle = EDGE_NS + (LATER_NS if later else 0.0)
     return middle - ramp / 2, middle + ramp / 2
-
-
-def pwl(points, vdd):
-    return "[ " + " ".join(f"{time_ns:.7g}n {level * vdd:.6g}" for time_ns, level in points) + " ]"
 
 
 def transient_lines(row, entry, vdd):
@@ -212,10 +196,6 @@ def settled(first_ns, later_ns):
         raise ValueError(f"the flop had not settled: {first_ns * 1000:.2f} ps with the edge {EDGE_NS - INIT_FALL_NS:g} "
                          f"ns after the first pulse and {later_ns * 1000:.2f} ps {LATER_NS:g} ns later")
     return later_ns
-
-
-def agree(table_ns, simulated_ns):
-    return abs(simulated_ns - table_ns) <= max(AGREE_SHARE * abs(table_ns), AGREE_FLOOR_NS)
 
 
 def compare(where, table_ns, simulated_ns):
