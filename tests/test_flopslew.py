@@ -39,40 +39,54 @@ def output(first_ns, later_ns, early=0.0025, end=VDD, drop=(), garble=()):
 
 
 def test_entry_of_the_row():
-    entry = flopslew.table_entry(library(), ROW)
+    entry = flopslew.table_entry(library(), ROW, "case")
     assert (entry.slew_ns, entry.load_pf, entry.value_ns) == (0.01, 0.0005, 0.0612)
     assert (entry.lower, entry.upper) == (0.2, 0.8)
-    assert flopslew.table_entry(library(), FALL).value_ns == 0.09
+    assert flopslew.table_entry(library(), FALL, "case").value_ns == 0.09
 
 
 def test_other_corner_fails():
     with pytest.raises(ValueError, match="operating conditions are tt, not ss"):
         flopslew.table_entry(edited('default_operating_conditions : "ss"', 'default_operating_conditions : "tt"'),
-                             ROW)
+                             ROW, "case")
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("rise_transition (", "rise_slew (", "0 rise_transition tables"),
+    ("rise_transition (", "rise_slew (", "0 tables, not one"),
     ('"0.0612, 0.08"', '"0.0612"', "unreadable table"),
-    ('"0.0612, 0.08", \\\n"0.07, 0.09"', '"0.0612", "0.07"', "values for a 2 by 2 index"),
+    ('"0.0612, 0.08", \\\n"0.07, 0.09"', '"0.0612", "0.07"', "values are 2 by 1, not 2 by 2"),
     ('"0.0612, 0.08"', '"0.0612, 0.0x8"', "unreadable table"),
     ('"0.0612, 0.08"', '"0, 0.08"', "a transition of 0 ns"),
     ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", "slew_derate_from_library is 0.5"),
-    ("slew_derate_from_library : 1;", "", "slew_derate_from_library is None"),
-    ("slew_lower_threshold_pct_rise : 20;", "", "no slew_lower_threshold_pct_rise"),
-    ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 10;", "out of order"),
-    ("variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;", "not CLK slew and load"),
+    ("slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 10;", "slew_upper_threshold_pct_rise is 10"),
+    ("variable_2 : total_output_net_capacitance;", "variable_2 : input_net_transition;", "template's variables"),
+    ("capacitive_load_unit (1, pf);", "", "capacitive_load_unit is missing"),
+    ('time_unit : "1ns";', 'time_unit : "1 fortnight";', "time_unit"),
     ("timing_type : rising_edge;", "timing_type : falling_edge;", "0 rising_edge groups"),
     ('cell ("kimira__rdfxtp_1")', 'cell ("nokit__dfxtp_1")', "no cell kimira__rdfxtp_1"),
 ])
 def test_garbled_liberty_fails(old, new, message):
     with pytest.raises(ValueError, match=message):
-        flopslew.table_entry(edited(old, new), ROW)
+        flopslew.table_entry(edited(old, new), ROW, "case")
+
+
+def test_liberty_in_other_units_reads_the_same_entry():
+    text = SMALL.read_text().replace('time_unit : "1ns";', 'time_unit : "1ps";')
+    text = text.replace("capacitive_load_unit (1, pf);", "capacitive_load_unit (1, ff);")
+    text = text.replace('"0.0612, 0.08"', '"61.2, 80"').replace('"0.01, 0.5");\n                    index_2("0.0005, 0.01")',
+                                                                '"10, 500");\n                    index_2("0.5, 10")')
+    entry = flopslew.table_entry(library(text), ROW, "case")
+    assert (entry.slew_ns, entry.load_pf, entry.value_ns) == pytest.approx((0.01, 0.0005, 0.0612))
+
+
+def test_thresholds_left_out_are_liberty_defaults():
+    text = SMALL.read_text().replace("slew_lower_threshold_pct_rise : 20;", "")
+    assert flopslew.table_entry(library(text), ROW, "case").lower == 0.2
 
 
 def test_entry_past_the_table_fails():
     with pytest.raises(ValueError, match="past the 2 by 2 table"):
-        flopslew.table_entry(library(), flopslew.Row("far", "ss", "rise", (2, 0)))
+        flopslew.table_entry(library(), flopslew.Row("far", "ss", "rise", (2, 0)), "case")
 
 
 def test_missing_library_file_fails(tmp_path):
@@ -81,7 +95,7 @@ def test_missing_library_file_fails(tmp_path):
 
 
 def test_clock_ramp_takes_the_index_slew_between_the_thresholds():
-    entry = flopslew.table_entry(library(), ROW)
+    entry = flopslew.table_entry(library(), ROW, "case")
     begin, end = flopslew.edge_times(entry, False)
     assert end - begin == pytest.approx(0.01 / 0.6)
     assert (begin + end) / 2 == pytest.approx(flopslew.EDGE_NS)
@@ -90,10 +104,10 @@ def test_clock_ramp_takes_the_index_slew_between_the_thresholds():
 
 
 def test_deck_lines_measure_the_row_edge():
-    entry = flopslew.table_entry(library(), ROW)
+    entry = flopslew.table_entry(library(), ROW, "case")
     text = flopslew.transient_lines(ROW, entry, VDD)
     assert "when v(q)=0.32 rise=1" in text and "when v(q)=1.28 rise=1" in text
-    falling = flopslew.transient_lines(FALL, flopslew.table_entry(library(), FALL), VDD)
+    falling = flopslew.transient_lines(FALL, flopslew.table_entry(library(), FALL, "case"), VDD)
     assert "when v(q)=1.28 fall=1" in falling and "when v(q)=0.32 fall=1" in falling
     assert "min v(q)" in falling
 

@@ -6,6 +6,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from kimira.benches.aobuf import THRESHOLDS, check_thresholds, lookup_table
 from kimira.char import cells, liberty
 from kimira.char.flopcheck import AGREE_FLOOR_NS, AGREE_SHARE, SETTLE_SHARE, agree, instance, pwl, read_library
 from kimira.char.settings import SPICEINIT, corners
@@ -64,34 +65,14 @@ def label(row, entry=None):
 
 
 # Liberty
-def header_share(library, name, where):
-    value = library[name]
-    if value is None:
-        raise ValueError(f"{where}: the Liberty has no {name}")
-    try:
-        return float(liberty.unquote(value)) / 100
-    except ValueError:
-        raise ValueError(f"{where}: unreadable {name} {value}") from None
-
-
-def table_entry(library, row):
+def table_entry(library, row, path):
     """The Liberty's entry of one row, with its index values and the slew thresholds."""
     where = label(row)
     conditions = liberty.unquote(library["default_operating_conditions"] or "")
     if conditions != row.corner:
         raise ValueError(f"{where}: the Liberty's operating conditions are {conditions or 'missing'}, "
                          f"not {row.corner}")
-    derate = library["slew_derate_from_library"]
-    try:
-        derate_value = float(liberty.unquote(derate)) if derate is not None else None
-    except ValueError:
-        derate_value = None
-    if derate_value != 1.0:
-        raise ValueError(f"{where}: slew_derate_from_library is {derate}, and only 1 is read here")
-    lower = header_share(library, f"slew_lower_threshold_pct_{row.edge}", where)
-    upper = header_share(library, f"slew_upper_threshold_pct_{row.edge}", where)
-    if not 0 < lower < upper < 1:
-        raise ValueError(f"{where}: slew thresholds {lower:.0%} and {upper:.0%} are out of order")
+    check_thresholds(library, path)
     cell_group = liberty.cell_of(library, CELL)
     pins = [group for group in cell_group.get_groups("pin") if liberty.unquote(group.args[0]) == "Q"]
     if len(pins) != 1:
@@ -101,30 +82,19 @@ def table_entry(library, row):
               and liberty.unquote(group["related_pin"]) == "CLK"]
     if len(groups) != 1:
         raise ValueError(f"{where}: {len(groups)} rising_edge groups related to CLK, not 1")
-    tables = groups[0].get_groups(row.table)
-    if len(tables) != 1:
-        raise ValueError(f"{where}: {len(tables)} {row.table} tables, not 1")
-    table = tables[0]
-    templates = [group for group in library.get_groups("lu_table_template")
-                 if liberty.unquote(group.args[0]) == liberty.unquote(table.args[0])]
-    if len(templates) != 1:
-        raise ValueError(f"{where}: {len(templates)} templates {table.args[0]}, not 1")
-    variables = (liberty.unquote(templates[0]["variable_1"]), liberty.unquote(templates[0]["variable_2"]))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
-        raise ValueError(f"{where}: template {table.args[0]} runs over {variables}, not CLK slew and load")
     try:
-        slews = [float(x) for x in table.get_array("index_1").flatten()]
-        loads = [float(x) for x in table.get_array("index_2").flatten()]
-        values = table.get_array("values")
+        slews, loads, grid = lookup_table(library, groups[0], row.table, where, path)
     except (AttributeError, KeyError, TypeError, ValueError) as error:
-        raise ValueError(f"{where}: unreadable table ({error})") from None
-    if values.shape != (len(slews), len(loads)):
-        raise ValueError(f"{where}: {values.shape} values for a {len(slews)} by {len(loads)} index")
+        text = str(error)
+        raise ValueError(text if text.startswith(where) else f"{where}: unreadable table ({text})") from None
     if not (row.point[0] < len(slews) and row.point[1] < len(loads)):
         raise ValueError(f"{where}: the entry lies past the {len(slews)} by {len(loads)} table")
-    value = float(values[row.point[0]][row.point[1]])
+    value = float(grid[row.point[0]][row.point[1]])
     if not value > 0:
         raise ValueError(f"{where}: the Liberty gives a transition of {value:g} ns")
+    # check_thresholds holds the Liberty to these, which are also Liberty's defaults
+    lower = THRESHOLDS[f"slew_lower_threshold_pct_{row.edge}"] / 100
+    upper = THRESHOLDS[f"slew_upper_threshold_pct_{row.edge}"] / 100
     return Entry(slews[row.point[0]], loads[row.point[1]], value, lower, upper)
 
 
@@ -210,9 +180,9 @@ def reduce(output, row, vdd, source):
     return settled(transition(values, row, vdd, "a"), transition(values, row, vdd, "b"))
 
 
-def check(row, library, corner, netlist, run_dir, log=print):
+def check(row, library, path, corner, netlist, run_dir, log=print):
     """Problems of one row against its plain deck."""
-    entry = table_entry(library, row)
+    entry = table_entry(library, row, path)
     where = label(row, entry)
     folder = Path(run_dir) / row.name
     folder.mkdir(parents=True, exist_ok=True)
@@ -249,8 +219,9 @@ def main(argv=None):
     for row in ROWS:
         corner = known[row.corner]
         try:
-            library = read_library(Path(args.lib_dir) / liberty.file_name(corner))
-            problems += check(row, library, corner, netlist, args.run_dir, lambda text: print(text, flush=True))
+            path = Path(args.lib_dir) / liberty.file_name(corner)
+            problems += check(row, read_library(path), str(path), corner, netlist, args.run_dir,
+                              lambda text: print(text, flush=True))
         except (OSError, RuntimeError, ValueError) as error:
             problems.append(f"{row.name}: {error}")
     for problem in problems:

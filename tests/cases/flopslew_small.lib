@@ -2,6 +2,7 @@
 library ("flopslew_small") {
     delay_model : "table_lookup";
     time_unit : "1ns";
+    capacitive_load_unit (1, pf);
     slew_lower_threshold_pct_rise : 20;
     slew_lower_threshold_pct_fall : 20;
     slew_upper_threshold_pct_rise : 80;
